@@ -1,0 +1,29 @@
+Lichen-RX noise figure at 2.45 GHz
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../design/lna_stage.spice
+.include ../design/lna_steer.spice
+.include ../design/lna_bias.spice
+.include ../design/lna_buffer.spice
+.include ../design/lichen_rx.spice
+.include coils.spice
+.include fixture.spice
+
+* high-gain range unless lowgain is set; noiseless source, so only the
+* amplifier is referred to the input
+.param lowgain=0
+Vpin pin 0 {lowgain*vdd}
+Vsource source 0 dc 0 ac 1
+Rsource source port 50 noisy=0
+
+.control
+set num_threads=1
+set sqrnoise
+set wr_singlescale
+set wr_vecnames
+
+noise v(out) Vsource lin 1 2.45g 2.45g 1
+setplot noise1
+let onoise_rfeed = onoise_r.xdut.xbias.xrfeed.rbody + onoise_r.xdut.xbias.xrfeed.rhead
+wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rfeed
+.endc
+.end

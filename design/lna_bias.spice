@@ -1,0 +1,104 @@
+* Lichen-RX bias
+.subckt lna_bias iref gate vcas vbuf vsink vdd vss
+
+* input mirror
+* one M1 finger at 100 uA, so M1 carries 60 x iref
+XMB1 nmir iref nsrc vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1
++ ad={1*9*0.29} as={1*9*0.29} pd={2*(9+0.29)} ps={2*(9+0.29)}
+* 20 uA/um like M2, so MB1 sees the same Vds as M1
+XMB2 iref vcas nmir vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
++ ad={1*5*0.29} as={1*5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}
+
+* mirror degeneration
+* Three 120 ohm strips give 40 ohm. This stands in for the coil's 1 ohm
+* under M1 and the offset of its 60-finger layout, trimmed to 6.0 mA at tt.
+XRS1 nsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRS2 nsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRS3 nsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+
+* gate feed
+* 40 x 40 um of MIM is 3.2 pF, so the mirror's noise is shorted at 2.45 GHz
+XCG iref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 25 kohm, far above the gate's RF impedance, so it adds under 0.02 dB of NF
+XRFEED iref gate vss sky130_fd_pr__res_high_po w=0.69 l=52
+
+* pfet reference
+* copy of MB1 with its degeneration, 100 uA
+XMN3 ncopy iref ncs vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1
++ ad={1*9*0.29} as={1*9*0.29} pd={2*(9+0.29)} ps={2*(9+0.29)}
+* 40 ohm like the mirror's
+XRS4 ncs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRS5 ncs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRS6 ncs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+* copy of MB2, so MN3 sits at MB1's Vds
+XMN4 pref vcas ncopy vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
++ ad={1*5*0.29} as={1*5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}
+
+* pfet mirror
+* Each unit is 128 um for a low Vsg, which keeps MN4 saturated at ss_cold.
+* L is 0.35 on purpose: the vbuf unit loses current as vbuf nears vdd,
+* which holds it clear of the rail at ss_cold.
+* two units take the 100 uA reference
+XMP0A pref pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
++ ad={8*8*0.29} as={9*8*0.29} pd={16*(8+0.29)} ps={18*(8+0.29)}
+XMP0B pref pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
++ ad={8*8*0.29} as={9*8*0.29} pd={16*(8+0.29)} ps={18*(8+0.29)}
+* one unit, 50 uA for the sink finger
+XMP1 vsink pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
++ ad={8*8*0.29} as={9*8*0.29} pd={16*(8+0.29)} ps={18*(8+0.29)}
+* one unit, 50 uA for the follower replica
+XMP2 vbuf pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
++ ad={8*8*0.29} as={9*8*0.29} pd={16*(8+0.29)} ps={18*(8+0.29)}
+* one unit, 50 uA for the cascode bias
+XMP3 vcas pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
++ ad={8*8*0.29} as={9*8*0.29} pd={16*(8+0.29)} ps={18*(8+0.29)}
+
+* cascode bias
+* 20 uA/um like M2, so it tracks M2's Vgs
+XMC2 vcas vcas nrep vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1
++ ad={1*2.5*0.29} as={1*2.5*0.29} pd={2*(2.5+0.29)} ps={2*(2.5+0.29)}
+* 6 kohm at 50 uA puts casc near 0.3 V
+XRC nrep vss vss sky130_fd_pr__res_high_po w=0.69 l=11.6
+* 20 pF, the RF ground of M2 and M3
+* The idle M3's channel couples about 1.5 pF of casc onto vcas. With 3.2 pF here
+* vcas followed casc by 30 % and the gain fell 0.7 dB.
+XCV vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* start-up
+* The reference loop through vcas has a zero-current state. If vcas is
+* low, iref rises and this device pulls vcas up, and it is off otherwise.
+* minimum-size, long L for low leakage
+XMSU vdd iref vcas vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1
++ ad={1*1*0.29} as={1*1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* sink bias
+* one M6 finger at 50 uA, so M6 carries 2.0 mA
+XMS vsink vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1
++ ad={1*2*0.29} as={1*2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* 30 x 30 um, 1.8 pF
+XCS vsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* follower replica
+* one M5 finger at 50 uA, so out settles at nlevel
+XMR vbuf vbuf nlevel vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
++ ad={1*2*0.29} as={1*2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* 12 kohm sets out at 0.55 V at tt, the most that leaves vbuf headroom at ss_cold
+XRL nlevel vss vss sky130_fd_pr__res_high_po w=0.69 l=24.5
+* 30 x 30 um, 1.8 pF
+XCB vbuf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire load estimates
+CWIREF iref vss 10f
+CWGATE gate vss 20f
+CWVCAS vcas vss 20f
+CWVBUF vbuf vss 10f
+CWVSINK vsink vss 10f
+CWVDD vdd vss 10f
+CWNMIR nmir vss 2f
+CWNSRC nsrc vss 3f
+CWNCOPY ncopy vss 2f
+CWNCS ncs vss 3f
+CWPREF pref vss 15f
+CWNREP nrep vss 3f
+CWNLEVEL nlevel vss 3f
+.ends lna_bias

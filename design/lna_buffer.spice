@@ -1,0 +1,33 @@
+* Lichen-RX output buffer
+.subckt lna_buffer load vbuf vsink out vdd vss
+
+* coupling capacitor
+* 22 x 22 um of MIM is 0.98 pF, about 20 times the follower's gate load
+* The top plate comes first, so the bottom plate and its substrate
+* capacitance sit on load, the low-impedance side.
+XCC fgate load sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* gate bias
+* 2.1 kohm with Cc gives 2.0 ns at tt and at most 2.6 ns at the corners.
+* Every range change moves about 0.4 pC through Rb into vbuf, so out settles
+* within Rb x Cc only if vbuf is driven from 300 ohm or less.
+XRB vbuf fgate vss sky130_fd_pr__res_high_po w=0.69 l=3.3
+
+* follower
+* 40 fingers of 2 um, each a copy of the bias replica finger at 50 uA
+XM5 vdd fgate out vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40
++ ad={20*2*0.29} as={21*2*0.29} pd={40*(2+0.29)} ps={42*(2+0.29)}
+
+* current sink
+* 40 fingers of 2 um mirror the 50 uA bias finger to 2.0 mA
+XM6 out vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=80 nf=40
++ ad={20*2*0.29} as={21*2*0.29} pd={40*(2+0.29)} ps={42*(2+0.29)}
+
+* wire load estimates
+CWLOAD load vss 10f
+CWFGATE fgate vss 5f
+CWVBUF vbuf vss 5f
+CWVSINK vsink vss 5f
+CWOUT out vss 15f
+CWVDD vdd vss 10f
+.ends lna_buffer

@@ -1,0 +1,30 @@
+* Lichen-RX input stage
+.subckt lna_stage rfin gate deg casc vcas load vdd vss
+
+* input DC block
+* 70 x 70 um of MIM is 9.8 pF, 12 times Cin, so it shifts the match little
+XCB rfin gate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* input device
+* 60 fingers of 9 um, each the size of MB1, so 100 uA of iref sets 6.0 mA.
+* 540 um puts Q = 1/(w0 Rs Cin) = 1.58 on its noise optimum with a coil Q of 10.
+XM1 casc gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=540 nf=60
++ ad={30*9*0.29} as={31*9*0.29} pd={60*(9+0.29)} ps={62*(9+0.29)}
+
+* main cascode
+* 60 fingers of 5 um, 20 uA/um like MB2, smallest that keeps casc low
+XM2 load vcas casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=300 nf=60
++ ad={30*5*0.29} as={31*5*0.29} pd={60*(5+0.29)} ps={62*(5+0.29)}
+
+* load
+* four 480 ohm strips in parallel give 120 ohm, which keeps the buffer noise small
+XRL1 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRL2 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRL3 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+XRL4 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+
+* wire load estimates
+CWGATE gate vss 20f
+CWCASC casc vss 15f
+CWLOAD load vss 15f
+.ends lna_stage

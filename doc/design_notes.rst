@@ -1,0 +1,172 @@
+Lichen-RX design notes
+======================
+
+Input network sizing
+--------------------
+
+The input device M1 is sized for the least noise figure at a fixed drain
+current of 6.0 mA, with the coil loss counted. The quality factor of the input
+network is set on the input capacitance of the cascoded M1, Cgs plus the
+Miller part of Cgd, and that capacitance is used throughout:
+
+.. math::
+
+   Q = \frac{1}{\omega_0 R_s C_{in}}, \qquad
+   F = 1 + \frac{T}{290}\left[\frac{Q}{Q_c}
+       + \frac{A}{Q}\left(1 - 2|c|\chi_d + \chi_d^2 (Q^2 + 1)\right)\right],
+   \qquad A = \frac{\omega_0}{\omega_T}\,\gamma\,\frac{g_{do}}{g_m},
+   \quad \omega_T = \frac{g_m}{C_{in}}
+
+Q/Qc is the loss of Lg, whose series resistance is about Q Rs/Qc with Qc = 10.
+The drain-noise term follows Perrott, "Noise Modeling in Amplifiers", sections
+"Calculate Noise Factor" and "Minimum Noise Factor". Every thermal term is
+scaled by T/290, because the noise figure is referred to a 290 K source while
+the coils and the circuit sit at the corner's temperature.
+
+The kit's models carry no induced gate noise, so the transistors are compared
+at chi_d = 0. The last column adds gate noise with chi_d = 0.32 and
+abs(c) = 0.55 as a check of where real silicon would put the optimum.
+
+For each finger width below, ``python -m lichen.input_sizing`` sets the gate so
+that M1 (60 fingers, L 0.15 um, with the 300 um cascode M2 on an ideal 1.12 V
+bias) carries 6.0 mA at tt. Cin is taken from the imaginary part of the
+gate admittance at 2.45 GHz, gm from the operating point, and gamma gdo from
+the drain-current noise of a .noise run (S_id = 4kT gamma gdo). The output is
+recorded in ``runs/input_sizing_tt.txt``.
+
+===========  ========  =====  ======  ==========  ====  =====  =========  ==============
+Finger (um)  W (um)    gm     Cin     gamma gdo   Q     A      F, chi 0   F, chi 0.32
+                       (mS)   (pF)    (mS)                     (dB)       (dB)
+===========  ========  =====  ======  ==========  ====  =====  =========  ==============
+6.0          360       67.1   0.544   102.8       2.39  0.191  1.24       1.33
+8.0          480       74.4   0.731   113.6       1.78  0.231  1.20       1.23
+9.0          540       77.2   0.824   117.4       1.58  0.250  1.23       1.23
+10.0         600       79.6   0.917   120.5       1.42  0.268  1.28       1.25
+11.5         690       82.6   1.055   124.1       1.23  0.295  1.38       1.31
+===========  ========  =====  ======  ==========  ====  =====  =========  ==============
+
+Without gate noise the optimum for a given A is Q = sqrt(A Qc). At 540 um
+that is sqrt(0.250 x 10) = 1.58, which equals the Q that the 0.824 pF input
+sets, so 540 um sits on its own optimum. With gate noise the optimum moves to
+Q = sqrt(A (1 - 2|c| chi_d + chi_d^2) / (1/Qc + A chi_d^2)) = 1.22, and the
+table shows that 480 to 540 um are equally good there. The design takes
+540 um (60 fingers of 9 um), which is best with gate noise and within 0.03 dB
+of the best without it, and gives more gm for gain than 480 um. The 690 um
+starting point of the plan is 0.15 dB worse at chi_d = 0.
+
+These are the input-network terms alone. Rfeed, the cascodes, the idle M3,
+the load and the buffer add to them in the transistor .noise run of the noise
+bench, which reads 2.88 dB at tt (F - 1 = 0.94). A copy of that tt deck that
+prints every device's share of the output noise gives this split of F - 1:
+
+=====================================  =======
+Source                                 F - 1
+=====================================  =======
+cascode M2                             0.244
+input device M1                        0.210
+loss of Lg                             0.166
+follower M5 and sink M6                0.193
+load RL                                0.073
+idle M3                                0.024
+Ls, Rb and Rfeed together              0.027
+=====================================  =======
+
+The cascode's share is large because the casc node carries the idle M3's
+channel and drain (about 1.5 pF), so much of M2's noise current reaches the
+load. The load was raised from 95 to 120 ohm to shrink the buffer's share,
+which took the noise figure from 3.02 to 2.88 dB at tt and the gain to
+17.05 dB.
+
+The coils follow from the chosen device. Lg + Ls resonates with Cin in series
+with Cb. The real part of the input grows more slowly with Ls than wT Ls
+predicts (about 33 ohm per nH at tt against 90 ohm per nH from gm/Cgs),
+because part of the gate current goes through Cgd, so Ls was set by
+simulation for S11 below -12 dB rather than for an exact match, which keeps
+the gain higher.
+
+Design failures
+---------------
+
+Each note gives what failed, its cause and the fix.
+
+Small drain switch gave a small step
+   With MS at 20 to 40 um the step was 5.8 dB at tt and 6.8 dB at ss_cold.
+   MS dropped enough voltage that M3's drain sat well below M2's, and with
+   L = 0.15 um the drain-induced barrier lowering moved current back into M2.
+   MS was raised to 200 um and then to 300 um, where it drops under 0.1 V at
+   4.3 mA at ss_cold.
+
+Idle M3 costs more than budgeted
+   In the high-gain range M3 sits with Vds = 0 and hangs its channel, its
+   drain junction and MS's drain on casc through about 9 ohm. With M3 at
+   2.5 times M2 the stage lost 1.4 dB of gain at the load node (budget about
+   1 dB). This is the price of keeping M3's gate on vcas, which the range
+   selection requires, and it is carried in the gain figures.
+
+Step at the output smaller than the split
+   With M3 at 2.5 times M2 the steering block bench gave a 9.9 dB split at
+   tt, but the whole amplifier gave 8.0 dB at out, on the edge of the
+   specification's 8 dB. In the low-gain range casc swings less, so M1 shows
+   less Miller capacitance and the gate sees 0.8 dB more of the port voltage,
+   and M1 carries about 10 % more current (below). M3 is now 1000 um, 3.3
+   times M2, and the step is 9.4 to 9.5 dB over corners.
+
+vcas was a poor RF ground
+   The idle M3 couples about 1.5 pF of casc onto vcas. With the first 3.2 pF
+   decoupler, vcas followed casc by 30 % in the high-gain range and the gain
+   fell 0.7 dB. The decoupler is now 20 pF, and vcas follows casc by 7 %.
+
+M1 draws more current in the low-gain range
+   In the low-gain range M2 and M3 share the current, their Vgs falls and
+   casc rises by about 0.09 V. With L = 0.15 um, M1's drain-induced barrier
+   lowering raises its current from 5.9 to 6.5 mA, and the supply current
+   from 8.25 to 8.87 mA at tt. The mismatch samples reach 9.32 mA against the
+   9.5 mA limit. A longer M1 would cut this at the cost of fT and noise, and
+   is left for the polished design.
+
+M1 current off by the coil's resistance
+   The degeneration coil's 0.8 ohm under 6 mA lowers M1's Vgs by 5 mV, which
+   took its current 9 % below the mirror ratio. MB1 and its copy MN3 each
+   have 40 ohm of res_high_po under their source, trimmed so M1 carries
+   6.0 mA at tt.
+
+Bias loop with a zero-current state
+   MB2 and the reference copy's cascode MN4 take their gate from vcas, and
+   vcas comes from the PMOS mirror that MN4 feeds. The operating point at ff
+   converged with no current and iref at kilovolts. The start-up device MSU
+   pulls vcas up from iref when the loop is dead and is off otherwise. The
+   startup bench ramps the supply from zero with every node at 0 V and holds
+   the supply current 4 us later between 7 and 9.5 mA at every corner
+   (8.14 to 8.37 mA). With MSU disconnected the same bench reads 0.10 mA,
+   which is iref alone.
+
+Follower level window
+   The output level is set by 50 uA into a resistor under the replica
+   follower. M6 needs out above about 0.46 V at ss, and the PMOS source of
+   the replica needs out below about 0.51 V at ss_cold, where resistors are
+   high. The PMOS mirror units use L = 0.35 um, so the vbuf unit loses
+   current near the rail and the level moves less between those corners.
+   out sits at 0.55 V at tt and M6 spreads from 1.95 to 2.20 mA over corners.
+
+Reference copy off by 27 %
+   Without a cascode, the copy MN3 that feeds the PMOS mirror sat at 0.4 to
+   0.7 V of Vds against MB1's 0.3 V. MN4 now cascodes it from vcas, and the
+   PMOS units are 128 um wide so MN4 stays saturated at ss_cold.
+
+Model bin failure at ff and -40 C
+   An nfet of W = 6 um with nf = 2 stopped with "u0 not positive". The model
+   bin is chosen from the total width but evaluated with 3 um fingers. The
+   last inverter of the steering chain now uses 4 um fingers.
+
+Range change disturbs the follower bias
+   The pin moves the load node by about 0.4 V, and Cc passes that step to
+   the follower gate. The charge (about 0.4 pC) flows through Rb into vbuf,
+   which a replica follower with a 10 kohm level resistor holds. vbuf then
+   recovers over tens of nanoseconds. In a buffer bench with the bias
+   replaced by its stand-in, out was still 118 mV off its final value 20 ns
+   after a 0.4 V step at tt, against the 3 mV aim, and in the tran bench out
+   is 54 mV below its starting level 20 ns after the pin returns to high gain
+   (out_dc_return_mv). With vbuf held from 300 ohm or less the same buffer
+   settles within 1.2 mV. The gain 20 ns after the change is within 0.1 dB,
+   so the transient rows are met. The fix is a stiffer vbuf source, and it
+   stays open in signoff/pending.

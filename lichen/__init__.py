@@ -1,0 +1,1 @@
+# Lichen-RX Python package

@@ -1,0 +1,335 @@
+# Lichen-RX bench measurements
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T_SOURCE = 290.0
+SOURCE_OHM = 50.0
+
+S11_BAND_HZ = (2.40e9, 2.48e9)
+STABILITY_BAND_HZ = (0.1e9, 10e9)
+
+
+class MeasureError(Exception):
+    """A bench result that is missing, garbled or cannot give the figure."""
+
+
+# Readers
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A vector that ngspice writes as two columns under one name is complex.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such result file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: {rows.shape[-1]} columns under {len(names)} names")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+
+    table = {}
+    column = 0
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = rows[:, column] + 1j * rows[:, column + 1]
+            column += 2
+        else:
+            table[name] = rows[:, column]
+            column += 1
+    return table
+
+
+def read_touchstone(path):
+    """Read a two-port Touchstone file through scikit-rf."""
+    import skrf
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such Touchstone file")
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise MeasureError(f"{path}: not a readable Touchstone file ({error})") from None
+    if network.nports != 2 or len(network.f) == 0:
+        raise MeasureError(f"{path}: not a two-port with data")
+    if not np.all(np.isfinite(network.s)):
+        raise MeasureError(f"{path}: an S-parameter is not finite")
+    return network
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"result has no vector {name}")
+    return table[name]
+
+
+# Worst-case picks
+
+def worst(values, sense):
+    """The worst of several figures: the least against a min, the greatest against a max."""
+    values = [float(value) for value in values]
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    if any(math.isnan(value) for value in values):
+        raise MeasureError("a value to pick from is not a number")
+    if sense == "min":
+        return min(values)
+    if sense == "max":
+        return max(values)
+    raise MeasureError(f"unknown sense {sense!r}")
+
+
+# Noise figure
+
+def noise_factor(input_noise_v2, source_ohm=SOURCE_OHM, t_source=T_SOURCE):
+    """Noise factor from the input-referred noise of all but the source, in V^2/Hz."""
+    input_noise_v2 = np.asarray(input_noise_v2, dtype=float)
+    if np.any(input_noise_v2 < 0):
+        raise MeasureError("input-referred noise is negative")
+    return 1.0 + input_noise_v2 / (4.0 * BOLTZMANN * t_source * source_ohm)
+
+
+def noise_figure_db(input_noise_v2, source_ohm=SOURCE_OHM, t_source=T_SOURCE):
+    return 10.0 * np.log10(noise_factor(input_noise_v2, source_ohm, t_source))
+
+
+def share_noise_figure_db(noise_factor_total, share):
+    """How much the noise figure falls if a source of this share of the output noise goes.
+
+    share is that source's part of the output noise, the source resistor excluded.
+    """
+    if not 0.0 <= share <= 1.0:
+        raise MeasureError(f"noise share {share} is outside 0 to 1")
+    excess = noise_factor_total - 1.0
+    return 10.0 * math.log10(noise_factor_total) - 10.0 * math.log10(1.0 + excess * (1.0 - share))
+
+
+# Gain
+
+def gain_db(v_out, v_port):
+    """Voltage gain abs(V(out)/V(port)) in dB."""
+    v_out = np.asarray(v_out)
+    v_port = np.asarray(v_port)
+    if np.any(np.abs(v_port) == 0):
+        raise MeasureError("port voltage is zero")
+    return 20.0 * np.log10(np.abs(v_out / v_port))
+
+
+def gain_step_db(gain_high_db, gain_low_db):
+    """How far the low-gain range lies below the high-gain range."""
+    return float(gain_high_db) - float(gain_low_db)
+
+
+# S-parameters
+
+def band(network, f_min, f_max):
+    mask = (network.f >= f_min * (1 - 1e-9)) & (network.f <= f_max * (1 + 1e-9))
+    if not np.any(mask):
+        raise MeasureError(f"no frequency between {f_min:g} and {f_max:g} Hz")
+    return mask
+
+
+def s11_worst_db(network, f_min=S11_BAND_HZ[0], f_max=S11_BAND_HZ[1]):
+    mask = band(network, f_min, f_max)
+    return worst(20.0 * np.log10(np.abs(network.s[mask, 0, 0])), "max")
+
+
+def rollett(network, f_min=STABILITY_BAND_HZ[0], f_max=STABILITY_BAND_HZ[1]):
+    """Least Rollett K and greatest abs(Delta) over the band."""
+    mask = band(network, f_min, f_max)
+    s = network.s[mask]
+    delta = np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])
+    k = network.stability[mask]
+    return worst(k, "min"), worst(delta, "max")
+
+
+# Tone amplitude
+
+def tone_amplitude(time, value, frequency, t_start, t_stop):
+    """Amplitude of a tone over the whole cycles that fit from t_start to t_stop.
+
+    The waveform is resampled on a uniform grid, a straight line is fitted and
+    removed so a settling DC level does not leak in, and the amplitude is taken
+    by a quadrature DFT at the tone frequency.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 8:
+        raise MeasureError("waveform is empty or its vectors differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    cycles = math.floor((t_stop - t_start) * frequency + 1e-9)
+    if cycles < 1:
+        raise MeasureError("window holds no whole cycle")
+    t_end = t_start + cycles / frequency
+    if t_start < time[0] or t_end > time[-1] * (1 + 1e-12):
+        raise MeasureError("window lies outside the waveform")
+
+    points = 64 * cycles
+    grid = t_start + np.arange(points) * (t_end - t_start) / points
+    samples = np.interp(grid, time, value)
+
+    slope, offset = np.polyfit(grid - t_start, samples, 1)
+    samples = samples - (offset + slope * (grid - t_start))
+
+    phase = 2.0 * np.pi * frequency * grid
+    in_phase = 2.0 * np.mean(samples * np.cos(phase))
+    quadrature = 2.0 * np.mean(samples * np.sin(phase))
+    return math.hypot(in_phase, quadrature)
+
+
+# Compression
+
+def p1db_dbm(input_dbm, gain_db_values):
+    """Input 1 dB compression point from a rising level sweep.
+
+    The small-signal gain is that of the lowest level; the point is
+    interpolated where the gain first falls 1 dB below it.
+    """
+    input_dbm = np.asarray(input_dbm, dtype=float)
+    gains = np.asarray(gain_db_values, dtype=float)
+    if input_dbm.size < 2 or input_dbm.shape != gains.shape:
+        raise MeasureError("level sweep needs two or more levels with a gain each")
+    order = np.argsort(input_dbm)
+    input_dbm = input_dbm[order]
+    compression = gains[order][0] - gains[order]
+    above = np.nonzero(compression >= 1.0)[0]
+    if above.size == 0:
+        raise MeasureError("gain never fell by 1 dB in the sweep")
+    index = above[0]
+    if index == 0:
+        raise MeasureError("gain is compressed at the lowest level")
+    x0, x1 = input_dbm[index - 1], input_dbm[index]
+    y0, y1 = compression[index - 1], compression[index]
+    return float(x0 + (1.0 - y0) * (x1 - x0) / (y1 - y0))
+
+
+def dbm_to_emf_peak(power_dbm, source_ohm=SOURCE_OHM):
+    """Peak EMF of a source whose available power is power_dbm."""
+    return math.sqrt(8.0 * source_ohm * 1e-3 * 10.0 ** (power_dbm / 10.0))
+
+
+# Bench post-processing
+
+def post_ac(run_dir):
+    gains = []
+    for name in ("ac_high.txt", "ac_low.txt"):
+        table = read_table(run_dir / name)
+        gain = gain_db(column(table, "v(out)"), column(table, "v(port)"))
+        if gain.size != 1:
+            raise MeasureError(f"{name}: needs one frequency, has {gain.size}")
+        gains.append(float(gain[0]))
+    high, low = gains
+    return {"gain_high_db": high, "gain_low_db": low, "step_db": gain_step_db(high, low)}
+
+
+def post_noise(run_dir):
+    table = read_table(run_dir / "noise.txt")
+    factor = float(noise_factor(column(table, "inoise_spectrum"))[0])
+    total = float(column(table, "onoise_spectrum")[0])
+    rfeed = float(column(table, "onoise_rfeed")[0])
+    if total <= 0:
+        raise MeasureError("output noise is not positive")
+    share = rfeed / total
+    return {
+        "nf_db": 10.0 * math.log10(factor),
+        "rfeed_share": share,
+        "rfeed_nf_db": share_noise_figure_db(factor, share),
+    }
+
+
+def post_sp(run_dir):
+    stability = read_touchstone(run_dir / "wide.s2p")
+    matching = read_touchstone(run_dir / "band.s2p")
+    k_min, delta_max = rollett(stability)
+    return {"s11_db": s11_worst_db(matching), "k_min": k_min, "delta_max": delta_max}
+
+
+def post_tran(run_dir, frequency=2.45e9):
+    table = read_table(run_dir / "tran.txt")
+    time = column(table, "time")
+    out = column(table, "v(out)")
+    port = column(table, "v(port)")
+
+    def window_gain(t_start, t_stop):
+        return 20.0 * math.log10(tone_amplitude(time, out, frequency, t_start, t_stop)
+                                 / tone_amplitude(time, port, frequency, t_start, t_stop))
+
+    def window_level(t_start, t_stop):
+        mask = (time >= t_start) & (time <= t_stop)
+        return float(np.mean(out[mask]))
+
+    # measure 20 ns after each pin change at 25 ns and 60 ns
+    first = window_gain(15e-9, 25e-9)
+    low = window_gain(45e-9, 60e-9)
+    high = window_gain(80e-9, 90e-9)
+    return {
+        "gain_first_db": first,
+        "gain_low_db": low,
+        "gain_high_db": high,
+        "step_db": gain_step_db(high, low),
+        "return_db": high - first,
+        "out_dc_return_mv": 1e3 * (window_level(80e-9, 90e-9) - window_level(15e-9, 25e-9)),
+    }
+
+
+def post_linearity(run_dir, frequency=2.45e9):
+    levels = sorted(run_dir.glob("level_*.txt"))
+    if len(levels) < 2:
+        raise MeasureError(f"{run_dir}: fewer than two level files")
+    powers, gains = [], []
+    for path in levels:
+        table = read_table(path)
+        time = column(table, "time")
+        t_stop = time[-1]
+        t_start = t_stop - 4e-9
+        out = tone_amplitude(time, column(table, "v(out)"), frequency, t_start, t_stop)
+        port = tone_amplitude(time, column(table, "v(port)"), frequency, t_start, t_stop)
+        powers.append(float(path.stem.split("_", 1)[1].replace("m", "-")))
+        gains.append(20.0 * math.log10(out / port))
+    return {"p1db_dbm": p1db_dbm(powers, gains)}
+
+
+POSTS = {
+    "ac": post_ac,
+    "noise": post_noise,
+    "sp": post_sp,
+    "tran": post_tran,
+    "linearity": post_linearity,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in POSTS:
+        print(f"usage: python -m lichen.measure {{{'|'.join(POSTS)}}} [RUN_DIR]", file=sys.stderr)
+        return 2
+    run_dir = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = POSTS[argv[0]](run_dir)
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

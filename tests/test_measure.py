@@ -1,0 +1,229 @@
+# Bench measurement tests
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from lichen import measure
+from lichen.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = 2.45e9
+
+
+def write_touchstone(path, frequencies, s):
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequencies, unit="hz"), s=s, z0=50)
+    network.write_touchstone(str(path.with_suffix("")))
+    return path
+
+
+def attenuator_s(loss_db, points):
+    """S-parameters of a matched, reciprocal attenuator."""
+    through = 10 ** (-loss_db / 20)
+    s = np.zeros((points, 2, 2), dtype=complex)
+    s[:, 0, 1] = s[:, 1, 0] = through
+    return s
+
+
+# Noise figure
+
+def test_noise_figure_of_attenuator_equals_its_loss():
+    # a matched 6 dB attenuator at 290 K, referred to its input, adds (L - 1) 4kTR
+    loss = 10 ** (6.0 / 10)
+    added = (loss - 1) * 4 * measure.BOLTZMANN * 290 * 50
+    assert measure.noise_figure_db(added) == pytest.approx(6.0, abs=1e-9)
+
+
+def test_noise_figure_of_noiseless_network_is_zero():
+    assert measure.noise_figure_db(0.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_noise_figure_catches_factor_of_two_in_noise():
+    base = 4 * measure.BOLTZMANN * 290 * 50
+    assert measure.noise_figure_db(2 * base) == pytest.approx(10 * math.log10(3), abs=1e-9)
+    assert measure.noise_figure_db(base) == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_negative_noise_fails():
+    with pytest.raises(MeasureError):
+        measure.noise_figure_db(-1e-20)
+
+
+def test_noise_share_of_everything_is_the_whole_excess():
+    assert measure.share_noise_figure_db(2.0, 1.0) == pytest.approx(10 * math.log10(2))
+    assert measure.share_noise_figure_db(2.0, 0.0) == pytest.approx(0.0)
+    assert measure.share_noise_figure_db(2.0, 0.5) == pytest.approx(10 * math.log10(2 / 1.5))
+    with pytest.raises(MeasureError):
+        measure.share_noise_figure_db(2.0, 1.5)
+
+
+# Gain and step
+
+def test_gain_of_known_divider():
+    # a 2:1 divider seen from its top node has gain 0.5 from top to middle
+    assert measure.gain_db(0.5, 1.0) == pytest.approx(-6.0206, abs=1e-4)
+    assert measure.gain_db(1.0, 0.5) == pytest.approx(6.0206, abs=1e-4)
+    assert measure.gain_db(-2j, 1.0) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_gain_step_sign():
+    assert measure.gain_step_db(17.0, 6.0) == pytest.approx(11.0)
+    assert measure.gain_step_db(6.0, 17.0) == pytest.approx(-11.0)
+
+
+def test_zero_port_voltage_fails():
+    with pytest.raises(MeasureError):
+        measure.gain_db(1.0, 0.0)
+
+
+# Worst-case picks
+
+@pytest.mark.parametrize("values", [[3.0, 1.0, 2.0], [1.0, 2.0, 3.0], [2.0, 3.0, 1.0]])
+def test_worst_against_min_is_least_in_any_order(values):
+    assert measure.worst(values, "min") == 1.0
+
+
+@pytest.mark.parametrize("values", [[-7.5, -12.0], [-12.0, -7.5]])
+def test_worst_against_max_is_greatest_in_any_order(values):
+    assert measure.worst(values, "max") == -7.5
+
+
+def test_worst_refuses_nan_and_empty():
+    with pytest.raises(MeasureError):
+        measure.worst([1.0, float("nan")], "max")
+    with pytest.raises(MeasureError):
+        measure.worst([], "min")
+    with pytest.raises(MeasureError):
+        measure.worst([1.0], "mean")
+
+
+# Rollett K and Delta
+
+def test_matched_attenuator_k_and_delta(tmp_path):
+    # for S11 = S22 = 0 and S12 = S21 = t, K = (1 + t^4) / (2 t^2) and Delta = t^2
+    frequencies = np.linspace(0.1e9, 10e9, 21)
+    path = write_touchstone(tmp_path / "att.s2p", frequencies, attenuator_s(6.0, 21))
+    network = measure.read_touchstone(path)
+    t = 10 ** (-6.0 / 20)
+    k_min, delta_max = measure.rollett(network)
+    assert k_min == pytest.approx((1 + t**4) / (2 * t**2), rel=1e-6)
+    assert delta_max == pytest.approx(t**2, rel=1e-6)
+    assert k_min > 1 and delta_max < 1
+
+
+def test_rollett_picks_worst_frequency_in_both_orders(tmp_path):
+    frequencies = np.linspace(0.1e9, 10e9, 2)
+    for losses in ([3.0, 10.0], [10.0, 3.0]):
+        s = np.concatenate([attenuator_s(loss, 1) for loss in losses])
+        path = write_touchstone(tmp_path / "two.s2p", frequencies, s)
+        k_min, delta_max = measure.rollett(measure.read_touchstone(path))
+        t = 10 ** (-3.0 / 20)
+        assert k_min == pytest.approx((1 + t**4) / (2 * t**2), rel=1e-6)
+        assert delta_max == pytest.approx(t**2, rel=1e-6)
+
+
+def test_active_unstable_two_port_has_k_below_one(tmp_path):
+    # a gain block with strong feedback: S21 = 10, S12 = 0.5, S11 = S22 = 0.5
+    frequencies = np.array([1e9, 2e9])
+    s = np.zeros((2, 2, 2), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = 0.5
+    s[:, 1, 0] = 10
+    s[:, 0, 1] = 0.5
+    k_min, delta_max = measure.rollett(measure.read_touchstone(
+        write_touchstone(tmp_path / "bad.s2p", frequencies, s)))
+    delta = abs(0.25 - 5.0)
+    assert delta_max == pytest.approx(delta)
+    assert k_min == pytest.approx((1 - 0.25 - 0.25 + delta**2) / (2 * 5.0))
+
+
+def test_s11_worst_in_band_in_both_orders(tmp_path):
+    frequencies = np.array([2.40e9, 2.44e9, 2.48e9, 3.0e9])
+    for reflections in ([0.1, 0.4, 0.2, 0.9], [0.4, 0.1, 0.2, 0.9]):
+        s = np.zeros((4, 2, 2), dtype=complex)
+        s[:, 0, 0] = reflections
+        s[:, 1, 0] = 1.0
+        network = measure.read_touchstone(write_touchstone(tmp_path / "m.s2p", frequencies, s))
+        assert measure.s11_worst_db(network) == pytest.approx(20 * math.log10(0.4))
+
+
+def test_missing_touchstone_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        measure.read_touchstone(tmp_path / "none.s2p")
+
+
+def test_garbled_touchstone_fails():
+    with pytest.raises(MeasureError):
+        measure.read_touchstone(CASES / "garbled.s2p")
+
+
+# Tone amplitude
+
+def test_tone_on_ramp_has_known_amplitude():
+    time = np.arange(0, 40e-9, 2e-12)
+    ramp = 0.3 + 4e6 * time
+    value = ramp + 7e-3 * np.sin(2 * np.pi * FREQUENCY * time + 0.7)
+    amplitude = measure.tone_amplitude(time, value, FREQUENCY, 20e-9, 35e-9)
+    assert amplitude == pytest.approx(7e-3, rel=0.01)
+
+
+def test_tone_amplitude_is_not_peak_to_peak():
+    time = np.arange(0, 20e-9, 1e-12)
+    value = 2e-3 * np.cos(2 * np.pi * FREQUENCY * time)
+    assert measure.tone_amplitude(time, value, FREQUENCY, 2e-9, 18e-9) == pytest.approx(2e-3, rel=0.005)
+
+
+def test_tone_window_outside_waveform_fails():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(time, np.zeros_like(time), FREQUENCY, 5e-9, 20e-9)
+
+
+# Compression
+
+def test_p1db_of_known_soft_limiter():
+    powers = np.arange(-40.0, -4.0, 2.0)
+    # gain falls 0.5 dB per dB above -24 dBm, so 1 dB of compression sits at -22 dBm
+    gains = 17.0 - np.clip(powers + 24.0, 0, None) * 0.5
+    assert measure.p1db_dbm(powers, gains) == pytest.approx(-22.0, abs=1e-9)
+    shuffled = np.random.default_rng(1).permutation(len(powers))
+    assert measure.p1db_dbm(powers[shuffled], gains[shuffled]) == pytest.approx(-22.0, abs=1e-9)
+
+
+def test_p1db_needs_compression():
+    with pytest.raises(MeasureError):
+        measure.p1db_dbm([-40, -30], [17.0, 16.9])
+
+
+def test_available_power_to_emf():
+    # 0 dBm available from 50 ohm is 0.316 V peak across a matched load, so 0.632 V of EMF
+    assert measure.dbm_to_emf_peak(0.0) == pytest.approx(0.6325, abs=1e-4)
+
+
+# Result files
+
+def test_read_table_complex_and_real():
+    table = measure.read_table(CASES / "ac_case" / "ac_high.txt")
+    assert np.iscomplexobj(table["v(out)"])
+    assert table["frequency"].dtype == float
+    figures = measure.post_ac(CASES / "ac_case")
+    assert figures["gain_high_db"] == pytest.approx(20 * math.log10(5.0), abs=1e-6)
+    assert figures["gain_low_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-6)
+    assert figures["step_db"] == pytest.approx(20 * math.log10(5.0 / 1.5), abs=1e-6)
+
+
+def test_missing_result_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        measure.post_noise(tmp_path)
+
+
+def test_garbled_result_fails():
+    with pytest.raises(MeasureError, match="unparsed"):
+        measure.read_table(CASES / "garbled.txt")
+
+
+def test_cli_fails_on_missing_run(tmp_path, capsys):
+    assert measure.main(["sp", str(tmp_path)]) == 1
+    assert "measure error" in capsys.readouterr().err
