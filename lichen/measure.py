@@ -161,13 +161,8 @@ def rollett(network, f_min=STABILITY_BAND_HZ[0], f_max=STABILITY_BAND_HZ[1]):
 
 # Tone amplitude
 
-def tone_amplitude(time, value, frequency, t_start, t_stop):
-    """Amplitude of a tone over the whole cycles that fit from t_start to t_stop.
-
-    The waveform is resampled on a uniform grid, a straight line is fitted and
-    removed so a settling DC level does not leak in, and the amplitude is taken
-    by a quadrature DFT at the tone frequency.
-    """
+def whole_cycles(time, value, frequency, t_start, t_stop):
+    """The waveform resampled uniformly over the whole cycles from t_start on."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.shape != value.shape or time.size < 8:
@@ -183,7 +178,22 @@ def tone_amplitude(time, value, frequency, t_start, t_stop):
 
     points = 64 * cycles
     grid = t_start + np.arange(points) * (t_end - t_start) / points
-    samples = np.interp(grid, time, value)
+    return grid, np.interp(grid, time, value)
+
+
+def dc_level(time, value, frequency, t_start, t_stop):
+    """Mean of a waveform over the whole tone cycles in the window."""
+    return float(np.mean(whole_cycles(time, value, frequency, t_start, t_stop)[1]))
+
+
+def tone_amplitude(time, value, frequency, t_start, t_stop):
+    """Amplitude of a tone over the whole cycles that fit from t_start to t_stop.
+
+    The waveform is resampled on a uniform grid, a straight line is fitted and
+    removed so a settling DC level does not leak in, and the amplitude is taken
+    by a quadrature DFT at the tone frequency.
+    """
+    grid, samples = whole_cycles(time, value, frequency, t_start, t_stop)
 
     slope, offset = np.polyfit(grid - t_start, samples, 1)
     samples = samples - (offset + slope * (grid - t_start))
@@ -271,10 +281,6 @@ def post_tran(run_dir, frequency=2.45e9):
         return 20.0 * math.log10(tone_amplitude(time, out, frequency, t_start, t_stop)
                                  / tone_amplitude(time, port, frequency, t_start, t_stop))
 
-    def window_level(t_start, t_stop):
-        mask = (time >= t_start) & (time <= t_stop)
-        return float(np.mean(out[mask]))
-
     # measure 20 ns after each pin change at 25 ns and 60 ns
     first = window_gain(15e-9, 25e-9)
     low = window_gain(45e-9, 60e-9)
@@ -285,7 +291,8 @@ def post_tran(run_dir, frequency=2.45e9):
         "gain_high_db": high,
         "step_db": gain_step_db(high, low),
         "return_db": high - first,
-        "out_dc_return_mv": 1e3 * (window_level(80e-9, 90e-9) - window_level(15e-9, 25e-9)),
+        "out_dc_return_mv": 1e3 * (dc_level(time, out, frequency, 80e-9, 90e-9)
+                                   - dc_level(time, out, frequency, 15e-9, 25e-9)),
     }
 
 

@@ -227,3 +227,56 @@ def test_garbled_result_fails():
 def test_cli_fails_on_missing_run(tmp_path, capsys):
     assert measure.main(["sp", str(tmp_path)]) == 1
     assert "measure error" in capsys.readouterr().err
+
+
+# Bench post-processing on written waveforms
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(f"{name:>16}" for name in names)]
+    lines += [" ".join(f"{value:16.8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_tran_post_reads_both_ranges(tmp_path):
+    # out is 7 times the port (16.90 dB) except from 25 to 60 ns, where it is 2 times (6.02 dB),
+    # and the low-range window rides a settling ramp
+    time = np.arange(0, 90e-9, 4e-12)
+    port = 3e-3 * np.sin(2 * np.pi * FREQUENCY * time)
+    low = (time > 25e-9) & (time < 60e-9)
+    gain = np.where(low, 2.0, 7.0)
+    out = 0.55 + gain * port + np.where(low, 1e6 * (time - 25e-9), 0.0)
+    write_table(tmp_path / "tran.txt", {"time": time, "v(out)": out, "v(port)": port})
+    figures = measure.post_tran(tmp_path)
+    assert figures["gain_high_db"] == pytest.approx(20 * math.log10(7), abs=0.02)
+    assert figures["gain_low_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
+    assert figures["step_db"] == pytest.approx(20 * math.log10(3.5), abs=0.03)
+    assert figures["out_dc_return_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_linearity_post_finds_compression(tmp_path):
+    # the gain is 17 dB up to -24 dBm and falls 0.5 dB per dB above it, so P1dB is -22 dBm
+    time = np.arange(0, 12e-9, 4e-12)
+    for level in (40, 30, 26, 23, 20, 18):
+        power = -float(level)
+        gain_db = 17.0 - max(0.0, power + 24.0) * 0.5
+        port = measure.dbm_to_emf_peak(power) / 2 * np.sin(2 * np.pi * FREQUENCY * time)
+        out = 10 ** (gain_db / 20) * port
+        write_table(tmp_path / f"level_m{level}.txt", {"time": time, "v(out)": out, "v(port)": port})
+    assert measure.post_linearity(tmp_path)["p1db_dbm"] == pytest.approx(-22.0, abs=0.05)
+
+
+def test_noise_post_from_known_noise(tmp_path):
+    # input-referred noise equal to the source's gives 3.01 dB; Rfeed holds a tenth of the output noise
+    source = 4 * measure.BOLTZMANN * 290 * 50
+    write_table(tmp_path / "noise.txt", {
+        "frequency": np.array([2.45e9]),
+        "inoise_spectrum": np.array([source]),
+        "onoise_spectrum": np.array([1e-16]),
+        "onoise_rfeed": np.array([1e-17]),
+    })
+    figures = measure.post_noise(tmp_path)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert figures["rfeed_share"] == pytest.approx(0.1)
+    assert figures["rfeed_nf_db"] == pytest.approx(10 * math.log10(2 / 1.9), abs=1e-6)
