@@ -24,6 +24,9 @@ XRL3 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
 XRL4 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
 
 * wire load estimates
+CWRFIN rfin vss 15f
+CWDEG deg vss 15f
+CWVCAS vcas vss 5f
 CWGATE gate vss 20f
 CWCASC casc vss 15f
 CWLOAD load vss 15f

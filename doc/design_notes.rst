@@ -56,16 +56,16 @@ starting point of the plan is 0.15 dB worse at chi_d = 0.
 
 These are the input-network terms alone. Rfeed, the cascodes, the idle M3,
 the load and the buffer add to them in the transistor .noise run of the noise
-bench, which reads 2.88 dB at tt (F - 1 = 0.94). A copy of that tt deck that
+bench, which reads 2.90 dB at tt (F - 1 = 0.95). A copy of that tt deck that
 prints every device's share of the output noise gives this split of F - 1:
 
 =====================================  =======
 Source                                 F - 1
 =====================================  =======
-cascode M2                             0.244
-input device M1                        0.210
+cascode M2                             0.245
+input device M1                        0.216
 loss of Lg                             0.166
-follower M5 and sink M6                0.193
+follower M5 and sink M6                0.195
 load RL                                0.073
 idle M3                                0.024
 Ls, Rb and Rfeed together              0.027
@@ -74,8 +74,8 @@ Ls, Rb and Rfeed together              0.027
 The cascode's share is large because the casc node carries the idle M3's
 channel and drain (about 1.5 pF), so much of M2's noise current reaches the
 load. The load was raised from 95 to 120 ohm to shrink the buffer's share,
-which took the noise figure from 3.02 to 2.88 dB at tt and the gain to
-17.05 dB.
+which took the noise figure from 3.02 to 2.88 dB at tt and the gain from
+15.9 to 17.05 dB, before the stage had wire loads on rfin and deg.
 
 The coils follow from the chosen device. Lg + Ls resonates with Cin in series
 with Cb. The real part of the input grows more slowly with Ls than wT Ls
@@ -83,6 +83,26 @@ predicts (about 33 ohm per nH at tt against 90 ohm per nH from gm/Cgs),
 because part of the gate current goes through Cgd, so Ls was set by
 simulation for S11 below -12 dB rather than for an exact match, which keeps
 the gain higher.
+
+First cut against the budgets
+-----------------------------
+
+The first transistor cut is compared here with the plan's budgets at tt. The
+figures are from ``signoff run signoff/lichen_rx.toml`` on the schematic
+(``runs/signoff_schematic.md``). Every locked row is met except model_nf,
+whose model is not built yet.
+
+=============================  =============  =====================  ===========================
+Figure                         Budget         First cut, tt          Difference
+=============================  =============  =====================  ===========================
+Gain, high range               17 dB          17.22 dB               met
+Gain step                      11 dB          9.39 dB                1.6 dB short
+Noise figure                   2.2 dB         2.90 dB                0.7 dB over
+S11, worst of the band         -12 dB         -15.3 dB high range,   0.1 dB short in the low
+                                              -11.9 dB low range     range
+Supply current                 8.5 mA         8.25 mA high range,    0.37 mA over in the low
+                                              8.87 mA low range      range
+=============================  =============  =====================  ===========================
 
 Design failures
 ---------------
@@ -109,7 +129,7 @@ Step at the output smaller than the split
    specification's 8 dB. In the low-gain range casc swings less, so M1 shows
    less Miller capacitance and the gate sees 0.8 dB more of the port voltage,
    and M1 carries about 10 % more current (below). M3 is now 1000 um, 3.3
-   times M2, and the step is 9.4 to 9.5 dB over corners.
+   times M2, and the step is 9.39 to 9.47 dB over corners.
 
 vcas was a poor RF ground
    The idle M3 couples about 1.5 pF of casc onto vcas. With the first 3.2 pF

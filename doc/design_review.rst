@@ -23,10 +23,11 @@ case C1.
      - high
      - M3's gate stays on vcas in both ranges, and the PMOS switch MS in its
        drain selects the range. M3 is 3.3 times M2 and vcas carries 20 pF.
-     - Block bench ``benches/steer_split.sp`` at ss_cold: step 10.9 dB at the
-       split (``runs/steer_split_ss_cold.txt``). Rows gain_step (9.43 to
-       9.53 dB), function (9.22 to 9.52 dB) and gain_step_mismatch at every
-       corner (``runs/signoff_schematic.md``).
+     - Block bench ``benches/steer_split.sp`` at ss_cold: M2 keeps 0.63 of
+       the signal current in the high range and 0.18 in the low range, a
+       10.8 dB split (``runs/steer_split_ss_cold.txt``). Rows gain_step
+       (9.39 to 9.47 dB), function (9.19 to 9.46 dB) at every corner and
+       gain_step_mismatch (``runs/signoff_schematic.md``).
    * - R2
      - A 50 ohm port on out keeps its resistance in the operating point and
        biases the follower at several times its current.

@@ -18,15 +18,15 @@ Every figure below is from the schematic netlists (transistors with estimated wi
 
 | Figure | tt | Worst | Limit | View |
 |---|---|---|---|---|
-| Gain, port to mixer gate, 2.45 GHz, high range | 17.05 dB | 15.42 dB (ss) | at least 11 dB | schematic |
-| Gain step, low range below high | 9.43 dB | 9.35 to 9.57 dB | 8 to 14 dB | schematic |
-| Noise figure, 2.45 GHz, high range | 2.88 dB | 4.01 dB (ss) | at most 4.5 dB (3.0 dB at tt, stretch) | schematic |
-| S11, 2.40 to 2.48 GHz, worst range | -11.72 dB | -11.25 dB (ss, low range) | at most -7 dB | schematic |
-| Rollett K, 0.1 to 10 GHz, least | 326 | 193 (ff) | above 1 | schematic |
+| Gain, port to mixer gate, 2.45 GHz, high range | 17.22 dB | 15.61 dB (ss) | at least 11 dB | schematic |
+| Gain step, low range below high | 9.39 dB | 9.30 to 9.52 dB | 8 to 14 dB | schematic |
+| Noise figure, 2.45 GHz, high range | 2.90 dB | 4.03 dB (ss) | at most 4.5 dB (3.0 dB at tt, stretch) | schematic |
+| S11, 2.40 to 2.48 GHz, worst range | -11.93 dB | -11.47 dB (ss, low range) | at most -7 dB | schematic |
+| Rollett K, 0.1 to 10 GHz, least | 328 | 194 (ff) | above 1 | schematic |
 | Rollett abs(Delta), 0.1 to 10 GHz, greatest | 0.31 | 0.35 (ss) | below 1 | schematic |
 | Supply current, high and low range | 8.25 and 8.87 mA | 9.32 mA (mismatch) | at most 9.5 mA at tt | schematic |
-| Transient gain of a -40 dBm tone, high range | 17.01 dB | | at least 11 dB at tt | schematic |
-| Transient gain step after the pin switches | 9.32 dB | 9.22 dB (ss) | 8 to 14 dB | schematic |
+| Transient gain of a -40 dBm tone, high range | 17.18 dB | | at least 11 dB at tt | schematic |
+| Transient gain step after the pin switches | 9.27 dB | 9.19 dB (ss) | 8 to 14 dB | schematic |
 | Input 1 dB compression, high range | -13.4 dBm | | at least -20 dBm at tt, stretch | schematic |
 | Supply current after a supply ramp from zero | 8.25 mA | 8.14 to 8.37 mA | 7 to 9.5 mA (own row) | schematic |
 | Model noise figure against .noise | | | within 0.5 dB | not built yet |
