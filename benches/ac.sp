@@ -1,5 +1,6 @@
 Lichen-RX gain at 2.45 GHz
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../design/lna_core.spice
 .include ../design/lna_stage.spice
 .include ../design/lna_steer.spice
 .include ../design/lna_bias.spice

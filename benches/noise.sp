@@ -1,5 +1,6 @@
 Lichen-RX noise figure at 2.45 GHz
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../design/lna_core.spice
 .include ../design/lna_stage.spice
 .include ../design/lna_steer.spice
 .include ../design/lna_bias.spice
@@ -23,7 +24,7 @@ set wr_vecnames
 
 noise v(out) Vsource lin 1 2.45g 2.45g 1
 setplot noise1
-let onoise_rfeed = onoise_r.xdut.xbias.xrfeed.rbody + onoise_r.xdut.xbias.xrfeed.rhead
+let onoise_rfeed = onoise_r.xdut.xcore.xbias.xrfeed.rbody + onoise_r.xdut.xcore.xbias.xrfeed.rhead
 wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rfeed
 .endc
 .end

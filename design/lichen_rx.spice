@@ -1,15 +1,10 @@
 * Lichen-RX top cell
 .subckt lichen_rx rfin deg out lowgain iref vdd vss
 
-xstage rfin gate deg casc vcas load vdd vss lna_stage
-xsteer casc vcas lowgain vdd vss lna_steer
-xbias iref gate vcas vbuf vsink vdd vss lna_bias
+xcore rfin deg load lowgain iref vbuf vsink vdd vss lna_core
 xbuffer load vbuf vsink out vdd vss lna_buffer
 
-* wire load estimates between blocks
-CWTGATE gate vss 10f
-CWTCASC casc vss 20f
-CWTVCAS vcas vss 20f
+* wire load estimates between the core, the buffer and the pins
 CWTLOAD load vss 20f
 CWTVBUF vbuf vss 10f
 CWTVSINK vsink vss 10f

@@ -17,8 +17,10 @@ XRS2 nsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 XRS3 nsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 
 * gate feed
-* 40 x 40 um of MIM is 3.2 pF, so the mirror's noise is shorted at 2.45 GHz
-XCG iref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 3.2 pF, so the mirror's noise is shorted at 2.45 GHz
+* two units of 28.2 x 28.2 um
+XCG1 iref vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
+XCG2 iref vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
 * 25 kohm, far above the gate's RF impedance, so it adds under 0.02 dB of NF
 XRFEED iref gate vss sky130_fd_pr__res_high_po w=0.69 l=52
 
@@ -62,7 +64,18 @@ XRC nrep vss vss sky130_fd_pr__res_high_po w=0.69 l=11.6
 * 20 pF, the RF ground of M2 and M3
 * The idle M3's channel couples about 1.5 pF of casc onto vcas. With 3.2 pF here
 * vcas followed casc by 30 % and the gain fell 0.7 dB.
-XCV vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* eleven units of 30 x 30 um
+XCV1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV6 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV7 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV8 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV9 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV10 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV11 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * start-up
 * The reference loop through vcas has a zero-current state. If vcas is
@@ -75,7 +88,7 @@ XMSU vdd iref vcas vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1
 * one M6 finger at 50 uA, so M6 carries 2.0 mA
 XMS vsink vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1
 + ad={1*2*0.29} as={1*2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* 30 x 30 um, 1.8 pF
+* one unit of 30 x 30 um, 1.8 pF
 XCS vsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * follower replica
@@ -84,21 +97,7 @@ XMR vbuf vbuf nlevel vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad={1*2*0.29} as={1*2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 * 12 kohm sets out at 0.55 V at tt, the most that leaves vbuf headroom at ss_cold
 XRL nlevel vss vss sky130_fd_pr__res_high_po w=0.69 l=24.5
-* 30 x 30 um, 1.8 pF
+* one unit of 30 x 30 um, 1.8 pF
 XCB vbuf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wire load estimates
-CWIREF iref vss 10f
-CWGATE gate vss 20f
-CWVCAS vcas vss 20f
-CWVBUF vbuf vss 10f
-CWVSINK vsink vss 10f
-CWVDD vdd vss 10f
-CWNMIR nmir vss 2f
-CWNSRC nsrc vss 3f
-CWNCOPY ncopy vss 2f
-CWNCS ncs vss 3f
-CWPREF pref vss 15f
-CWNREP nrep vss 3f
-CWNLEVEL nlevel vss 3f
 .ends lna_bias

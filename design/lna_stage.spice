@@ -2,8 +2,14 @@
 .subckt lna_stage rfin gate deg casc vcas load vdd vss
 
 * input DC block
-* 70 x 70 um of MIM is 9.8 pF, 12 times Cin, so it shifts the match little
-XCB rfin gate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* 9.9 pF, 12 times Cin, so it shifts the match little
+* six units of 28.5 x 28.5 um
+XCB1 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB2 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB3 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB4 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB5 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB6 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 
 * input device
 * 60 fingers of 9 um, each the size of MB1, so 100 uA of iref sets 6.0 mA.
@@ -23,11 +29,4 @@ XRL2 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
 XRL3 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
 XRL4 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
 
-* wire load estimates
-CWRFIN rfin vss 15f
-CWDEG deg vss 15f
-CWVCAS vcas vss 5f
-CWGATE gate vss 20f
-CWCASC casc vss 15f
-CWLOAD load vss 15f
 .ends lna_stage

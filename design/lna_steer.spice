@@ -34,13 +34,4 @@ XMN3 switch_gate lowgain_buffered vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=
 XMP3 switch_gate lowgain_buffered vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4
 + ad={2*4*0.29} as={3*4*0.29} pd={4*(4+0.29)} ps={6*(4+0.29)}
 
-* wire load estimates
-CWCASC casc vss 10f
-CWVCAS vcas vss 10f
-CWLOWGAIN lowgain vss 5f
-CWVDD vdd vss 10f
-CWDUMP dump vss 10f
-CWLOWGAIN_INVERTED lowgain_inverted vss 2f
-CWLOWGAIN_BUFFERED lowgain_buffered vss 3f
-CWSWITCH_GATE switch_gate vss 5f
 .ends lna_steer
