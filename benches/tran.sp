@@ -12,15 +12,24 @@ Lichen-RX tone through a range change
 Vsource source 0 sin(0 6.3246m 2.45g)
 Rsource source port 50
 
-* low-gain range from 25 ns to 60 ns
-Vpin pin 0 pwl(0 0 25n 0 25.1n {vdd} 60n {vdd} 60.1n 0)
+* low-gain range from 25 ns to 60 ns, or from the start with held=1
+.param held=0
+Vpin pin 0 pwl(0 {held*vdd} 25n {held*vdd} 25.1n {vdd} 60n {vdd} 60.1n 0)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(port)
+
+* both changes
 tran 2p 90n 0 4p
 wrdata tran.txt v(out) v(port)
+
+* low range held from the operating point, for its settled levels
+alterparam held=1
+reset
+tran 2p 25n 0 4p
+wrdata tran_low_settled.txt v(out) v(port)
 .endc
 .end

@@ -271,28 +271,63 @@ def post_sp(run_dir):
     return {"s11_db": s11_worst_db(matching), "k_min": k_min, "delta_max": delta_max}
 
 
+RANGE_EDGES_S = (25e-9, 60e-9)
+SETTLE_DELAY_S = 20e-9
+SETTLE_HALF_WINDOW_S = 2e-9
+
+
+def settling_error(time, out, port, frequency, edge, settled_dc, settled_gain_db):
+    """Output DC in mV and gain in dB, 20 ns after an edge, less their settled values.
+
+    Both are taken over the whole tone cycles in a window centred 20 ns after the edge.
+    """
+    t_start = edge + SETTLE_DELAY_S - SETTLE_HALF_WINDOW_S
+    t_stop = edge + SETTLE_DELAY_S + SETTLE_HALF_WINDOW_S
+    dc = dc_level(time, out, frequency, t_start, t_stop)
+    gain = 20.0 * math.log10(tone_amplitude(time, out, frequency, t_start, t_stop)
+                             / tone_amplitude(time, port, frequency, t_start, t_stop))
+    return 1e3 * (dc - settled_dc), gain - settled_gain_db
+
+
 def post_tran(run_dir, frequency=2.45e9):
     table = read_table(run_dir / "tran.txt")
     time = column(table, "time")
     out = column(table, "v(out)")
     port = column(table, "v(port)")
+    settled_table = read_table(run_dir / "tran_low_settled.txt")
+    settled_time = column(settled_table, "time")
+    settled_out = column(settled_table, "v(out)")
+    settled_port = column(settled_table, "v(port)")
 
-    def window_gain(t_start, t_stop):
+    def window_gain(time, out, port, t_start, t_stop):
         return 20.0 * math.log10(tone_amplitude(time, out, frequency, t_start, t_stop)
                                  / tone_amplitude(time, port, frequency, t_start, t_stop))
 
     # measure 20 ns after each pin change at 25 ns and 60 ns
-    first = window_gain(15e-9, 25e-9)
-    low = window_gain(45e-9, 60e-9)
-    high = window_gain(80e-9, 90e-9)
+    to_low, to_high = RANGE_EDGES_S
+    first = window_gain(time, out, port, 15e-9, to_low)
+    low = window_gain(time, out, port, to_low + SETTLE_DELAY_S, to_high)
+    high = window_gain(time, out, port, to_high + SETTLE_DELAY_S, 90e-9)
+
+    # settled levels: the high range before the first change, the low range from a run held there
+    high_dc = dc_level(time, out, frequency, 15e-9, to_low)
+    low_dc = dc_level(settled_time, settled_out, frequency, 15e-9, to_low)
+    low_settled = window_gain(settled_time, settled_out, settled_port, 15e-9, to_low)
+    dc_to_low, gain_to_low = settling_error(time, out, port, frequency, to_low, low_dc, low_settled)
+    dc_to_high, gain_to_high = settling_error(time, out, port, frequency, to_high, high_dc, first)
+
     return {
         "gain_first_db": first,
         "gain_low_db": low,
         "gain_high_db": high,
         "step_db": gain_step_db(high, low),
-        "return_db": high - first,
-        "out_dc_return_mv": 1e3 * (dc_level(time, out, frequency, 80e-9, 90e-9)
-                                   - dc_level(time, out, frequency, 15e-9, 25e-9)),
+        "gain_low_settled_db": low_settled,
+        "out_settle_to_low_mv": dc_to_low,
+        "out_settle_to_high_mv": dc_to_high,
+        "gain_settle_to_low_db": gain_to_low,
+        "gain_settle_to_high_db": gain_to_high,
+        "out_settle_mv": worst([abs(dc_to_low), abs(dc_to_high)], "max"),
+        "gain_settle_db": worst([abs(gain_to_low), abs(gain_to_high)], "max"),
     }
 
 

@@ -239,20 +239,70 @@ def write_table(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_tran_post_reads_both_ranges(tmp_path):
-    # out is 7 times the port (16.90 dB) except from 25 to 60 ns, where it is 2 times (6.02 dB),
-    # and the low-range window rides a settling ramp
+def write_tran(folder, out_offset=lambda time: 0.0 * time, low_gain=2.0, settled_low_gain=2.0):
+    # out is 7 times the port (16.90 dB) except from 25 to 60 ns, where it is low_gain times;
+    # the held low-range run is settled_low_gain times, both at 0.55 V
     time = np.arange(0, 90e-9, 4e-12)
     port = 3e-3 * np.sin(2 * np.pi * FREQUENCY * time)
     low = (time > 25e-9) & (time < 60e-9)
-    gain = np.where(low, 2.0, 7.0)
-    out = 0.55 + gain * port + np.where(low, 1e6 * (time - 25e-9), 0.0)
-    write_table(tmp_path / "tran.txt", {"time": time, "v(out)": out, "v(port)": port})
+    gain = np.where(low, low_gain, 7.0)
+    out = 0.55 + gain * port + out_offset(time)
+    write_table(folder / "tran.txt", {"time": time, "v(out)": out, "v(port)": port})
+    held = time <= 25e-9
+    write_table(folder / "tran_low_settled.txt", {
+        "time": time[held],
+        "v(out)": 0.55 + settled_low_gain * port[held],
+        "v(port)": port[held],
+    })
+
+
+def test_tran_post_reads_both_ranges(tmp_path):
+    # the low-range window rides a settling ramp
+    write_tran(tmp_path, lambda time: np.where((time > 25e-9) & (time < 60e-9), 1e6 * (time - 25e-9), 0.0))
     figures = measure.post_tran(tmp_path)
     assert figures["gain_high_db"] == pytest.approx(20 * math.log10(7), abs=0.02)
     assert figures["gain_low_db"] == pytest.approx(20 * math.log10(2), abs=0.02)
     assert figures["step_db"] == pytest.approx(20 * math.log10(3.5), abs=0.03)
-    assert figures["out_dc_return_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["gain_settle_db"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_tran_settling_of_known_decay(tmp_path):
+    # out jumps +40 mV at 25 ns and -40 mV at 60 ns, each decaying with 10 ns,
+    # so 20 ns after each edge it is 40 exp(-2) = 5.41 mV off, with the edge's sign
+    def offset(time):
+        after_low = np.where(time > 25e-9, 0.04 * np.exp(-(time - 25e-9) / 10e-9), 0.0)
+        after_high = np.where(time > 60e-9, -0.04 * np.exp(-(time - 60e-9) / 10e-9), 0.0)
+        return np.where(time < 60e-9, after_low, after_high)
+
+    write_tran(tmp_path, offset)
+    figures = measure.post_tran(tmp_path)
+    expected = 40 * math.exp(-2)
+    assert figures["out_settle_to_low_mv"] == pytest.approx(expected, rel=0.03)
+    assert figures["out_settle_to_high_mv"] == pytest.approx(-expected, rel=0.03)
+    assert figures["out_settle_mv"] == pytest.approx(expected, rel=0.03)
+
+
+def test_tran_settling_picks_worst_edge_in_both_orders(tmp_path):
+    # 10 mV left after one edge and 2 mV after the other, each way round
+    for first, second in ((0.010, 0.002), (0.002, 0.010)):
+        write_tran(tmp_path, lambda time: np.where(time > 60e-9, second, np.where(time > 25e-9, first, 0.0)))
+        figures = measure.post_tran(tmp_path)
+        assert figures["out_settle_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_tran_gain_settling_against_held_run(tmp_path):
+    # the low range reads 2 times after the change but settles at 2.5 times, 1.94 dB above
+    write_tran(tmp_path, low_gain=2.0, settled_low_gain=2.5)
+    figures = measure.post_tran(tmp_path)
+    assert figures["gain_settle_to_low_db"] == pytest.approx(-20 * math.log10(1.25), abs=0.02)
+    assert figures["gain_settle_db"] == pytest.approx(20 * math.log10(1.25), abs=0.02)
+
+
+def test_tran_without_held_run_fails(tmp_path):
+    write_tran(tmp_path)
+    (tmp_path / "tran_low_settled.txt").unlink()
+    with pytest.raises(MeasureError):
+        measure.post_tran(tmp_path)
 
 
 def test_linearity_post_finds_compression(tmp_path):
