@@ -30,7 +30,7 @@ bench: venv
 	@test "$(VIEW)" = sch || { echo "VIEW=$(VIEW): the extracted core is not built yet, so only VIEW=sch runs"; exit 2; }
 	signoff sim $(CONFIG) sp --corner $(CORNER) --at lowgain=$(LOWGAIN)
 	signoff sim $(CONFIG) ac --corner $(CORNER)
-	signoff sim $(CONFIG) noise --corner $(CORNER) --at lowgain=$(LOWGAIN)
+	signoff sim $(CONFIG) noise --corner $(CORNER)
 
 # Unit tests, sign-off and the open list
 test: pytest signoff

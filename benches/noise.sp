@@ -8,8 +8,7 @@ Lichen-RX noise figure at 2.45 GHz
 .include coils.spice
 .include fixture.spice
 
-* high-gain range unless lowgain is set; noiseless source, so only the
-* amplifier is referred to the input
+* noiseless source, so only the amplifier is referred to the input
 .param lowgain=0
 Vpin pin 0 {lowgain*vdd}
 Vsource source 0 dc 0 ac 1
@@ -21,9 +20,14 @@ set sqrnoise
 set wr_singlescale
 set wr_vecnames
 
+* high-gain range, the judged figure
 noise v(out) Vsource lin 1 2.45g 2.45g 1
-setplot noise1
-let onoise_rfeed = onoise_r.xdut.xbias.xrfeed.rbody + onoise_r.xdut.xbias.xrfeed.rhead
-wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rfeed
+wrdata noise.txt inoise_spectrum onoise_spectrum
+
+* low-gain range, printed only
+alterparam lowgain=1
+reset
+noise v(out) Vsource lin 1 2.45g 2.45g 1
+wrdata noise_low.txt inoise_spectrum onoise_spectrum
 .endc
 .end

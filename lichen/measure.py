@@ -250,18 +250,24 @@ def post_ac(run_dir):
 
 
 def post_noise(run_dir):
-    table = read_table(run_dir / "noise.txt")
+    figures = {}
+    for name, path in (("nf_db", "noise.txt"), ("nf_low_db", "noise_low.txt")):
+        table = read_table(run_dir / path)
+        if float(column(table, "onoise_spectrum")[0]) <= 0:
+            raise MeasureError(f"{path}: output noise is not positive")
+        figures[name] = float(noise_figure_db(column(table, "inoise_spectrum"))[0])
+    return figures
+
+
+def post_rfeed(run_dir):
+    table = read_table(run_dir / "rfeed.txt")
     factor = float(noise_factor(column(table, "inoise_spectrum"))[0])
     total = float(column(table, "onoise_spectrum")[0])
     rfeed = float(column(table, "onoise_rfeed")[0])
     if total <= 0:
         raise MeasureError("output noise is not positive")
     share = rfeed / total
-    return {
-        "nf_db": 10.0 * math.log10(factor),
-        "rfeed_share": share,
-        "rfeed_nf_db": share_noise_figure_db(factor, share),
-    }
+    return {"rfeed_share": share, "rfeed_nf_db": share_noise_figure_db(factor, share)}
 
 
 def post_sp(run_dir):
@@ -351,6 +357,7 @@ def post_linearity(run_dir, frequency=2.45e9):
 POSTS = {
     "ac": post_ac,
     "noise": post_noise,
+    "rfeed": post_rfeed,
     "sp": post_sp,
     "tran": post_tran,
     "linearity": post_linearity,

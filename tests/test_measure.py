@@ -318,15 +318,38 @@ def test_linearity_post_finds_compression(tmp_path):
 
 
 def test_noise_post_from_known_noise(tmp_path):
+    # input-referred noise equal to the source's gives 3.01 dB, three times it 6.02 dB
+    source = 4 * measure.BOLTZMANN * 290 * 50
+    for name, factor in (("noise.txt", 1.0), ("noise_low.txt", 3.0)):
+        write_table(tmp_path / name, {
+            "frequency": np.array([2.45e9]),
+            "inoise_spectrum": np.array([factor * source]),
+            "onoise_spectrum": np.array([1e-16]),
+        })
+    figures = measure.post_noise(tmp_path)
+    assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+    assert figures["nf_low_db"] == pytest.approx(10 * math.log10(4), abs=1e-6)
+
+
+def test_noise_post_without_low_range_fails(tmp_path):
+    write_table(tmp_path / "noise.txt", {
+        "frequency": np.array([2.45e9]),
+        "inoise_spectrum": np.array([1e-18]),
+        "onoise_spectrum": np.array([1e-16]),
+    })
+    with pytest.raises(MeasureError):
+        measure.post_noise(tmp_path)
+
+
+def test_rfeed_post_from_known_noise(tmp_path):
     # input-referred noise equal to the source's gives 3.01 dB; Rfeed holds a tenth of the output noise
     source = 4 * measure.BOLTZMANN * 290 * 50
-    write_table(tmp_path / "noise.txt", {
+    write_table(tmp_path / "rfeed.txt", {
         "frequency": np.array([2.45e9]),
         "inoise_spectrum": np.array([source]),
         "onoise_spectrum": np.array([1e-16]),
         "onoise_rfeed": np.array([1e-17]),
     })
-    figures = measure.post_noise(tmp_path)
-    assert figures["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-6)
+    figures = measure.post_rfeed(tmp_path)
     assert figures["rfeed_share"] == pytest.approx(0.1)
     assert figures["rfeed_nf_db"] == pytest.approx(10 * math.log10(2 / 1.9), abs=1e-6)
