@@ -22,7 +22,7 @@ xls deg 0 coil l={ls}
 
 * amplifier from its blocks, mixer gate on out
 xstage rfin gate deg casc vcas load vdd 0 lna_stage
-xsteer casc vcas lowgain vdd 0 lna_steer
+xsteer casc vcas load lowgain vdd 0 lna_steer
 xbias iref gate vcas vbuf vsink vdd 0 lna_bias
 xbuffer load vbuf vsink out vdd 0 lna_buffer
 Cmix out 0 100f

@@ -2,7 +2,7 @@
 .subckt lichen_rx rfin deg out lowgain iref vdd vss
 
 xstage rfin gate deg casc vcas load vdd vss lna_stage
-xsteer casc vcas lowgain vdd vss lna_steer
+xsteer casc vcas load lowgain vdd vss lna_steer
 xbias iref gate vcas vbuf vsink vdd vss lna_bias
 xbuffer load vbuf vsink out vdd vss lna_buffer
 

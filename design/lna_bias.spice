@@ -59,10 +59,35 @@ XMC2 vcas vcas nrep vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1
 + ad={1*2.5*0.29} as={1*2.5*0.29} pd={2*(2.5+0.29)} ps={2*(2.5+0.29)}
 * 6 kohm at 50 uA puts casc near 0.3 V
 XRC nrep vss vss sky130_fd_pr__res_high_po w=0.69 l=11.6
-* 20 pF, the RF ground of M2 and M3
-* The idle M3's channel couples about 1.5 pF of casc onto vcas. With 3.2 pF here
-* vcas followed casc by 30 % and the gain fell 0.7 dB.
-XCV vcas vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 45.5 pF in 25 units of 30 x 30 um (40.2 pF with low MIM), the RF ground of
+* M2, M2B and M3. At each range change the cascode gate that turns on takes its
+* charge from here, and this generator restores vcas only over hundreds of ns,
+* so the dip is that charge over this capacitance: about 14 mV a change.
+XCV1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV6 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV7 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV8 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV9 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV10 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV11 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV12 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV13 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV14 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV15 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV16 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV17 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV18 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV19 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV20 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV21 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV22 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV23 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV24 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCV25 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * start-up
 * The reference loop through vcas has a zero-current state. If vcas is

@@ -11,10 +11,13 @@ XCB rfin gate sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 XM1 casc gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=540 nf=60
 + ad={30*9*0.29} as={31*9*0.29} pd={60*(9+0.29)} ps={62*(9+0.29)}
 
-* main cascode
-* 60 fingers of 5 um, 20 uA/um like MB2, smallest that keeps casc low
-XM2 load vcas casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=300 nf=60
-+ ad={30*5*0.29} as={31*5*0.29} pd={60*(5+0.29)} ps={62*(5+0.29)}
+* main cascode, fixed part
+* 16 fingers of 5 um. With the switched part M2B of lna_steer (44 fingers) the main
+* cascode is 60 fingers, 20 uA/um like MB2, in the high-gain range. In the low-gain
+* range M2B is off and M3 (also 44 fingers) takes its place, so casc sees the same
+* width in both ranges and the load keeps 16/60 of the signal current.
+XM2 load vcas casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16
++ ad={8*5*0.29} as={9*5*0.29} pd={16*(5+0.29)} ps={18*(5+0.29)}
 
 * load
 * four 480 ohm strips in parallel give 120 ohm, which keeps the buffer noise small

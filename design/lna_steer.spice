@@ -1,27 +1,51 @@
 * Lichen-RX gain steering
-.subckt lna_steer casc vcas lowgain vdd vss
+.subckt lna_steer casc vcas load lowgain vdd vss
 
-* dump cascode
-* 200 fingers of 5 um, 3.3 times M2. The width ratio alone would give 12.7 dB, but
-* the input sees less Miller capacitance and M1 more current in the low range,
-* which takes 3 dB back.
+* switched part of the main cascode, high range
+* 44 fingers of 5 um beside the fixed 16 of M2 in lna_stage, so the main cascode is
+* 60 fingers in the high-gain range. Its gate is on vcas in the high-gain range and
+* on vss in the low-gain range, where M3 takes its place.
+XM2B load m2bgate casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=220 nf=44
++ ad={22*5*0.29} as={23*5*0.29} pd={44*(5+0.29)} ps={46*(5+0.29)}
+
+* dump cascode, low range
+* 44 fingers of 5 um, the width of M2B, so casc sees the same cascode width, sits
+* within 30 mV of its high-range level and holds M1's current within 2 % in both
+* ranges. The load keeps 16/60 of M1's signal current, 11.5 dB by width; M3's drain
+* on vdd takes a little more current than M2B's on load, and the ac step at out is
+* 11.1 to 11.4 dB at the locked corners.
 * The drain sits on vdd and only the gate is switched, so the idle M3 is off and
-* hangs just its overlap and source junction on casc.
-XM3 vdd m3gate casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=1000 nf=200
-+ ad={100*5*0.29} as={101*5*0.29} pd={200*(5+0.29)} ps={202*(5+0.29)}
+* hangs just its overlap and source junction on casc. Its gate and its switch's
+* channel take about 0.6 pC from vcas when they turn on, a dip of 14 mV on vcas's
+* 45 pF, and M2B's as much on the way back.
+XM3 vdd m3gate casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=220 nf=44
++ ad={22*5*0.29} as={23*5*0.29} pd={44*(5+0.29)} ps={46*(5+0.29)}
 
-* gate switch to vcas, low range
-* The switch and vcas's MIM are the RF ground of M3's gate. The pfet carries it
-* where vcas is high and the nfet where vcas is low (fs, hot, low supply).
-* The pfet's n-well sits on vcas, so it has no body effect.
+* gate switches to vcas
+* Each switch and vcas's MIM are the RF ground of its cascode's gate. The pfet carries
+* it where vcas is high and the nfet where vcas is low (fs, hot, low supply).
+* The pfets' n-wells sit on vcas, so they have no body effect. The 640 um pfet holds
+* each switch at 17.7 ohm at ss_cold, within the 20 ohm budget.
+* M3's, on in the low range
 XMTN vcas switch_high m3gate vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40
 + ad={20*5*0.29} as={21*5*0.29} pd={40*(5+0.29)} ps={42*(5+0.29)}
-XMTP vcas switch_low m3gate vcas sky130_fd_pr__pfet_01v8 l=0.15 w=400 nf=80
-+ ad={40*5*0.29} as={41*5*0.29} pd={80*(5+0.29)} ps={82*(5+0.29)}
+XMTP vcas switch_low m3gate vcas sky130_fd_pr__pfet_01v8 l=0.15 w=640 nf=128
++ ad={64*5*0.29} as={65*5*0.29} pd={128*(5+0.29)} ps={130*(5+0.29)}
+* M2B's, on in the high range
+XMTN2 vcas switch_low m2bgate vss sky130_fd_pr__nfet_01v8 l=0.15 w=200 nf=40
++ ad={20*5*0.29} as={21*5*0.29} pd={40*(5+0.29)} ps={42*(5+0.29)}
+XMTP2 vcas switch_high m2bgate vcas sky130_fd_pr__pfet_01v8 l=0.15 w=640 nf=128
++ ad={64*5*0.29} as={65*5*0.29} pd={128*(5+0.29)} ps={130*(5+0.29)}
 
-* gate clamp to vss, high range
-XMOFF m3gate switch_low vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4
-+ ad={2*5*0.29} as={3*5*0.29} pd={4*(5+0.29)} ps={6*(5+0.29)}
+* gate clamps to vss
+* One small finger each: it empties its gate in a few ns, and draws little from vcas
+* for the inverter delay in which it and its gate's switch both conduct.
+* M3's, on in the high range
+XMOFF m3gate switch_low vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* M2B's, on in the low range
+XMOFF2 m2bgate switch_high vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1
++ ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * switch drive
 * input stage sized like a small gate's input, for the buf_2 that drives lowgain
@@ -36,14 +60,14 @@ XMN2 lowgain_buffered lowgain_inverted vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=
 XMP2 lowgain_buffered lowgain_inverted vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1
 + ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
-* pfet and clamp gates, low in the low range
+* switch gates, low in the low range
 * Fingers of 4 um keep both devices in the wide model bin, whose 3 um fingers fail at ff, -40 C.
 XMN3 switch_low lowgain_buffered vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
 + ad={1*4*0.29} as={2*4*0.29} pd={2*(4+0.29)} ps={4*(4+0.29)}
 XMP3 switch_low lowgain_buffered vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4
 + ad={2*4*0.29} as={3*4*0.29} pd={4*(4+0.29)} ps={6*(4+0.29)}
 
-* nfet gate, high in the low range
+* switch gates, high in the low range
 XMN4 switch_high switch_low vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2
 + ad={1*4*0.29} as={2*4*0.29} pd={2*(4+0.29)} ps={4*(4+0.29)}
 XMP4 switch_high switch_low vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4
@@ -52,9 +76,11 @@ XMP4 switch_high switch_low vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4
 * wire load estimates
 CWCASC casc vss 10f
 CWVCAS vcas vss 10f
+CWLOAD load vss 5f
 CWLOWGAIN lowgain vss 5f
 CWVDD vdd vss 10f
 CWM3GATE m3gate vss 10f
+CWM2BGATE m2bgate vss 10f
 CWLOWGAIN_INVERTED lowgain_inverted vss 2f
 CWLOWGAIN_BUFFERED lowgain_buffered vss 3f
 CWSWITCH_LOW switch_low vss 10f
