@@ -104,6 +104,73 @@ Supply current                 8.5 mA         8.25 mA high range,    0.37 mA ove
                                               8.87 mA low range      range
 =============================  =============  =====================  ===========================
 
+Range steering with a split cascode
+-----------------------------------
+
+The main cascode is split into a fixed part M2 (16 fingers of 5 um, in
+lna_stage) and a switched part M2B (44 fingers, in lna_steer, drain on load).
+The dump cascode M3 is 44 fingers too, with its drain on vdd. In the
+high-gain range M2B's gate is on vcas and M3's on vss; in the low-gain range
+the two swap. casc therefore always sees 60 fingers of cascode: it sits
+within 15 to 30 mV of its high-range level in the low range (a 90 mV rise
+before), so M1's current, its Miller capacitance and the input match change
+little, and the load keeps 16/60 of M1's signal current. lna_steer gains the
+port load for M2B's drain.
+
+Both gates reach vcas through a transmission gate of a 640 um pfet (n-well on
+vcas) and a 200 um nfet, and are held at vss by a 1 um nfet clamp. The two
+switches share the inverter chain's two outputs with opposite senses.
+``benches/steer_split.sp`` prints each switch's on-resistance from its
+channels' conductance at the operating point, and the move of vcas when the
+pin goes to the low range at 10 ns and back at 50 ns.
+
+=====================  ==========  ==========  ==========  ==========
+Figure                 tt          ss          ss_cold     ff
+=====================  ==========  ==========  ==========  ==========
+Gain, high (ac, dB)    20.19       18.71       20.97       21.68
+Step (ac, dB)          11.28       11.35       11.18       11.14
+Step (tran, dB)        11.17       11.14       11.06       11.14
+Gain settling (dB)     0.026       0.129       0.046       0.075
+Noise figure (dB)      2.13        2.86        1.59        1.37
+S11, low range (dB)    -12.71      -12.07      -13.70      -13.03
+Switch (ohm)           12.4        13.2        17.7        11.6
+vcas move (mV)         29.9        32.6        28.1        25.9
+=====================  ==========  ==========  ==========  ==========
+
+Before the split, with M3 at 1000 um, the same benches read 19.42 dB of
+gain and 2.24 dB of noise figure at tt, 3.06 dB at ss, and 8.88 mA in the
+low range. Over 10 mismatch samples at tt the ac step is 11.23 to 11.42 dB
+and the tran step 11.11 to 11.32 dB. At the crossings the ac step is 10.94 to
+11.46 dB and the tran step 10.67 to 11.35 dB (``runs/gain_step_crossings.txt``),
+except at ff_hot, where the operating point of the whole amplifier lands in
+the bias loop's zero-current state, as it did before this change.
+
+Each change costs vcas the charge of the gate that turns on and of its
+switch's channel, about 0.6 pC or 14 mV, and the generator restores it only
+over hundreds of ns, so the two changes of the bench add to 26 to 33 mV. No
+vcas driver is needed for the 0.5 dB settling: the gain 20 ns after each
+change is within 0.16 dB of its settled value at every corner and crossing. Changes closer together than the generator's few hundred ns
+would let the dips add further.
+
+Clamps drained vcas at the return
+   With 20 um clamps the return to high gain dipped vcas by 30 mV and casc by
+   40 mV. For one inverter delay the clamp of the gate that turns on and its
+   switch conduct together, and a 20 um clamp passes milliamperes from vcas
+   to vss in that time. A 1 um clamp passes little and still empties its
+   gate in a few ns.
+
+Switch resistance at the kit's sf corners
+   The kit's fs corner has the slow nfet and the fast pfet (its vth0 shifts
+   are +0.027 V for the nfet and +0.037 V for the pfet), so vcas is lowest
+   and the pfet weakest at sf. The switch reads 17.7 ohm at ss_cold, 8.7 ohm
+   at fs_hot, 14.5 ohm at sf_hot and 55.9 ohm at sf_cold
+   (``runs/steer_split_ss_cold.txt``, ``runs/steer_split_fs_hot.txt``). At
+   sf_cold both switches' nfets are off and the pfets have about 0.3 V of
+   overdrive. With 220 um cascodes the step holds there (ac 10.96 dB, tran
+   10.67 dB, noise figure 1.64 dB); 20 ohm at sf_cold would take about three
+   times the pfet width, and its channel charge would take the vcas move past
+   40 mV.
+
 Design failures
 ---------------
 
@@ -128,21 +195,26 @@ Step at the output smaller than the split
    tt, but the whole amplifier gave 8.0 dB at out, on the edge of the
    specification's 8 dB. In the low-gain range casc swings less, so M1 shows
    less Miller capacitance and the gate sees 0.8 dB more of the port voltage,
-   and M1 carries about 10 % more current (below). M3 is now 1000 um, 3.3
-   times M2, and the step is 9.39 to 9.47 dB over corners.
+   and M1 carries about 10 % more current (below). M3 was raised to 1000 um,
+   3.3 times M2, for a step of 9.39 to 9.47 dB over corners. The split
+   cascode (below) keeps casc and M1's current equal in both ranges, so the
+   step at out now follows the width ratio.
 
 vcas was a poor RF ground
    The idle M3 couples about 1.5 pF of casc onto vcas. With the first 3.2 pF
    decoupler, vcas followed casc by 30 % in the high-gain range and the gain
-   fell 0.7 dB. The decoupler is now 20 pF, and vcas follows casc by 7 %.
+   fell 0.7 dB. The decoupler went to 20 pF, where vcas followed casc by
+   7 %, and is now 45.5 pF in 25 units of 30 x 30 um for the range change
+   (below).
 
 M1 draws more current in the low-gain range
    In the low-gain range M2 and M3 share the current, their Vgs falls and
    casc rises by about 0.09 V. With L = 0.15 um, M1's drain-induced barrier
    lowering raises its current from 5.9 to 6.5 mA, and the supply current
    from 8.25 to 8.87 mA at tt. The mismatch samples reach 9.32 mA against the
-   9.5 mA limit. A longer M1 would cut this at the cost of fT and noise, and
-   is left for the polished design.
+   9.5 mA limit. The split cascode (below) keeps the cascode width equal in
+   both ranges: casc now rises 15 to 30 mV and the supply current is 8.25 mA
+   high and 8.40 mA low at tt.
 
 M1 current off by the coil's resistance
    The degeneration coil's 0.8 ohm under 6 mA lowers M1's Vgs by 5 mV, which

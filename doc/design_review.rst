@@ -21,21 +21,24 @@ case C1.
        and the step collapses to 4 to 7 dB, worst at ss_cold where the pass
        gate's nfet is off.
      - high
-     - M3's gate stays on vcas in both ranges, and the PMOS switch MS in its
-       drain selects the range. M3 is 3.3 times M2 and vcas carries 20 pF.
-     - Block bench ``benches/steer_split.sp`` at ss_cold: M2 keeps 0.63 of
-       the signal current in the high range and 0.18 in the low range, a
-       10.8 dB split (``runs/steer_split_ss_cold.txt``). Rows gain_step
-       (9.39 to 9.47 dB), function (9.19 to 9.46 dB) at every corner and
-       gain_step_mismatch (``runs/signoff_schematic.md``).
+     - The gates of M3 and of the switched cascode M2B reach vcas through
+       transmission gates of a 640 um pfet and a 200 um nfet, with 45.5 pF
+       on vcas. With cascodes of 220 um the gates need less of an RF ground
+       than M3's 1000 um did.
+     - Block bench ``benches/steer_split.sp``: each switch at 17.7 ohm at
+       ss_cold and 8.7 ohm at fs_hot (rows gate_switch, at most 20 ohm, and
+       ``runs/steer_split_ss_cold.txt``, ``runs/steer_split_fs_hot.txt``);
+       an 11.96 dB split at ss_cold. Rows gain_step (11.14 to 11.35 dB) and
+       function (11.06 to 11.17 dB) at every corner, gain_step_mismatch
+       (11.23 to 11.42 dB).
    * - R2
      - A 50 ohm port on out keeps its resistance in the operating point and
        biases the follower at several times its current.
      - medium
      - Port 2 reaches out through a 100 nF bench DC block beside the 100 fF
        load. The sp bench prints idd_ma.
-     - sp and supply benches at tt agree within 0.01 % in both ranges
-       (8.249 and 8.870 mA, ``runs/idd_sp_supply_tt.txt``).
+     - sp and supply benches at tt agree within 0.05 % in both ranges
+       (8.249 and 8.400 mA, ``runs/idd_sp_supply_tt.txt``).
    * - R3
      - Gain read against the source EMF instead of the port is 5 to 6 dB low,
        and sizing RL to that reading leaves no headroom.
