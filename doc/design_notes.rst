@@ -133,7 +133,7 @@ Step (tran, dB)        11.17       11.14       11.06       11.14
 Gain settling (dB)     0.026       0.129       0.046       0.075
 Noise figure (dB)      2.13        2.86        1.59        1.37
 S11, low range (dB)    -12.71      -12.07      -13.70      -13.03
-Switch (ohm)           12.4        13.2        17.7        11.6
+Switch (ohm)           12.3        13.3        17.7        11.6
 vcas move (mV)         29.9        32.6        28.1        25.9
 =====================  ==========  ==========  ==========  ==========
 
