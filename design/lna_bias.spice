@@ -47,7 +47,7 @@ XMP0B pref pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
 XMP1 vsink pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
 + ad={8*8*0.29} as={9*8*0.29} pd={16*(8+0.29)} ps={18*(8+0.29)}
 * one unit, 50 uA for the follower replica
-XMP2 vbuf pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
+XMP2 vreplica pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
 + ad={8*8*0.29} as={9*8*0.29} pd={16*(8+0.29)} ps={18*(8+0.29)}
 * one unit, 50 uA for the cascode bias
 XMP3 vcas pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
@@ -72,18 +72,40 @@ XMSU vdd iref vcas vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1
 + ad={1*1*0.29} as={1*1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * sink bias
-* one M6 finger at 50 uA, so M6 carries 2.0 mA
-XMS vsink vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2 nf=1
-+ ad={1*2*0.29} as={1*2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* 50 uA in 2.67 um, so M6's 80 um carry 1.5 mA
+XMS vsink vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2.67 nf=1
++ ad={1*2.67*0.29} as={1*2.67*0.29} pd={2*(2.67+0.29)} ps={2*(2.67+0.29)}
 * 30 x 30 um, 1.8 pF
 XCS vsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * follower replica
-* one M5 finger at 50 uA, so out settles at nlevel
-XMR vbuf vbuf nlevel vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
+* one M5 finger, so out settles at nlevel
+XMR vreplica vreplica nlevel vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad={1*2*0.29} as={1*2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-* 12 kohm sets out at 0.55 V at tt, the most that leaves vbuf headroom at ss_cold
-XRL nlevel vss vss sky130_fd_pr__res_high_po w=0.69 l=24.5
+* sets out at 0.55 V at tt, the most that leaves vbuf headroom at ss_cold
+XRL nlevel vss vss sky130_fd_pr__res_high_po w=0.69 l=30
+
+* vbuf follower replica
+* One 40th of the vbuf follower, so vshift sits one follower Vsg below vreplica.
+* Its 5 uA comes out of the replica column, and the level resistor is trimmed for it.
+XPR vshift vshift vreplica vreplica sky130_fd_pr__pfet_01v8 l=0.35 w=16 nf=4
++ ad={2*4*0.29} as={3*4*0.29} pd={4*(4+0.29)} ps={6*(4+0.29)}
+* about 85 kohm, 5 uA from vshift at tt
+XRSHIFT vshift vss vss sky130_fd_pr__res_high_po w=0.69 l=150
+* three 30 x 30 um units, 5.4 pF, about seven times the follower's Cgs, so that
+* vshift holds while vbuf takes a range change
+XCSHIFT1 vshift vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCSHIFT2 vshift vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCSHIFT3 vshift vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* vbuf follower
+* 40 times the replica finger. Its 1/gm of 300 ohm or less takes the 0.4 pC that each
+* range change pushes through Rb.
+XMF vss vshift vbuf vbuf sky130_fd_pr__pfet_01v8 l=0.35 w=640 nf=160
++ ad={80*4*0.29} as={81*4*0.29} pd={160*(4+0.29)} ps={162*(4+0.29)}
+* six mirror units, 300 uA
+XMPF vbuf pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=768 nf=96
++ ad={48*8*0.29} as={49*8*0.29} pd={96*(8+0.29)} ps={98*(8+0.29)}
 * 30 x 30 um, 1.8 pF
 XCB vbuf vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 

@@ -14,12 +14,13 @@ XCC fgate load sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRB vbuf fgate vss sky130_fd_pr__res_high_po w=0.69 l=3.3
 
 * follower
-* 40 fingers of 2 um, each a copy of the bias replica finger at 50 uA
+* 40 fingers of 2 um, each a copy of the bias replica finger
 XM5 vdd fgate out vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40
 + ad={20*2*0.29} as={21*2*0.29} pd={40*(2+0.29)} ps={42*(2+0.29)}
 
 * current sink
-* 40 fingers of 2 um mirror the 50 uA bias finger to 2.0 mA
+* 40 fingers of 2 um mirror the 2.67 um bias device to 1.5 mA, at a low density so
+* that M6 stays saturated with out near 0.46 V at ss
 XM6 out vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=80 nf=40
 + ad={20*2*0.29} as={21*2*0.29} pd={40*(2+0.29)} ps={42*(2+0.29)}
 

@@ -1,0 +1,25 @@
+Lichen-RX vbuf source impedance
+.include ../design/lna_bias.spice
+
+* supplies and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+
+* test current into vbuf, which otherwise feeds only Rb
+Itest 0 vbuf dc 0 ac 1
+xbias iref gate vcas vbuf vsink vdd 0 lna_bias
+
+.control
+set num_threads=1
+
+* resistive part where the decouplers are open
+ac lin 1 1meg 1meg
+let zout_vbuf_ohm = mag(v(vbuf))
+echo "zout_vbuf_ohm = $&zout_vbuf_ohm"
+
+* where Rb Cc settles
+ac lin 1 50meg 50meg
+let zout_vbuf_50mhz_ohm = mag(v(vbuf))
+echo "zout_vbuf_50mhz_ohm = $&zout_vbuf_50mhz_ohm"
+.endc
+.end
