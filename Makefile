@@ -14,7 +14,7 @@ LOWGAIN_high := 0
 LOWGAIN_low := 1
 LOWGAIN := $(LOWGAIN_$(MODE))
 
-.PHONY: bench test pytest signoff venv extract model datasheet clean
+.PHONY: bench test pytest signoff venv mismatch extract model datasheet clean
 
 # Python environment of the project
 venv: $(VENV)/.installed
@@ -42,6 +42,10 @@ pytest: venv
 
 signoff: venv
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config; done
+
+# Supply current over 60 mismatch samples at tt, both ranges, outside CI
+mismatch: venv
+	signoff sim $(CONFIG) supply --corner tt --samples 60 -j 2
 
 extract model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 2

@@ -104,6 +104,106 @@ Supply current                 8.5 mA         8.25 mA high range,    0.37 mA ove
                                               8.87 mA low range      range
 =============================  =============  =====================  ===========================
 
+vbuf driver and output buffer
+-----------------------------
+
+The follower M5 and its sink M6 run at 1.5 mA. M5 keeps its 40 fingers of
+2 um, so its gm (16.9 mS at tt, 14.2 mS at ss) stays about ten times the
+1.5 mS of the 100 fF mixer gate at 2.45 GHz. M6 keeps its 80 um at a lower
+density, and its bias device MS is widened to 2.67 um at the same 50 uA.
+
+Each range change moves the load node by about 0.4 V, and Cc passes that
+step to the follower gate, so about 0.4 pC flows through Rb into vbuf. vbuf
+is now driven by a PMOS source follower MF (640 um, L 0.35 um) fed with
+300 uA from six units of the PMOS mirror (MPF). Its gate vshift comes from
+the replica PR, one 40th of MF, whose source is the replica node vreplica
+(MR on XRL, as before). MF and PR run at the same density, so vbuf sits on
+vreplica, and PR's 5 uA is set by Rshift from vshift to vss. Three 30 x 30 um
+MIM units hold vshift while vbuf moves, because MF's Cgs would otherwise
+raise the source impedance by a third at 50 MHz. A plain follower closes no
+loop, so it needs no stability row.
+
+The testbench benches/vbuf_impedance.sp drives a test current into the vbuf
+port of lna_bias alone and prints the magnitude of the source impedance:
+
+=========  ==============  ===============
+Corner     1 MHz (ohm)     50 MHz (ohm)
+=========  ==============  ===============
+tt         248             268
+ss         280             306
+ss_cold    230             244
+ff         204             219
+=========  ==============  ===============
+
+You can rerun it with ``signoff sim signoff/lichen_rx.toml vbuf_impedance
+--corner tt --samples 0``. The bench includes design/lna_bias.spice itself,
+so it runs on the schematic only.
+
+The operating points below are from the schematic at each locked corner,
+high-gain range. The headroom of the vbuf generator is the drain-source
+voltage of MPF and XMP2 (vdd less vbuf), against a saturation voltage of
+64 to 88 mV.
+
+=========  =======  ========  ==========  ============  ==========
+Corner     out (V)  vbuf (V)  vdd - vbuf  M6 Vds-Vdsat  MF gm (mS)
+=========  =======  ========  ==========  ============  ==========
+tt         0.551    1.416     0.384       0.33          4.13
+ss         0.455    1.329     0.291       0.19          3.61
+ss_cold    0.530    1.465     0.155       0.36          4.44
+ff         0.642    1.495     0.485       0.47          5.07
+=========  =======  ========  ==========  ============  ==========
+
+Range-change results at the four corners, from ``signoff sim
+signoff/lichen_rx.toml tran --corner X --samples 0`` and the ac, noise, sp
+and startup benches in the same way:
+
+=========  ===========  ========  ===========  =======  ==============  ==========
+Corner     out_settle   Gain      Step (ac)    NF       S11 high / low  Start-up
+           (mV)         (dB)      (dB)         (dB)     (dB)            (mA)
+=========  ===========  ========  ===========  =======  ==============  ==========
+tt         1.24         19.43     11.37        2.30     -15.4 / -11.6   8.04
+ss         1.06         17.87     11.36        3.17     -13.5 / -11.2   8.00
+ss_cold    2.18         20.22     11.08        1.71     -16.6 / -12.1   7.92
+ff         2.40         21.06     11.31        1.43     -19.4 / -11.7   8.16
+=========  ===========  ========  ===========  =======  ==============  ==========
+
+The low-range S11 is the same as before the buffer change (-11.2 dB at ss).
+It is set by the stage and the steering, not by the buffer. At the crossings
+ss_hot_high and fs_hot, out_settle_mv is 2.86 and 1.49 mV, the transient
+step 11.07 and 11.15 dB, and the supply current 8.06 and 8.16 mA (high range)
+and 8.55 and 8.85 mA (low range). The edge back to the high range leaves the
+larger error. At ff, 20 ns after it, vbuf is 0.8 mV low and the load node is
+still 29 mV above its settled level while vcas recovers, so the remaining
+margin depends on the vcas driver too.
+
+Supply current under mismatch
+-----------------------------
+
+A scratch copy of the netlists gave every instance but one a huge ``mult``
+(which in the kit's models scales only the mismatch term) and ran the supply
+bench over 60 samples at tt. The sigma of the supply current with only one
+device mismatched was:
+
+=====================  ===================  ==================
+Device                 Sigma, high (mA)     Sigma, low (mA)
+=====================  ===================  ==================
+MB1                    0.463                0.498
+MN3                    0.096                0.086
+MS                     0.048                0.048
+MB2                    0.040                0.043
+M1                     0.033                0.037
+XMP1                   0.025                0.025
+XMP0A and XMP0B        0.019                0.017
+every other device     below 0.011          below 0.011
+=====================  ===================  ==================
+
+MB1 sets the sigma. Without it the rest adds to about 0.12 mA. The sigma of
+MB1 falls only with its area, and every extra finger of M1's geometry needs
+100 uA more through the mirror to keep M1 at 6.0 mA. A copy of iref that is
+independent of MB1 costs a second reference column, so four fingers cost
+about 0.4 mA and would give a sigma near 0.27 mA. The 60-sample run is in
+runs/supply_mismatch_60.md, and ``make mismatch`` repeats it.
+
 Design failures
 ---------------
 
@@ -161,12 +261,13 @@ Bias loop with a zero-current state
    which is iref alone.
 
 Follower level window
-   The output level is set by 50 uA into a resistor under the replica
-   follower. M6 needs out above about 0.46 V at ss, and the PMOS source of
-   the replica needs out below about 0.51 V at ss_cold, where resistors are
+   The output level is set by the replica current into a resistor under
+   MR. M6 needs out above about 0.46 V at ss at 2.0 mA, and the PMOS source
+   of the replica needs out below about 0.51 V at ss_cold, where resistors are
    high. The PMOS mirror units use L = 0.35 um, so the vbuf unit loses
    current near the rail and the level moves less between those corners.
-   out sits at 0.55 V at tt and M6 spreads from 1.95 to 2.20 mA over corners.
+   With the follower at 1.5 mA, M6 at 80 um needs only about 0.42 V at ss,
+   so out now sits at 0.55 V at tt and 0.45 V at ss.
 
 Reference copy off by 27 %
    Without a cascode, the copy MN3 that feeds the PMOS mirror sat at 0.4 to
@@ -180,13 +281,41 @@ Model bin failure at ff and -40 C
 
 Range change disturbs the follower bias
    The pin moves the load node by about 0.4 V, and Cc passes that step to
-   the follower gate. The charge (about 0.4 pC) flows through Rb into vbuf,
-   which a replica follower with a 10 kohm level resistor holds. vbuf then
-   recovers over tens of nanoseconds. In a buffer bench with the bias
-   replaced by its stand-in, out was still 118 mV off its final value 20 ns
-   after a 0.4 V step at tt, against the 3 mV aim, and in the tran bench out
-   is 54 mV below its starting level 20 ns after the pin returns to high gain
-   (out_dc_return_mv). With vbuf held from 300 ohm or less the same buffer
-   settles within 1.2 mV. The gain 20 ns after the change is within 0.1 dB,
-   so the transient rows are met. The fix is a stiffer vbuf source, and it
-   stays open in signoff/pending.
+   the follower gate. The charge (about 0.4 pC) flowed through Rb into vbuf,
+   which a replica follower with a 12 kohm level resistor held, so out was
+   103 mV off its settled level 20 ns after the change to the low range at
+   tt. The fix is the PMOS follower on vbuf (vbuf driver and output buffer,
+   above).
+
+NMOS follower on vbuf has no headroom
+   An NMOS follower driving vbuf would need its gate one Vgs above vbuf,
+   which is 1.45 V at ss_cold on a 1.62 V supply. A PMOS follower was used
+   instead, whose gate sits one Vsg below vbuf.
+
+Replica current returned into the level node
+   The first PMOS replica sent its current through a resistor from vshift
+   to nlevel, so that the level resistor would carry the whole replica
+   current. PR carried only 0.1 to 1.6 uA, because the PMOS Vsg (0.85 to
+   1.08 V) is about the NMOS Vgs of MR, which left no voltage across the
+   resistor. vbuf then sat 130 mV above vreplica at ss_cold, and MF's
+   current source went into triode. Rshift now goes to vss.
+
+Follower too narrow for 300 ohm
+   With MF at 320 um and 200 uA, its 1/gm was 370 to 420 ohm at tt and ss.
+   Doubling the width to 640 um added only 5 % of gm, because the device was
+   already near weak inversion. The current was raised to 300 uA, which
+   gives 280 ohm at ss.
+
+Larger vbuf decoupler slowed the return
+   Two MIM units (3.6 pF) on vbuf in place of one raised out_settle_mv at
+   ss_hot_high from 2.86 to 3.27 mV and at ff from 2.40 to 2.53 mV. The
+   error that remains 20 ns after the return to high gain is a slow tail, not
+   the first nanoseconds, so vbuf keeps one unit.
+
+Mirror with a larger MB1 at the same current
+   MB1 was given four fingers of 9 um at 100 uA, with about 530 ohm under its
+   source so that its gate reaches M1's Vgs at 6.0 mA. M1 carried 5.9 mA at
+   tt but 5.0 mA at ss, 7.5 mA at ss_cold and 8.5 mA at ff. The resistor's
+   drop must match a difference of Vgs that follows temperature and process
+   differently, and M1's current moves 15 % per 10 mV. The mirror keeps one
+   finger.
