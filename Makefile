@@ -17,7 +17,7 @@ LOWGAIN := $(LOWGAIN_$(MODE))
 CROSSINGS := ss_hot_high,ff_hot_low,ff_hot,ss_cold_high_vdd,sf_hot,sf_cold,fs_hot,fs_cold
 CROSSING_BENCHES := ac noise steer_split supply tran startup
 
-.PHONY: bench test pytest signoff venv extract model datasheet crossings clean
+.PHONY: bench test pytest signoff venv mismatch extract model datasheet crossings clean
 
 # Python environment of the project
 venv: $(VENV)/.installed
@@ -57,6 +57,9 @@ crossings: venv
 	  echo; echo '```'; grep -E '^[a-z_]+ [a-z_]+( lowgain=[0-9.]+)?: ' build/crossings.log | sort; echo '```'; \
 	  echo; echo '```'; grep -E '^row ' build/crossings.log; echo '```'; } > runs/crossings.md
 	@cat runs/crossings.md
+# Supply current over 60 mismatch samples at tt, both ranges, outside CI
+mismatch: venv
+	signoff sim $(CONFIG) supply --corner tt --samples 60 -j 2
 
 extract model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 2
