@@ -95,6 +95,11 @@ XCV25 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * minimum-size, long L for low leakage
 XMSU vdd iref vcas vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1
 + ad={1*1*0.29} as={1*1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+* Clamp iref about a threshold above vdd. Without it the operating point at ff,
+* 1.98 V, 85 C settled in the dead state with iref at kilovolts, where the
+* models give MSU no current. It is off while iref sits near 0.75 V.
+XMCL iref iref vdd vss sky130_fd_pr__nfet_01v8 l=0.5 w=1 nf=1
++ ad={1*1*0.29} as={1*1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
 * sink bias
 * 50 uA in 2.67 um, so M6's 80 um carry 1.5 mA
