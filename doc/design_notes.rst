@@ -104,6 +104,173 @@ Supply current                 8.5 mA         8.25 mA high range,    0.37 mA ove
                                               8.87 mA low range      range
 =============================  =============  =====================  ===========================
 
+Range steering with a split cascode
+-----------------------------------
+
+The main cascode is split into a fixed part M2 (16 fingers of 5 um, in
+lna_stage) and a switched part M2B (44 fingers, in lna_steer, drain on load).
+The dump cascode M3 is 44 fingers too, with its drain on vdd. In the
+high-gain range M2B's gate is on vcas and M3's on vss; in the low-gain range
+the two swap. casc therefore always sees 60 fingers of cascode: it sits
+within 15 to 30 mV of its high-range level in the low range (a 90 mV rise
+before), so M1's current, its Miller capacitance and the input match change
+little, and the load keeps 16/60 of M1's signal current. lna_steer gains the
+port load for M2B's drain.
+
+Both gates reach vcas through a transmission gate of a 640 um pfet (n-well on
+vcas) and a 200 um nfet, and are held at vss by a 1 um nfet clamp. The two
+switches share the inverter chain's two outputs with opposite senses.
+``benches/steer_split.sp`` prints each switch's on-resistance from its
+channels' conductance at the operating point, and the move of vcas when the
+pin goes to the low range at 10 ns and back at 50 ns.
+
+=====================  ==========  ==========  ==========  ==========
+Figure                 tt          ss          ss_cold     ff
+=====================  ==========  ==========  ==========  ==========
+Gain, high (ac, dB)    20.19       18.71       20.97       21.68
+Step (ac, dB)          11.28       11.35       11.18       11.14
+Step (tran, dB)        11.17       11.14       11.06       11.14
+Gain settling (dB)     0.026       0.129       0.046       0.075
+Noise figure (dB)      2.13        2.86        1.59        1.37
+S11, low range (dB)    -12.71      -12.07      -13.70      -13.03
+Switch (ohm)           12.3        13.3        17.7        11.6
+vcas move (mV)         29.9        32.6        28.1        25.9
+=====================  ==========  ==========  ==========  ==========
+
+Before the split, with M3 at 1000 um, the same benches read 19.42 dB of
+gain and 2.24 dB of noise figure at tt, 3.06 dB at ss, and 8.88 mA in the
+low range. Over 10 mismatch samples at tt the ac step is 11.23 to 11.42 dB
+and the tran step 11.11 to 11.32 dB. At the crossings the ac step is 10.94 to
+11.46 dB and the tran step 10.67 to 11.35 dB (``runs/gain_step_crossings.txt``),
+except at ff_hot, where the operating point of the whole amplifier lands in
+the bias loop's zero-current state, as it did before this change.
+
+Each change costs vcas the charge of the gate that turns on and of its
+switch's channel, about 0.6 pC or 14 mV, and the generator restores it only
+over hundreds of ns, so the two changes of the bench add to 26 to 33 mV. No
+vcas driver is needed for the 0.5 dB settling: the gain 20 ns after each
+change is within 0.16 dB of its settled value at every corner and crossing. Changes closer together than the generator's few hundred ns
+would let the dips add further.
+
+Clamps drained vcas at the return
+   With 20 um clamps the return to high gain dipped vcas by 30 mV and casc by
+   40 mV. For one inverter delay the clamp of the gate that turns on and its
+   switch conduct together, and a 20 um clamp passes milliamperes from vcas
+   to vss in that time. A 1 um clamp passes little and still empties its
+   gate in a few ns.
+
+Switch resistance at the kit's sf corners
+   The kit's fs corner has the slow nfet and the fast pfet (its vth0 shifts
+   are +0.027 V for the nfet and +0.037 V for the pfet), so vcas is lowest
+   and the pfet weakest at sf. The switch reads 17.7 ohm at ss_cold, 8.7 ohm
+   at fs_hot, 14.5 ohm at sf_hot and 55.9 ohm at sf_cold
+   (``runs/steer_split_ss_cold.txt``, ``runs/steer_split_fs_hot.txt``). At
+   sf_cold both switches' nfets are off and the pfets have about 0.3 V of
+   overdrive. With 220 um cascodes the step holds there (ac 10.96 dB, tran
+   10.67 dB, noise figure 1.64 dB); 20 ohm at sf_cold would take about three
+   times the pfet width, and its channel charge would take the vcas move past
+   40 mV.
+
+vbuf driver and output buffer
+-----------------------------
+
+The follower M5 and its sink M6 run at 1.5 mA. M5 keeps its 40 fingers of
+2 um, so its gm (16.9 mS at tt, 14.2 mS at ss) stays about ten times the
+1.5 mS of the 100 fF mixer gate at 2.45 GHz. M6 keeps its 80 um at a lower
+density, and its bias device MS is widened to 2.67 um at the same 50 uA.
+
+Each range change moves the load node by about 0.4 V, and Cc passes that
+step to the follower gate, so about 0.4 pC flows through Rb into vbuf. vbuf
+is now driven by a PMOS source follower MF (640 um, L 0.35 um) fed with
+300 uA from six units of the PMOS mirror (MPF). Its gate vshift comes from
+the replica PR, one 40th of MF, whose source is the replica node vreplica
+(MR on XRL, as before). MF and PR run at the same density, so vbuf sits on
+vreplica, and PR's 5 uA is set by Rshift from vshift to vss. Three 30 x 30 um
+MIM units hold vshift while vbuf moves, because MF's Cgs would otherwise
+raise the source impedance by a third at 50 MHz. A plain follower closes no
+loop, so it needs no stability row.
+
+The testbench benches/vbuf_impedance.sp drives a test current into the vbuf
+port of lna_bias alone and prints the magnitude of the source impedance:
+
+=========  ==============  ===============
+Corner     1 MHz (ohm)     50 MHz (ohm)
+=========  ==============  ===============
+tt         248             268
+ss         280             306
+ss_cold    230             244
+ff         204             219
+=========  ==============  ===============
+
+You can rerun it with ``signoff sim signoff/lichen_rx.toml vbuf_impedance
+--corner tt --samples 0``. The bench includes design/lna_bias.spice itself,
+so it runs on the schematic only.
+
+The operating points below are from the schematic at each locked corner,
+high-gain range. The headroom of the vbuf generator is the drain-source
+voltage of MPF and XMP2 (vdd less vbuf), against a saturation voltage of
+64 to 88 mV.
+
+=========  =======  ========  ==========  ============  ==========
+Corner     out (V)  vbuf (V)  vdd - vbuf  M6 Vds-Vdsat  MF gm (mS)
+=========  =======  ========  ==========  ============  ==========
+tt         0.551    1.416     0.384       0.33          4.13
+ss         0.455    1.329     0.291       0.19          3.61
+ss_cold    0.530    1.465     0.155       0.36          4.44
+ff         0.642    1.495     0.485       0.47          5.07
+=========  =======  ========  ==========  ============  ==========
+
+Range-change results at the four corners, from ``signoff sim
+signoff/lichen_rx.toml tran --corner X --samples 0`` and the ac, noise, sp
+and startup benches in the same way:
+
+=========  ===========  ========  ===========  =======  ==============  ==========
+Corner     out_settle   Gain      Step (ac)    NF       S11 high / low  Start-up
+           (mV)         (dB)      (dB)         (dB)     (dB)            (mA)
+=========  ===========  ========  ===========  =======  ==============  ==========
+tt         1.24         19.43     11.37        2.30     -15.4 / -11.6   8.04
+ss         1.06         17.87     11.36        3.17     -13.5 / -11.2   8.00
+ss_cold    2.18         20.22     11.08        1.71     -16.6 / -12.1   7.92
+ff         2.40         21.06     11.31        1.43     -19.4 / -11.7   8.16
+=========  ===========  ========  ===========  =======  ==============  ==========
+
+The low-range S11 is the same as before the buffer change (-11.2 dB at ss).
+It is set by the stage and the steering, not by the buffer. At the crossings
+ss_hot_high and fs_hot, out_settle_mv is 2.86 and 1.49 mV, the transient
+step 11.07 and 11.15 dB, and the supply current 8.06 and 8.16 mA (high range)
+and 8.55 and 8.85 mA (low range). The edge back to the high range leaves the
+larger error. At ff, 20 ns after it, vbuf is 0.8 mV low and the load node is
+still 29 mV above its settled level while vcas recovers, so the remaining
+margin depends on the vcas driver too.
+
+Supply current under mismatch
+-----------------------------
+
+A scratch copy of the netlists gave every instance but one a huge ``mult``
+(which in the kit's models scales only the mismatch term) and ran the supply
+bench over 60 samples at tt. The sigma of the supply current with only one
+device mismatched was:
+
+=====================  ===================  ==================
+Device                 Sigma, high (mA)     Sigma, low (mA)
+=====================  ===================  ==================
+MB1                    0.463                0.498
+MN3                    0.096                0.086
+MS                     0.048                0.048
+MB2                    0.040                0.043
+M1                     0.033                0.037
+XMP1                   0.025                0.025
+XMP0A and XMP0B        0.019                0.017
+every other device     below 0.011          below 0.011
+=====================  ===================  ==================
+
+MB1 sets the sigma. Without it the rest adds to about 0.12 mA. The sigma of
+MB1 falls only with its area, and every extra finger of M1's geometry needs
+100 uA more through the mirror to keep M1 at 6.0 mA. A copy of iref that is
+independent of MB1 costs a second reference column, so four fingers cost
+about 0.4 mA and would give a sigma near 0.27 mA. The 60-sample run is in
+runs/supply_mismatch_60.md, and ``make mismatch`` repeats it.
+
 Design failures
 ---------------
 
@@ -128,21 +295,26 @@ Step at the output smaller than the split
    tt, but the whole amplifier gave 8.0 dB at out, on the edge of the
    specification's 8 dB. In the low-gain range casc swings less, so M1 shows
    less Miller capacitance and the gate sees 0.8 dB more of the port voltage,
-   and M1 carries about 10 % more current (below). M3 is now 1000 um, 3.3
-   times M2, and the step is 9.39 to 9.47 dB over corners.
+   and M1 carries about 10 % more current (below). M3 was raised to 1000 um,
+   3.3 times M2, for a step of 9.39 to 9.47 dB over corners. The split
+   cascode (below) keeps casc and M1's current equal in both ranges, so the
+   step at out now follows the width ratio.
 
 vcas was a poor RF ground
    The idle M3 couples about 1.5 pF of casc onto vcas. With the first 3.2 pF
    decoupler, vcas followed casc by 30 % in the high-gain range and the gain
-   fell 0.7 dB. The decoupler is now 20 pF, and vcas follows casc by 7 %.
+   fell 0.7 dB. The decoupler went to 20 pF, where vcas followed casc by
+   7 %, and is now 45.5 pF in 25 units of 30 x 30 um for the range change
+   (below).
 
 M1 draws more current in the low-gain range
    In the low-gain range M2 and M3 share the current, their Vgs falls and
    casc rises by about 0.09 V. With L = 0.15 um, M1's drain-induced barrier
    lowering raises its current from 5.9 to 6.5 mA, and the supply current
    from 8.25 to 8.87 mA at tt. The mismatch samples reach 9.32 mA against the
-   9.5 mA limit. A longer M1 would cut this at the cost of fT and noise, and
-   is left for the polished design.
+   9.5 mA limit. The split cascode (below) keeps the cascode width equal in
+   both ranges: casc now rises 15 to 30 mV and the supply current is 8.25 mA
+   high and 8.40 mA low at tt.
 
 M1 current off by the coil's resistance
    The degeneration coil's 0.8 ohm under 6 mA lowers M1's Vgs by 5 mV, which
@@ -161,12 +333,13 @@ Bias loop with a zero-current state
    which is iref alone.
 
 Follower level window
-   The output level is set by 50 uA into a resistor under the replica
-   follower. M6 needs out above about 0.46 V at ss, and the PMOS source of
-   the replica needs out below about 0.51 V at ss_cold, where resistors are
+   The output level is set by the replica current into a resistor under
+   MR. M6 needs out above about 0.46 V at ss at 2.0 mA, and the PMOS source
+   of the replica needs out below about 0.51 V at ss_cold, where resistors are
    high. The PMOS mirror units use L = 0.35 um, so the vbuf unit loses
    current near the rail and the level moves less between those corners.
-   out sits at 0.55 V at tt and M6 spreads from 1.95 to 2.20 mA over corners.
+   With the follower at 1.5 mA, M6 at 80 um needs only about 0.42 V at ss,
+   so out now sits at 0.55 V at tt and 0.45 V at ss.
 
 Reference copy off by 27 %
    Without a cascode, the copy MN3 that feeds the PMOS mirror sat at 0.4 to
@@ -180,13 +353,41 @@ Model bin failure at ff and -40 C
 
 Range change disturbs the follower bias
    The pin moves the load node by about 0.4 V, and Cc passes that step to
-   the follower gate. The charge (about 0.4 pC) flows through Rb into vbuf,
-   which a replica follower with a 10 kohm level resistor holds. vbuf then
-   recovers over tens of nanoseconds. In a buffer bench with the bias
-   replaced by its stand-in, out was still 118 mV off its final value 20 ns
-   after a 0.4 V step at tt, against the 3 mV aim, and in the tran bench out
-   is 54 mV below its starting level 20 ns after the pin returns to high gain
-   (out_dc_return_mv). With vbuf held from 300 ohm or less the same buffer
-   settles within 1.2 mV. The gain 20 ns after the change is within 0.1 dB,
-   so the transient rows are met. The fix is a stiffer vbuf source, and it
-   stays open in signoff/pending.
+   the follower gate. The charge (about 0.4 pC) flowed through Rb into vbuf,
+   which a replica follower with a 12 kohm level resistor held, so out was
+   103 mV off its settled level 20 ns after the change to the low range at
+   tt. The fix is the PMOS follower on vbuf (vbuf driver and output buffer,
+   above).
+
+NMOS follower on vbuf has no headroom
+   An NMOS follower driving vbuf would need its gate one Vgs above vbuf,
+   which is 1.45 V at ss_cold on a 1.62 V supply. A PMOS follower was used
+   instead, whose gate sits one Vsg below vbuf.
+
+Replica current returned into the level node
+   The first PMOS replica sent its current through a resistor from vshift
+   to nlevel, so that the level resistor would carry the whole replica
+   current. PR carried only 0.1 to 1.6 uA, because the PMOS Vsg (0.85 to
+   1.08 V) is about the NMOS Vgs of MR, which left no voltage across the
+   resistor. vbuf then sat 130 mV above vreplica at ss_cold, and MF's
+   current source went into triode. Rshift now goes to vss.
+
+Follower too narrow for 300 ohm
+   With MF at 320 um and 200 uA, its 1/gm was 370 to 420 ohm at tt and ss.
+   Doubling the width to 640 um added only 5 % of gm, because the device was
+   already near weak inversion. The current was raised to 300 uA, which
+   gives 280 ohm at ss.
+
+Larger vbuf decoupler slowed the return
+   Two MIM units (3.6 pF) on vbuf in place of one raised out_settle_mv at
+   ss_hot_high from 2.86 to 3.27 mV and at ff from 2.40 to 2.53 mV. The
+   error that remains 20 ns after the return to high gain is a slow tail, not
+   the first nanoseconds, so vbuf keeps one unit.
+
+Mirror with a larger MB1 at the same current
+   MB1 was given four fingers of 9 um at 100 uA, with about 530 ohm under its
+   source so that its gate reaches M1's Vgs at 6.0 mA. M1 carried 5.9 mA at
+   tt but 5.0 mA at ss, 7.5 mA at ss_cold and 8.5 mA at ff. The resistor's
+   drop must match a difference of Vgs that follows temperature and process
+   differently, and M1's current moves 15 % per 10 mV. The mirror keeps one
+   finger.
