@@ -7,29 +7,36 @@ set cb_units 6
 set cb_size 28.5
 set rfeed_length 52
 
-# cascodes, M2 and M3 on one diffusion, fingers of 5 um
-set m2_fingers 60
-set m3_fingers 200
+# cascodes on one diffusion, fingers of 5 um: M2 and M2B to load, M3 to vdd
+set m2_fingers 16
+set m2b_fingers 44
+set m3_fingers 44
 set cascode_width 5
 set rl_count 4
 set rl_length 7.2
 
-# steering switches, fingers of 5 um
-set mtp_fingers 80
-set mtn_fingers 40
-set moff_fingers 4
+# gate switches, both pairs in one nfet and one pfet diffusion, fingers of 5 um
+set switch_n_fingers 40
+set switch_p_fingers 128
+set clamp_width 1
 
 # bias
 set rs_count 3
 set rs_length 0.83
 set rc_length 11.6
-set rlevel_length 24.5
+set rlevel_length 30
+set rshift_length 150
+set rshift_segments 3
 set mirror_width 8
 set mirror_fingers 16
-set mirror_units {pref vsink pref vbuf vcas}
-set cv_units 11
+set mirror_units {pref vsink pref vreplica vcas vbuf vbuf vbuf vbuf vbuf vbuf}
+set follower_fingers 160
+set follower_width 4
+set cv_units 25
 set cg_units 2
 set cg_size 28.2
+set cshift_units 3
+set field_height 5
 
 # draw on the 5 nm grid, sizes in um
 proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
@@ -229,6 +236,18 @@ proc link {x args} {
     rect m3 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$args] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$args]
 }
 
+# m3 from an m2 shape at y up to an m4 one at a target y, over other m2 without touching it
+proc rise {x y to} {
+    via_at via2 $x $y
+    rect m3 [expr {$x - 0.25}] [expr {min($y, $to) - 0.2}] [expr {$x + 0.25}] [expr {max($y, $to) + 0.25}]
+    via_at via3 $x $to
+}
+
+# to an m2 line at a y, or {m4 y} for an m4 rail
+proc route {x y to} {
+    if {[llength $to] == 2} {rise $x $y [lindex $to 1]} else {link $x $y $to}
+}
+
 # small device routed to m2 lines at the given y: gate from a column on its left, drain
 # from its last drain strip, source into the ring when tied, else out on the right
 proc small {name kind x y w l nf gate_to drain_to source_to ring_to {tie 1}} {
@@ -263,7 +282,7 @@ proc small {name kind x y w l nf gate_to drain_to source_to ring_to {tie 1}} {
     link $gx {*}$ys
 
     # drain
-    link [diff_x $name [expr {$nf % 2 ? $nf : $nf - 1}]] $dy $drain_to
+    route [diff_x $name [expr {$nf % 2 ? $nf : $nf - 1}]] $dy $drain_to
 
     # ring, with the source tied into it or taken out on the right
     ring_tap $name -1 [lindex $sband 0] [lindex $sband 1] 3
@@ -274,7 +293,7 @@ proc small {name kind x y w l nf gate_to drain_to source_to ring_to {tie 1}} {
     } else {
         set ox [expr {$x + $ringx + 0.5}]
         rect m2 $sx [expr {$y + [lindex $sband 0]}] [expr {$ox + 0.2}] [expr {$y + [lindex $sband 1]}]
-        if {$source_to ne ""} {link $ox $sy $source_to}
+        if {$source_to ne ""} {route $ox $sy $source_to}
     }
 }
 
@@ -314,34 +333,37 @@ proc pin {name layer x1 y1 x2 y2} {
 
 load lna_core
 
-# rows and the right edge
+# rows, the right edge and the vss riser beside it
 set y_m1 9.5
-set y_cascode 21.5
+set y_cascode 22.5
 set y_switch 34.5
-set y_mirror 59.0
-set y_field 66.5
-set right 233.5
+set y_mirror 61.7
+set y_follower 71.6
+set y_field 79.0
+set right 245.5
+set riser [expr {$right - 1.0}]
 
-# routing channel between the switch and mirror rows
-rect m2 101.0 41.0 $right 42.5
-set track(vdd) 41.75
-set y 42.9
-foreach net {lowgain lowgain_inverted lowgain_buffered switch_low switch_high iref pref vcas vsink vbuf} {
-    rect m2 101.0 $y $right [expr {$y + 0.5}]
+# routing channel above the switch row
+set left_end 96.6
+rect m2 $left_end 40.2 $right 41.7
+set track(vdd) 40.95
+set y 42.1
+foreach net {load lowgain lowgain_inverted lowgain_buffered switch_low switch_high iref pref vcas vsink vbuf vreplica vshift nlevel} {
+    rect m2 $left_end $y $right [expr {$y + 0.5}]
     set track($net) [expr {$y + 0.25}]
     set y [expr {$y + 0.85}]
 }
-rect m2 101.0 $y $right [expr {$y + 1.5}]
+rect m2 $left_end $y $right [expr {$y + 1.5}]
 set track(vss) [expr {$y + 0.75}]
 
-# tracks under the bias row, and a vss riser at the right edge
+# tracks under the bias row, and the vss riser
 rect m2 134.5 0.8 200.0 1.3
 rect m2 134.5 1.7 200.0 2.2
 rect m2 134.5 2.7 $right 3.7
 array set low {nmir 1.05 ncopy 1.95 vss 3.2}
-rect m3 231.9 2.7 232.7 [expr {$track(vss) + 0.75}]
-via_at via2 232.3 $low(vss)
-via_at via2 232.3 $track(vss)
+rect m3 [expr {$riser - 0.4}] 2.7 [expr {$riser + 0.4}] [expr {$track(vss) + 0.75}]
+via_at via2 $riser $low(vss)
+via_at via2 $riser $track(vss)
 
 # input DC block, three columns by the rfin pin
 set cb_columns 3
@@ -358,11 +380,10 @@ rect m4 0.3 0.4 [expr {15.7 + ($cb_columns - 1) * $cb_pitch}] 1.6
 # gate feed from iref, beside the DC block
 resistor rfeed 0.69 $rfeed_length 96.5 32.0
 res_tap rfeed -1 3
-res_tap rfeed 1 3
+res_tap rfeed 1 2
 lassign [res_end rfeed 1] fx fy
-rect m3 $fx [expr {$fy - 0.4}] 101.4 [expr {$fy + 0.4}]
-rect m3 101.0 $track(iref) 101.4 [expr {$fy + 0.4}]
-via_at via2 101.2 $track(iref)
+rect m2 $fx [expr {$fy - 0.3}] 101.4 [expr {$fy + 0.3}]
+link 101.2 $fy $track(iref)
 
 # input device between dummies, gate lines above and below
 mos m1 nfet 118.5 $y_m1 $m1_width 0.15 $m1_fingers $dummy_room
@@ -405,8 +426,8 @@ foreach {name dx inner outer} [list mb1 $x_mb1 nmir nsrc mn3 $x_mn3 ncopy ncs] {
     dummy $name 1
     link [diff_x $name 0] [expr {$y_m1 - 2.4}] $low($inner)
 }
-rect m2 135.8 [expr {$y_m1 + 5.75}] 196.5 [expr {$y_m1 + 6.25}]
 set iref_line [expr {$y_m1 + 6.0}]
+rect m2 135.8 [expr {$iref_line - 0.25}] 203.5 [expr {$iref_line + 0.25}]
 
 # rings of the input row joined, and down to vss
 set r [dict get $dev(mb1) ringx]
@@ -432,44 +453,55 @@ jog [expr {$rs_top + 2.4}] [diff_x mn3 1] 165.0
 link 151.15 $rs_bottom $low(vss)
 link 177.0 $rs_bottom $low(vss)
 
-# cascodes on one diffusion, sources on casc; fingers pair on their drains and
-# M2's pairs are spread evenly among M3's
-set c_nf [expr {$m2_fingers + $m3_fingers}]
-set pairs [expr {($c_nf + 1) / 2}]
-set m2_pairs [expr {$m2_fingers / 2}]
-set main {}
-for {set k 0} {$k < $m2_pairs} {incr k} {lappend main [expr {int(($k + 0.5) * $pairs / $m2_pairs) + 1}]}
+# cascodes on one diffusion, sources on casc; fingers pair on their drains and the
+# pairs of M2, M2B and M3 are interleaved in proportion, an odd M3 finger last
+set full [list m2 [expr {$m2_fingers / 2}] m2b [expr {$m2b_fingers / 2}] m3 [expr {$m3_fingers / 2}]]
+set pairs [tcl::mathop::+ {*}[dict values $full]]
+set owners {}
+array set given {m2 0 m2b 0 m3 0}
+for {set j 1} {$j <= $pairs} {incr j} {
+    set most -1e9
+    dict for {d n} $full {
+        set due [expr {$j * double($n) / $pairs - $given($d)}]
+        if {$due > $most} {set most $due; set best $d}
+    }
+    incr given($best)
+    lappend owners $best
+}
+if {$m3_fingers % 2} {lappend owners m3}
+set c_nf [expr {$m2_fingers + $m2b_fingers + $m3_fingers}]
 set c_x [expr {100.9 + $c_nf * 0.24 + 0.145 + $dummy_room}]
 mos cascode nfet $c_x $y_cascode $cascode_width 0.15 $c_nf $dummy_room
 set nets {}
 for {set d 0} {$d <= $c_nf} {incr d} {
-    lappend nets [expr {$d % 2 == 0 ? "casc" : (($d + 1) / 2 in $main ? "load" : "vdd")}]
+    lappend nets [expr {$d % 2 == 0 ? "casc" : ([lindex $owners [expr {$d / 2}]] eq "m3" ? "vdd" : "load")}]
 }
 set gnets {}
 for {set f 0} {$f < $c_nf} {incr f} {
-    lappend gnets [expr {($f / 2 + 1) in $main ? "vcas" : "m3gate"}]
+    lappend gnets [dict get {m2 vcas m2b m2bgate m3 m3gate} [lindex $owners [expr {$f / 2}]]]
 }
 straps cascode $nets {casc {-2.3 -1.0} load {-0.65 0.65} vdd {1.0 2.3}}
-gates cascode $gnets {vcas 4.0 m3gate 4.8}
+gates cascode $gnets {vcas 4.0 m2bgate 4.8 m3gate 5.6}
 dummy cascode -1
 dummy cascode 1
 set c_ring [dict get $dev(cascode) ringx]
 
 # cascode gate lines full length, each net's pair joined at the right end
 set jx [expr {$c_x + $c_ring + 0.9}]
-foreach {net d xj} [list vcas 4.0 $jx m3gate 4.8 [expr {$jx + 1.2}]] {
+foreach {net d} {vcas 4.0 m2bgate 4.8 m3gate 5.6} {
     foreach s {1 -1} {
         set ly [expr {$y_cascode + $s * $d}]
-        rect m2 [expr {$c_x - $c_ring + 0.3}] [expr {$ly - 0.25}] [expr {$xj + 0.25}] [expr {$ly + 0.25}]
+        rect m2 [expr {$c_x - $c_ring + 0.3}] [expr {$ly - 0.25}] [expr {$jx + 0.25}] [expr {$ly + 0.25}]
     }
-    link $xj [expr {$y_cascode - $d}] [expr {$y_cascode + $d}]
-    set line($net) [list [expr {$y_cascode - $d}] [expr {$y_cascode + $d}]]
+    link $jx [expr {$y_cascode - $d}] [expr {$y_cascode + $d}]
+    set line($net) [expr {$y_cascode + $d}]
+    set jx [expr {$jx + 1.2}]
 }
 
-# cascode ring to the vss riser
-ring_tap cascode 1 -0.3 0.3 2
-rect m2 [expr {$c_x + $c_ring}] [expr {$y_cascode - 0.3}] 232.7 [expr {$y_cascode + 0.3}]
-via_at via2 232.3 $y_cascode
+# cascode ring to the input device's ring on m1
+set cl [expr {$c_x - $c_ring}]
+rect m1 [expr {$cl - 0.1}] [expr {$y_m1 - 0.3}] [expr {118.5 - [dict get $dev(m1) ringx]}] [expr {$y_m1 + 0.3}]
+rect m1 [expr {$cl - 0.1}] [expr {$y_m1 - 0.3}] [expr {$cl + 0.1}] $y_cascode
 
 # M1's drain up to the cascodes' sources
 for {set i 0} {$i < 8} {incr i} {
@@ -479,11 +511,24 @@ for {set i 0} {$i < 8} {incr i} {
     rect m3 $sx [expr {$y_m1 + 4.2}] [expr {$sx + 1.0}] [expr {$y_cascode - 2.2}]
 }
 
-# bias cascodes and start-up device, taken to the lines around them
-small mb2 nfet 185.0 $y_m1 5 0.15 1 [lindex $line(vcas) 0] $iref_line $low(nmir) $low(vss) 0
-small mn4 nfet 189.0 $y_m1 5 0.15 1 [lindex $line(vcas) 0] $track(pref) $low(ncopy) $low(vss) 0
-small mc2 nfet 193.0 $y_m1 2.5 0.15 1 [lindex $line(vcas) 0] [lindex $line(vcas) 0] "" $low(vss) 0
-small msu nfet 197.2 $y_m1 1 0.5 1 $iref_line [expr {$y_cascode + 1.65}] [lindex $line(vcas) 0] $low(vss) 0
+# vdd rail in m4 over the cascodes' vdd bus, down at the left to the channel
+set vdd_bus [expr {$y_cascode + 1.65}]
+set vdd_rail [list m4 $vdd_bus]
+rect m4 101.2 [expr {$vdd_bus - 0.85}] [expr {$right - 2.0}] [expr {$vdd_bus + 0.85}]
+rect m4 101.2 [expr {$vdd_bus - 0.85}] 103.2 [expr {$track(vdd) + 0.75}]
+riser 102.2 $track(vdd)
+for {set x 105.0} {$x < $c_x + $c_ring - 1.0} {set x [expr {$x + 6.0}]} {riser $x $vdd_bus}
+
+# vcas along the top of the bias row, up to the nfet switches
+set vcas_low [expr {$y_m1 + 4.9}]
+rect m2 182.9 [expr {$vcas_low - 0.25}] 199.0 [expr {$vcas_low + 0.25}]
+
+# bias cascodes, start-up device and clamp, taken to the lines around them
+small mb2 nfet 185.0 $y_m1 5 0.15 1 $vcas_low $iref_line $low(nmir) $low(vss) 0
+small mn4 nfet 189.0 $y_m1 5 0.15 1 $vcas_low $track(pref) $low(ncopy) $low(vss) 0
+small mc2 nfet 193.0 $y_m1 2.5 0.15 1 $vcas_low $vcas_low "" $low(vss) 0
+small msu nfet 197.2 $y_m1 1 0.5 1 $iref_line $vdd_rail $vcas_low $low(vss) 0
+small mcl nfet 201.4 $y_m1 1 0.5 1 $iref_line $iref_line $vdd_rail $low(vss) 0
 
 # replica resistor under the bias row, from MC2's source to vss
 set rc_term [expr {($rc_length - 0.16) / 2 + 1.08}]
@@ -494,159 +539,222 @@ link [expr {193.0 + 1.29}] [expr {$y_m1 - 0.535}] 4.5
 lassign [res_end rc 1] rx ry
 rect m2 [expr {$rx - 0.3}] $low(vss) [expr {$rx + 0.3}] $ry
 
-# steering switches: M3's gate to vcas through a transmission gate, or to vss
-mos xmtp pfet 140.7 $y_switch $cascode_width 0.15 $mtp_fingers
-mos xmtn nfet 171.6 $y_switch $cascode_width 0.15 $mtn_fingers
-mos xmoff nfet 184.6 $y_switch $cascode_width 0.15 $moff_fingers
-foreach {name gate drain source} {xmtp switch_low vcas m3gate xmtn switch_high vcas m3gate xmoff switch_low m3gate vss} {
-    dict with dev($name) {}
-    set nets {}
-    for {set k 0} {$k <= $nf} {incr k} {lappend nets [expr {$k % 2 ? $drain : $source}]}
-    straps $name $nets [dict create $source {-2.3 -0.3} $drain {0.3 2.3}]
-    set d [expr {$ringy + 0.7}]
-    gates $name [lrepeat $nf $gate] [dict create $gate $d]
-    set gx [expr {$x - $ringx - 1.0}]
-    foreach s {1 -1} {
-        rect m2 [expr {$gx - 0.25}] [expr {$y + $s * $d - 0.25}] [finger_x $name [expr {$nf - 1}]] [expr {$y + $s * $d + 0.25}]
-    }
-    link $gx [expr {$y - $d}] [expr {$y + $d}] $track($gate)
-}
-set y_lo [expr {$y_switch - 1.3}]
-set y_hi [expr {$y_switch + 1.3}]
-foreach x {124.7 132.7 140.7 148.7 156.7 165.6 173.6} {link $x $y_lo [lindex $line(m3gate) 1]}
-foreach x {128.7 144.7 152.7 169.6 177.6} {link $x $y_hi [lindex $line(vcas) 1]}
-link 184.6 $y_hi [lindex $line(m3gate) 1]
-link 135.0 $y_hi $track(vcas)
-
-# the pfet's n-well on vcas; the nfets' rings joined and to vss with the clamp's source
-set r [dict get $dev(xmtp) ringx]
-ring_tap xmtp -1 0.3 2.3 2
-ring_tap xmtp 1 0.3 2.3 2
-rect m2 [expr {140.7 - $r}] [expr {$y_switch + 0.3}] [expr {140.7 + $r}] [expr {$y_switch + 2.3}]
-rect m1 [expr {171.6 + [dict get $dev(xmtn) ringx]}] [expr {$y_switch - 2.5}] [expr {184.6 - [dict get $dev(xmoff) ringx]}] [expr {$y_switch + 2.5}]
-set r [dict get $dev(xmoff) ringx]
-ring_tap xmoff 1 -2.3 -0.3 3
-rect m2 [expr {184.6 - $r}] [expr {$y_switch - 2.3}] [expr {184.6 + $r}] [expr {$y_switch - 0.3}]
-link [expr {184.6 + $r}] $y_lo $track(vss)
-
-# load strips, to the cascodes' load bus below and the load pin
+# load strips beside the cascodes, their bus carried out to them
 for {set i 0} {$i < $rl_count} {incr i} {
-    set rx [expr {192.5 + $i * 6.3}]
-    resistor rl$i 5.73 $rl_length $rx $y_switch
+    set rx [expr {161.5 + $i * 6.3}]
+    resistor rl$i 5.73 $rl_length $rx [expr {$y_cascode + 1.2}]
     res_tap rl$i -1 2
     res_tap rl$i 1 2
     link $rx [lindex [res_end rl$i -1] 1] $y_cascode
 }
+set rl_end [expr {161.5 + ($rl_count - 1) * 6.3 + 2.9}]
 set rl_bottom [lindex [res_end rl0 -1] 1]
 set rl_top [lindex [res_end rl0 1] 1]
-rect m2 189.6 [expr {$rl_bottom - 0.6}] $right [expr {$rl_bottom + 0.6}]
-rect m2 189.6 [expr {$rl_top - 0.6}] [expr {192.5 + ($rl_count - 1) * 6.3 + 2.9}] [expr {$rl_top + 0.6}]
-link 195.65 $rl_top $track(vdd)
-link 208.25 $rl_top $track(vdd)
+rect m2 [expr {$c_x - $c_ring + 0.3}] [expr {$y_cascode - 0.65}] $rl_end [expr {$y_cascode + 0.65}]
+rect m2 158.6 [expr {$rl_bottom - 0.6}] $rl_end [expr {$rl_bottom + 0.6}]
+rect m2 158.6 [expr {$rl_top - 0.6}] $rl_end [expr {$rl_top + 0.6}]
+link 158.1 $y_cascode $track(load)
+link 136.7 $iref_line $track(iref)
+link 164.65 $rl_top $track(vdd)
+link 177.25 $rl_top $track(vdd)
 
-# vdd rail in m4 over the cascodes' vdd bus, down at the left to the channel
-set vdd_bus [expr {$y_cascode + 1.65}]
-rect m4 101.2 [expr {$vdd_bus - 0.85}] [expr {$c_x + $c_ring}] [expr {$vdd_bus + 0.85}]
-rect m4 101.2 [expr {$vdd_bus - 0.85}] 103.2 [expr {$track(vdd) + 0.75}]
-riser 102.2 $track(vdd)
-for {set x 105.0} {$x < $c_x + $c_ring - 1.0} {set x [expr {$x + 6.0}]} {
-    set clear 1
-    foreach busy {136.7 189.22 192.5 197.6 198.8 205.1 211.4} {
-        if {abs($x - $busy) < 1.5} {set clear 0}
+# gate switches of M3 and M2B to vcas: nfets in the cascode row, pfets above on an
+# n-well of their own on vcas; sources alternate between the two gates
+proc switches {name kind x y nf nearer farther} {
+    mos $name $kind $x $y $::cascode_width 0.15 $nf
+    set nets {}
+    for {set d 0} {$d <= $nf} {incr d} {
+        lappend nets [expr {$d % 2 == 0 ? "vcas" : (($d - 1) / 2 % 2 ? "m2bgate" : "m3gate")}]
     }
-    if {$clear} {
-        riser $x $vdd_bus
+    set gnets {}
+    for {set f 0} {$f < $nf} {incr f} {
+        lappend gnets [expr {[lindex $nets [expr {$f | 1}]] eq "m3gate" ? $nearer : $farther}]
+    }
+    straps $name $nets {m3gate {-2.3 -1.35} m2bgate {-1.05 -0.1} vcas {0.3 2.3}}
+    dict with ::dev($name) {}
+    set d [expr {$ringy + 0.7}]
+    gates $name $gnets [dict create $nearer $d $farther [expr {$d + 0.8}]]
+    foreach net [list $nearer $farther] gd [list $d [expr {$d + 0.8}]] gx [list [expr {$x - $ringx - 1.0}] [expr {$x - $ringx - 2.0}]] {
+        foreach s {1 -1} {
+            rect m2 [expr {$gx - 0.25}] [expr {$y + $s * $gd - 0.25}] [finger_x $name [expr {$nf - 1}]] [expr {$y + $s * $gd + 0.25}]
+        }
+        link $gx [expr {$y - $gd}] [expr {$y + $gd}] $::track($net)
     }
 }
+array set bus [list m3gate [expr {$y_cascode - 1.825}] m2bgate [expr {$y_cascode - 0.575}] vcas [expr {$y_cascode + 1.3}]]
+array set top_bus [list m3gate [expr {$y_switch - 1.825}] m2bgate [expr {$y_switch - 0.575}] vcas [expr {$y_switch + 1.3}]]
+switches swn nfet 206.8 $y_cascode [expr {2 * $switch_n_fingers}] switch_high switch_low
+switches swp pfet 163.5 $y_switch [expr {2 * $switch_p_fingers}] switch_low switch_high
+foreach {net xs} {m3gate {106.0 118.0 130.0 142.0} m2bgate {110.0 122.0 134.0 146.0} vcas {114.0 126.0 138.0 150.0}} {
+    foreach x $xs {link $x $top_bus($net) $line($net)}
+}
+foreach {net xs} {m3gate {194.5 223.0} m2bgate {205.5 217.5} vcas {220.0}} {
+    foreach x $xs {link $x $bus($net) $top_bus($net)}
+}
+link 191.0 $vcas_low $bus(vcas) $top_bus(vcas)
+link 135.0 $top_bus(vcas) $track(vcas)
 
-# iref up from the bias row to the channel
-link 136.7 $iref_line $track(iref)
+# the pfets' ring on vcas, the nfets' ring to vss
+set r [dict get $dev(swp) ringx]
+ring_tap swp -1 0.3 2.3 2
+ring_tap swp 1 0.3 2.3 2
+rect m2 [expr {163.5 - $r}] [expr {$y_switch + 0.3}] [expr {163.5 + $r}] [expr {$y_switch + 2.3}]
+set r [dict get $dev(swn) ringx]
+ring_tap swn 1 -0.3 0.3 3
+link [expr {206.8 + $r}] $y_cascode $low(vss)
 
-# range logic: first two inverters by the switches, the drivers by the mirror
-small mn1 nfet 107.6 $y_switch 0.65 0.15 1 $track(lowgain) $track(lowgain_inverted) - $track(vss)
-small mp1 pfet 111.1 $y_switch 1 0.15 1 $track(lowgain) $track(lowgain_inverted) - $track(vdd)
-small mn2 nfet 114.7 $y_switch 2 0.15 1 $track(lowgain_inverted) $track(lowgain_buffered) - $track(vss)
-small mp2 pfet 118.3 $y_switch 4 0.15 1 $track(lowgain_inverted) $track(lowgain_buffered) - $track(vdd)
-small mn3s nfet 202.8 $y_mirror 4 0.15 2 $track(lowgain_buffered) $track(switch_low) - $track(vss)
-small mp3s pfet 207.4 $y_mirror 4 0.15 4 $track(lowgain_buffered) $track(switch_low) - $track(vdd)
-small mn4s nfet 211.6 $y_mirror 4 0.15 2 $track(switch_low) $track(switch_high) - $track(vss)
-small mp4s pfet 216.3 $y_mirror 4 0.15 4 $track(switch_low) $track(switch_high) - $track(vdd)
+# gate clamps to vss, in the bias row under the nfet switches
+small moff nfet 205.5 $y_m1 $clamp_width 0.15 1 $track(switch_low) $bus(m3gate) - $low(vss)
+small moff2 nfet 209.0 $y_m1 $clamp_width 0.15 1 $track(switch_high) $bus(m2bgate) - $low(vss)
+
+# range logic: nfets at the end of the bias row, pfets at the end of the follower row
+small mn1 nfet 229.5 $y_m1 0.65 0.15 1 $track(lowgain) $track(lowgain_inverted) - $low(vss)
+small mn2 nfet 233.5 $y_m1 2 0.15 1 $track(lowgain_inverted) $track(lowgain_buffered) - $low(vss)
+small mn3s nfet 237.7 $y_m1 4 0.15 2 $track(lowgain_buffered) $track(switch_low) - $low(vss)
+small mn4s nfet 241.9 $y_m1 4 0.15 2 $track(switch_low) $track(switch_high) - $low(vss)
+small mp1 pfet 211.5 $y_follower 1 0.15 1 $track(lowgain) $track(lowgain_inverted) - $track(vdd)
+small mp2 pfet 215.5 $y_follower 4 0.15 1 $track(lowgain_inverted) $track(lowgain_buffered) - $track(vdd)
+small mp3s pfet 220.5 $y_follower 4 0.15 4 $track(lowgain_buffered) $track(switch_low) - $track(vdd)
+small mp4s pfet 226.0 $y_follower 4 0.15 4 $track(switch_low) $track(switch_high) - $track(vdd)
+
+# sink, follower and shift replicas at the left of the mirror row
+small ms nfet 104.5 $y_mirror 2.67 0.5 1 $track(vsink) $track(vsink) - $track(vss)
+small mr nfet 108.7 $y_mirror 2 0.15 1 $track(vreplica) $track(vreplica) $track(nlevel) $track(vss) 0
+small xpr pfet 114.6 $y_mirror 4 0.35 4 $track(vshift) $track(vshift) - $track(vreplica)
 
 # pfet mirror, units interleaved by drain pair, dummies on vdd
 set units [llength $mirror_units]
 set mirror_pairs [expr {$units * $mirror_fingers / 2}]
 set mirror_nf [expr {2 * $mirror_pairs + 2}]
-mos mirror pfet 130.0 $y_mirror $mirror_width 0.35 $mirror_nf
+set x_mirror [expr {118.0 + $mirror_nf * 0.32 + 0.57 + 0.27}]
+mos mirror pfet $x_mirror $y_mirror $mirror_width 0.35 $mirror_nf
 set nets vdd
 for {set j 1} {$j <= $mirror_pairs} {incr j} {
     lappend nets vdd [lindex $mirror_units [expr {($j - 1) % $units}]]
 }
 lappend nets vdd vdd
-straps mirror $nets {vdd {-3.8 -2.6} pref {-2.25 -1.25} vsink {-0.9 0.1} vbuf {0.45 1.45} vcas {1.8 2.8}}
+straps mirror $nets {vdd {-3.75 -2.85} pref {-2.55 -1.65} vsink {-1.35 -0.45} vreplica {-0.15 0.75} vcas {1.05 1.95} vbuf {2.25 3.15}}
 gates mirror [list {} {*}[lrepeat [expr {$mirror_nf - 2}] pref] {}] {pref 5.53}
 dummy_finger mirror 0
 dummy_finger mirror [expr {$mirror_nf - 1}]
 set r [dict get $dev(mirror) ringx]
-ring_tap mirror -1 -3.8 -2.6 2
-ring_tap mirror 1 -3.8 -2.6 2
-rect m2 [expr {130.0 - $r}] [expr {$y_mirror - 3.8}] [expr {130.0 + $r}] [expr {$y_mirror - 2.6}]
-set gx [expr {130.0 - $r - 1.0}]
+ring_tap mirror -1 -3.75 -2.85 2
+ring_tap mirror 1 -3.75 -2.85 2
+rect m2 [expr {$x_mirror - $r}] [expr {$y_mirror - 3.75}] [expr {$x_mirror + $r}] [expr {$y_mirror - 2.85}]
+set gx [expr {$x_mirror - $r - 1.0}]
 foreach s {1 -1} {
-    rect m2 [expr {$gx - 0.25}] [expr {$y_mirror + $s * 5.53 - 0.25}] [finger_x mirror [expr {$mirror_nf - 1}]] [expr {$y_mirror + $s * 5.53 + 0.25}]
+    rect m2 [expr {$gx - 0.25}] [expr {$y_mirror + $s * 5.53 - 0.25}] [finger_x mirror 2] [expr {$y_mirror + $s * 5.53 + 0.25}]
 }
 link $gx [expr {$y_mirror - 5.53}] [expr {$y_mirror + 5.53}] $track(pref)
-foreach {x net y} {103.19 vdd -3.2 150.0 vdd -3.2 118.0 pref -1.75 126.0 vsink -0.4 132.0 vbuf 0.95 142.0 vcas 2.3} {
+foreach {x net y} {125.0 vdd -3.3 167.0 vdd -3.3 130.0 pref -2.1 140.0 vsink -0.9 145.0 vreplica 0.3 150.0 vcas 1.5 155.0 vbuf 2.7 175.0 vbuf 2.7} {
     link $x [expr {$y_mirror + $y}] $track($net)
 }
 
-# sink and follower replicas, the level resistor beside them
-small ms nfet 162.0 $y_mirror 2 0.5 1 $track(vsink) $track(vsink) - $track(vss)
-small mr nfet 167.0 $y_mirror 2 0.15 1 $track(vbuf) $track(vbuf) "" $track(vss) 0
-set rl_term [expr {($rlevel_length - 0.16) / 2 + 1.08}]
-resistor rlevel 0.69 $rlevel_length [expr {167.0 + 3.2 + $rl_term}] $y_mirror 1
-res_tap rlevel -1 2
-rect m2 168.29 [expr {$y_mirror - 0.97}] 170.2 [expr {$y_mirror - 0.09}]
-res_tap rlevel 1 2
-link [lindex [res_end rlevel 1] 0] $y_mirror $track(vss)
+# vbuf follower on an n-well of its own on vbuf, gate column on its right
+mos xmf pfet [expr {101.6 + $follower_fingers * 0.32 + 0.84}] $y_follower $follower_width 0.35 $follower_fingers
+dict with dev(xmf) {}
+set nets {}
+for {set k 0} {$k <= $nf} {incr k} {lappend nets [expr {$k % 2 ? "vss" : "vbuf"}]}
+straps xmf $nets {vbuf {-1.9 -0.2} vss {0.2 1.9}}
+gates xmf [lrepeat $nf vshift] [dict create vshift [expr {$ringy + 0.7}]]
+set gx [expr {$x + $ringx + 1.0}]
+foreach s {1 -1} {
+    rect m2 [finger_x xmf 0] [expr {$y + $s * ($ringy + 0.7) - 0.25}] [expr {$gx + 0.25}] [expr {$y + $s * ($ringy + 0.7) + 0.25}]
+}
+link $gx [expr {$y - $ringy - 0.7}] [expr {$y + $ringy + 0.7}] $track(vshift)
+ring_tap xmf -1 -1.9 -0.2 2
+ring_tap xmf 1 -1.9 -0.2 2
+rect m2 [expr {$x - $ringx}] [expr {$y - 1.9}] [expr {$x + $ringx}] [expr {$y - 0.2}]
+foreach {lx net ly} {135.0 vss 1.05 195.0 vss 1.05 185.0 vbuf -1.05 120.0 vbuf -1.05} {
+    link $lx [expr {$y_follower + $ly}] $track($net)
+}
 
-# decoupling field: vcas columns, then iref, vsink and vbuf, bottoms on vss
-set columns {}
-for {set left $cv_units} {$left > 0} {incr left -4} {lappend columns [list vcas [expr {min($left, 4)}] 30]}
-lappend columns [list iref $cg_units $cg_size] {vsink 1 30} {vbuf 1 30}
-set i 0
-set vcas_stubs {}
-foreach column $columns {
-    lassign $column net units size
-    set cx [expr {15.9 + $i * 33.06}]
-    mim field$i $size $units $cx [expr {$y_field - 0.6 + $units * ($size + 1.6) / 2.0}]
-    if {$net eq "vcas"} {
-        mim_top field$i -1 64.5
-        lappend vcas_stubs $cx
+# shift and level resistors over the DC block, in segments along x
+set seg [expr {$rshift_length / $rshift_segments}]
+for {set i 0} {$i < $rshift_segments} {incr i} {
+    resistor rshift$i 0.69 $seg 30.0 [expr {64.0 + 2.5 * $i}] 1
+    res_tap rshift$i -1 2
+    res_tap rshift$i 1 2
+    if {$i > 0} {
+        set s [expr {$i % 2 ? 1 : -1}]
+        lassign [res_end rshift$i $s] ex ey
+        rect m2 [expr {$ex - 0.19}] [expr {$ey - 2.5}] [expr {$ex + 0.19}] $ey
+    }
+}
+resistor rlevel 0.69 $rlevel_length 20.0 [expr {64.0 + 2.5 * $rshift_segments}] 1
+res_tap rlevel -1 2
+res_tap rlevel 1 2
+lassign [res_end rshift0 -1] vx vy
+lassign [res_end rlevel -1] - ly
+link $vx $vy $ly
+rect m3 [expr {$vx - 0.2}] $ly [expr {$vx + 0.2}] [expr {$y_field + 0.5}]
+lassign [res_end rshift[expr {$rshift_segments - 1}] [expr {$rshift_segments % 2 ? 1 : -1}]] ex ey
+rect m2 $ex [expr {$ey - 0.2}] 98.4 [expr {$ey + 0.2}]
+link 98.2 $ey $track(vshift)
+lassign [res_end rlevel 1] ex ey
+rect m2 $ex [expr {$ey - 0.2}] 97.2 [expr {$ey + 0.2}]
+link 97.0 $ey $track(nlevel)
+
+# decoupling field: columns of units bottoms on vss; a cell at a column's foot reaches
+# its track in m4, one stacked above it goes down in m5
+set cells {}
+for {set left $cv_units} {$left > 0} {incr left -$field_height} {
+    lappend cells [list vcas [expr {min($left, $field_height)}] 30]
+}
+lappend cells [list vshift $cshift_units 30] {vsink 1 30} [list iref $cg_units $cg_size] {vbuf 1 30}
+set column -1
+set used $field_height
+set vcas_feet {}
+foreach c $cells {
+    lassign $c net units size
+    if {$used + $units > $field_height} {
+        incr column
+        set used 0
+        set plate $y_field
+    }
+    set cx [expr {16.0 + $column * 33.06}]
+    set name field$column$used
+    mim $name $size $units $cx [expr {$plate - 0.6 + $units * ($size + 1.6) / 2.0}]
+    set sx [expr {$cx - 0.73}]
+    if {$used == 0 && $net eq "vcas"} {
+        mim_top $name -1 77.0
+        lappend vcas_feet $sx
+    } elseif {$used == 0} {
+        # iref drops clear of the inverters' columns
+        set dx [expr {$net eq "iref" ? 216.8 : $sx}]
+        mim_top $name -1 76.0
+        rect m4 [expr {min($sx, $dx) - 0.26}] 76.0 [expr {max($sx, $dx) + 0.26}] 76.52
+        rect m4 [expr {$dx - 0.26}] $track($net) [expr {$dx + 0.26}] 76.52
+        riser $dx $track($net)
     } else {
-        # iref drops clear of the inverters' risers
-        set sx [expr {$cx - 0.73}]
-        set dx [expr {$net eq "iref" ? 121.5 : $sx}]
-        mim_top field$i -1 62.6
-        rect m4 [expr {min($sx, $dx) - 0.26}] 62.6 [expr {max($sx, $dx) + 0.26}] 63.12
-        rect m4 [expr {$dx - 0.26}] $track($net) [expr {$dx + 0.26}] 63.12
+        rect m3 [expr {$cx - $size / 2.0 - 0.93}] [expr {$plate - 2.6}] [expr {$cx + $size / 2.0 + 0.93}] [expr {$plate + 0.2}]
+        # out of the top of the cell, down in m5, then m4 to the track
+        set dx [expr {$net eq "vbuf" ? $right - 11.0 : $cx + 8.0}]
+        set vy [expr {$plate + $size + 2.7}]
+        mim_top $name 1 [expr {$vy + 0.6}]
+        rect m4 [expr {$sx - 0.6}] [expr {$vy - 0.6}] [expr {$sx + 0.6}] [expr {$vy + 0.6}]
+        via_at via4 $sx $vy
+        rect m5 [expr {$sx - 0.8}] [expr {$vy + 0.8}] [expr {$dx + 0.8}] [expr {$vy - 0.8}]
+        rect m5 [expr {$dx - 0.8}] 75.7 [expr {$dx + 0.8}] $vy
+        via_at via4 $dx 76.5
+        rect m4 [expr {$dx - 0.3}] $track($net) [expr {$dx + 0.3}] 76.5
         riser $dx $track($net)
     }
-    incr i
+    set plate [expr {$plate + $units * ($size + 1.6) + 1.2}]
+    incr used $units
 }
-lassign [mim_plate field0] fx1
-lassign [mim_plate field[expr {$i - 1}]] - - fx2
-rect m3 $fx1 $y_field $fx2 [expr {$y_field + 28.4}]
-rect m4 [expr {[lindex $vcas_stubs 0] - 1.0}] 64.5 104.4 65.3
-rect m4 103.6 $track(vcas) 104.4 65.3
+set fx2 [expr {16.0 + $column * 33.06 + 15.93}]
+rect m3 0.07 $y_field [expr {$right - 5.0}] [expr {$y_field + 28.4}]
+rect m4 [expr {[lindex $vcas_feet 0] - 0.26}] 77.0 [expr {max(104.4, [lindex $vcas_feet end] + 0.26)}] 77.8
+rect m4 103.6 $track(vcas) 104.4 77.8
 riser 104.0 $track(vcas)
-rect m3 196.5 [expr {$track(vss) - 0.6}] 197.5 [expr {$y_field + 1.0}]
-via via2 196.6 [expr {$track(vss) - 0.6}] 197.4 [expr {$track(vss) + 0.6}]
+rect m3 [expr {$right - 6.0}] [expr {$track(vss) - 0.6}] [expr {$right - 5.0}] [expr {$y_field + 1.0}]
+via via2 [expr {$right - 5.9}] [expr {$track(vss) - 0.6}] [expr {$right - 5.1}] [expr {$track(vss) + 0.6}]
 
 # pins
 pin rfin m4 0.3 0.4 1.3 1.6
 pin deg m3 [expr {($x1 + $x2) / 2 - 0.5}] 0 [expr {($x1 + $x2) / 2 + 0.5}] 1.0
-pin load m2 [expr {$right - 1.0}] [expr {$rl_bottom - 0.6}] $right [expr {$rl_bottom + 0.6}]
-foreach net {vdd lowgain iref vsink vbuf vss} {
+foreach net {load vdd lowgain iref vsink vbuf vss} {
     pin $net m2 [expr {$right - 1.0}] [expr {$track($net) - 0.25}] $right [expr {$track($net) + 0.25}]
 }
 

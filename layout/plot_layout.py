@@ -39,10 +39,11 @@ for name, layer, datatype, color in layers:
     props.dither_pattern = 1 if layer in (64, 89) else 0
     props.transparent = layer >= 68
     view.insert_layer(view.end_layers(), props)
-view.zoom_fit()
 
 # keep the aspect of the cell
-box = view.box()
+box = view.active_cellview().cell.dbbox()
 height = max(1, int(width * box.height() / box.width()))
+view.resize(width, height)
+view.zoom_box(box.enlarged(1.0, 1.0))
 view.save_image(png, width, height)
 print(f"wrote {png}, {os.path.getsize(png)} bytes")
