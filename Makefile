@@ -15,6 +15,10 @@ LOWGAIN_high := 0
 LOWGAIN_low := 1
 LOWGAIN := $(LOWGAIN_$(MODE))
 
+# the core is simulated extracted unless the schematic is asked for
+VIEW_FLAG_sch := --schematic
+VIEW_NEEDS := $(if $(filter pex,$(VIEW)),layout)
+
 CROSSINGS := ss_hot_high,ff_hot_low,ff_hot,ss_cold_high_vdd,sf_hot,sf_cold,fs_hot,fs_cold
 CROSSING_BENCHES := ac noise steer_split supply tran startup
 
@@ -29,12 +33,12 @@ $(VENV)/.installed:
 	touch $@
 
 # Benches at one corner and range, on the schematic
-bench: venv
+bench: venv $(VIEW_NEEDS)
 	@test -n "$(LOWGAIN)" || { echo "MODE must be high or low"; exit 2; }
-	@test "$(VIEW)" = sch || { echo "VIEW=$(VIEW): the extracted core is not built yet, so only VIEW=sch runs"; exit 2; }
-	signoff sim $(CONFIG) sp --corner $(CORNER) --at lowgain=$(LOWGAIN)
-	signoff sim $(CONFIG) ac --corner $(CORNER)
-	signoff sim $(CONFIG) noise --corner $(CORNER)
+	@test -n "$(VIEW_FLAG_$(VIEW))$(filter pex,$(VIEW))" || { echo "VIEW must be sch or pex"; exit 2; }
+	signoff sim $(CONFIG) sp --corner $(CORNER) --at lowgain=$(LOWGAIN) $(VIEW_FLAG_$(VIEW))
+	signoff sim $(CONFIG) ac --corner $(CORNER) $(VIEW_FLAG_$(VIEW))
+	signoff sim $(CONFIG) noise --corner $(CORNER) $(VIEW_FLAG_$(VIEW))
 
 # Unit tests, sign-off and the open list
 test: pytest signoff

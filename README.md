@@ -44,23 +44,24 @@ Every figure below is from the schematic netlists (transistors with estimated wi
 
 ## Set-up
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv module, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. The Makefile installs numpy, scipy, scikit-rf, matplotlib and pytest into `.venv` inside the project.
+You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Magic, netgen and KLayout, Python 3 with its venv module, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. The Makefile installs numpy, scipy, scikit-rf, matplotlib and pytest into `.venv` inside the project.
 
 ```
 make bench MODE=high CORNER=tt
 make test
 ```
 
-`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low) on the schematic. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. The extracted view (`VIEW=pex`), `make extract`, `make model` and `make datasheet` are not built yet.
+`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted core. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws the core into `build/layout/lna_core.gds`, `make extract` writes its netlist to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`. The layout is described in `doc/layout_notes.rst`. `make model` and `make datasheet` are not built yet.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| design/ | one hand-written subcircuit a block, and the top cell lichen_rx.spice |
+| design/ | one hand-written subcircuit a block, lna_core.spice that wires the drawn three, and the top cell lichen_rx.spice |
+| layout/ | the Magic script that draws lna_core, and the plot script |
 | benches/ | ngspice decks, the coil model and the shared bench fixture |
 | lichen/ | measurements (measure.py) and the input sizing sweep (input_sizing.py) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | runs/ | recorded figures, each with the command that made it |
-| doc/ | design notes and the review table |
+| doc/ | design notes, layout notes and the review table |
