@@ -743,7 +743,8 @@ foreach c $cells {
     set plate [expr {$plate + $units * ($size + 1.6) + 1.2}]
     incr used $units
 }
-set fx2 [expr {16.0 + $column * 33.06 + 15.93}]
+
+# bottom plates joined along the field's foot, the vcas bar and trunk, the vss drop
 rect m3 0.07 $y_field [expr {$right - 5.0}] [expr {$y_field + 28.4}]
 rect m4 [expr {[lindex $vcas_feet 0] - 0.26}] 77.0 [expr {max(104.4, [lindex $vcas_feet end] + 0.26)}] 77.8
 rect m4 103.6 $track(vcas) 104.4 77.8
