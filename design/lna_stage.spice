@@ -20,11 +20,13 @@ XM2 load vcas casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16
 + ad={8*5*0.29} as={9*5*0.29} pd={16*(5+0.29)} ps={18*(5+0.29)}
 
 * load
-* four 480 ohm strips in parallel give 120 ohm, which keeps the buffer noise small
-XRL1 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRL2 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRL3 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
-XRL4 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=7.2
+* four 400 ohm strips in parallel give 100 ohm, for 19 dB of gain
+* 120 ohm left M2 in triode at the peak of a -20 dBm tone at ss, 1.62 V, 85 C with
+* high resistors, where RL and Vdsat are both largest.
+XRL1 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=6.0
+XRL2 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=6.0
+XRL3 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=6.0
+XRL4 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=6.0
 
 * wire load estimates
 CWRFIN rfin vss 15f
