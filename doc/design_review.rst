@@ -4,8 +4,9 @@ Lichen-RX design review
 The plan was reviewed before any circuit existed, by reviewers who had only
 the specification and the plan. Each finding below names its failing case,
 its severity, the fix that the design carries, and the test or run that shows
-it. Figures come from the schematic netlists. A later review of the plan added
-case C1.
+it. Figures come from the schematic netlists unless a row says extracted. A
+later review of the plan added case C1, and the review of the first circuit
+added D1 to D8.
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +26,10 @@ case C1.
        transmission gates of a 640 um pfet and a 200 um nfet, with 45.5 pF
        on vcas. With cascodes of 220 um the gates need less of an RF ground
        than M3's 1000 um did.
-     - Block bench ``benches/steer_split.sp``: each switch at 17.7 ohm at
-       ss_cold and 8.7 ohm at fs_hot (rows gate_switch, at most 20 ohm, and
-       ``runs/steer_split_ss_cold.txt``, ``runs/steer_split_fs_hot.txt``);
-       an 11.96 dB split at ss_cold. Rows gain_step (11.14 to 11.35 dB) and
-       function (11.06 to 11.17 dB) at every corner, gain_step_mismatch
-       (11.23 to 11.42 dB).
+     - Block bench ``benches/steer_split.sp``: each switch at 14.8 ohm at
+       ss_cold (row gate_switch, at most 20 ohm, ``runs/steer_split_ss_cold.txt``)
+       and 12.9 ohm at sf, 85 C (``runs/steer_split_skew.txt``). Rows
+       gain_step and function at every corner and gain_step_mismatch.
    * - R2
      - A 50 ohm port on out keeps its resistance in the operating point and
        biases the follower at several times its current.
@@ -66,16 +65,21 @@ case C1.
        takes each amplitude by a quadrature DFT over whole cycles after a
        straight-line fit is removed.
      - pytest ``test_tone_on_ramp_has_known_amplitude``, rows function_tt and
-       function. The DC level itself still settles slowly because vbuf is
-       disturbed (``doc/design_notes.rst``, ``signoff/pending``).
+       function. The DC level is held by the own row range_settling_out
+       (finding D2).
    * - R7
      - The stack's headroom is worst at ss, 85 C with high resistors, a
        combination that no locked corner has.
      - medium
      - Headroom is budgeted at that crossing, and the bias and buffer at
-       ss_cold.
-     - The crossing runs come with the corners and are not run yet
-       (``signoff/pending``).
+       ss_cold. At 120 ohm of RL, M2 left saturation there by 16 mV at the
+       peak of a -20 dBm tone, so RL is now 100 ohm and casc sits 30 mV
+       higher.
+     - The schematic block bench ``benches/headroom.sp`` and the own row
+       stack_headroom (at least 50 mV), with ss at 85 C and high resistors
+       kept as a corner of ``signoff/lichen_rx.toml``: 58 mV there, 64 mV at
+       ss. The block benches at the other crossings are recorded in
+       ``runs/crossings.md`` (``make crossings``).
    * - R8
      - Sizing the input network on Cgs alone misplaces the match and the gain
        by about 1.5 dB.
@@ -91,7 +95,84 @@ case C1.
        the structure cannot be drawn or it is dropped unseen, and the wires
        between the blocks are never drawn or extracted.
      - high
-     - The core is to be drawn as one leaf cell, lna_core, that holds the
-       stage, the steering and the bias, flattened for LVS. Only lna_buffer
-       stays outside.
-     - Comes with the layout, not built yet (``signoff/pending``).
+     - The stage, the steering and the bias are drawn as one leaf cell,
+       lna_core (``design/lna_core.spice``, ``layout/lna_core.tcl``),
+       flattened for LVS. Only lna_buffer stays outside.
+     - ``signoff run signoff/lna_core.toml``: DRC and LVS of lna_core, and
+       every row of ``signoff/lichen_rx.toml`` on the extracted core.
+   * - D1
+     - The drain-switched dump cascode sat in triode in the high-gain range
+       with its whole channel on casc, which cost 1.0 dB of noise figure at
+       ss (4.03 dB) and 2.2 dB of gain.
+     - high
+     - M3's drain is on vdd and its gate is switched. The main cascode is
+       split into a fixed M2 (16 fingers) and a switched M2B (44 fingers),
+       and M3 (44 fingers) takes M2B's place in the low-gain range, so casc
+       sees the same width in both ranges. MS is gone.
+     - Rows nf (3.08 dB at ss on the schematic), gain, gain_step and function
+       at every corner. The steering block bench at ss_cold and at the kit's
+       sf and fs corners at 85 C (``runs/steer_split_ss_cold.txt``,
+       ``runs/steer_split_skew.txt``).
+   * - D2
+     - The range change left the mixer's bias 54 to 101 mV off 20 ns later,
+       because vbuf was held by a 12 kohm replica.
+     - medium
+     - vbuf is driven by a PMOS source follower (640 um, 300 uA) of about
+       250 ohm, with its gate on a replica.
+     - Own row range_settling_out (at most 3 mV, both edges, every corner)
+       from the tran bench, and ``benches/vbuf_impedance.sp``.
+   * - D3
+     - The supply current reached 10.05 mA over 60 mismatch samples (sigma
+       0.43 mA), and the locked 10-sample row passed only through its seeds.
+     - high
+     - The follower runs at 1.5 mA, the split cascode holds casc within
+       25 mV across the ranges so M1 no longer rises 0.6 mA in the low range,
+       and the vbuf driver's 0.3 mA is counted. MB1 sets the sigma (0.46 mA
+       of it); its area could grow only with more mirror current.
+     - ``make mismatch`` (``runs/mismatch_60.md``): mean plus three sigma
+       9.26 mA in the high range and 9.45 mA in the low range on the
+       schematic. Row supply_current_mismatch.
+   * - D4
+     - The gain step fell to 8.34 dB at fs, 1.62 V, 85 C, close to its 8 dB
+       floor.
+     - medium
+     - The step is set by the 16 of 60 cascode fingers left on the load in
+       the low-gain range, centred near 11.4 dB.
+     - Rows gain_step, function and gain_step_mismatch (11.18 to 11.56 dB on
+       the schematic), and the crossings in ``runs/crossings.md`` (11.18 to
+       11.55 dB).
+   * - D5
+     - Switching M3's gate dipped vcas by 73 to 82 mV, which its generator
+       restored over hundreds of ns.
+     - medium
+     - vcas carries 25 MIM units (45.5 pF, 40.2 pF with low MIM). The split
+       cascode switches 220 um gates instead of 1000 um, so each change takes
+       about 14 mV and no vcas driver is needed.
+     - Own rows range_settling_gain (at most 0.5 dB) from the tran bench and
+       vcas_dip (at most 40 mV) from the steering block bench.
+   * - D6
+     - The extracted core is flat and renumbered, so a bench that probes
+       inside it stops with "no such vector".
+     - medium
+     - The whole-amplifier benches name only lna_core's ports and the top
+       cell's nets. Rfeed's share of the noise comes from the schematic-only
+       bench ``benches/rfeed_noise.sp``, the stack headroom from
+       ``benches/headroom.sp`` and the switch figures from
+       ``benches/steer_split.sp``, each of which wires the blocks itself.
+     - Rows nf and gain on the extracted core at every corner
+       (``signoff run signoff/lichen_rx.toml``).
+   * - D7
+     - One or two missing M3 fingers pass LVS, whose size tolerance is 1 %.
+     - medium
+     - The planted layout slip leaves three of M3's 44 fingers out.
+     - The [[fault]] of ``signoff/lna_core.toml`` fails lvs.
+   * - D8
+     - The PMOS-only switch is weakest with a fast nfet and a slow pfet at
+       1.62 V and 85 C.
+     - low
+     - Each switch is a transmission gate of a 640 um pfet and a 200 um nfet.
+       Note that the kit names the fast-nfet, slow-pfet corner sf.
+     - Own row gate_switch (at most 20 ohm, 14.8 ohm at ss_cold) and the
+       steering block bench at sf and fs, 85 C (12.9 and 8.1 ohm). At sf,
+       -40 C the switch reads 38.6 ohm and the step still holds
+       (``signoff/pending``).
