@@ -13,7 +13,7 @@ set m2b_fingers 44
 set m3_fingers 44
 set cascode_width 5
 set rl_count 4
-set rl_length 7.2
+set rl_length 6.0
 
 # gate switches, both pairs in one nfet and one pfet diffusion, fingers of 5 um
 set switch_n_fingers 40
@@ -23,7 +23,7 @@ set clamp_width 1
 # bias
 set rs_count 3
 set rs_length 0.83
-set rc_length 11.6
+set rc_length 13.4
 set rlevel_length 30
 set rshift_length 150
 set rshift_segments 3
