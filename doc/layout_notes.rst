@@ -61,7 +61,7 @@ Building and checking
 
 ``make layout`` writes ``build/layout/lna_core.gds``. Magic does not stop on an
 error in a script given on its command line, so the target deletes the GDS
-first and fails when none is written; the log is ``build/layout/lna_core.log``.
+first and fails when none is written. The log is ``build/layout/lna_core.log``.
 ``make extract`` runs ``signoff extract signoff/lna_core.toml lna_core`` and
 leaves the flat netlist in ``build/extracted/lna_core.spice``. ``make plot``
 redraws the picture above. ``signoff run signoff/lna_core.toml`` runs DRC (the
@@ -75,22 +75,21 @@ by more than that, and three of 44 fingers is 7 %.
 Results
 -------
 
-These are from the run that passed, on the design of the merge that brought in
-the split cascode.
+These are from the last passing run of ``signoff run signoff/lna_core.toml``.
 
 ===========================  ==========================================
 Figure                       Value
 ===========================  ==========================================
 DRC                          no violation in either deck
-LVS                          61 devices and 9 ports match
+LVS                          87 devices and 9 ports match
 Area                         58,020 um2 (245.4 um by 236.4 um)
-Wiring capacitance           3.2 pF in all, gate 570 fF (450 fF of it
+Wiring capacitance           5.7 pF in all, gate 570 fF (445 fF of it
                              to rfin, beside Cb), casc 240 fF,
-                             load 118 fF
-core_gain, extracted         22.6 dB tt, 21.7 dB ss, 23.5 dB ss_cold,
-                             23.7 dB ff (at least 15 dB)
-core_gain, schematic         22.1 dB tt, 20.9 dB ss, 23.0 dB ss_cold,
-                             23.4 dB ff
+                             load 117 fF, vcas 2.7 pF, vbuf 560 fF
+core_gain, extracted         21.9 dB tt, 20.8 dB ss, 22.8 dB ss_cold,
+                             23.1 dB ff (at least 15 dB)
+core_gain, schematic         21.2 dB tt, 19.8 dB ss, 22.1 dB ss_cold,
+                             22.6 dB ff
 ===========================  ==========================================
 
 Changing the design
@@ -133,7 +132,7 @@ Vias on neighbouring strips
 
 Undersized via2
    A via2 0.26 um wide on the 0.69 um feed resistor's terminal wrote no cut, so
-   the feed floated in LVS. Via2 must be at least 0.28 um; the script uses 0.30.
+   the feed floated in LVS. Via2 must be at least 0.28 um, and the script uses 0.30.
 
 Gate lines that stop short
    A gate line joined to its column only up to the first finger missed the
