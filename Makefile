@@ -81,6 +81,7 @@ crossings: venv
 	  echo; echo '```'; grep -E '^[a-z_]+ [a-z_]+( lowgain=[0-9.]+)?: ' build/crossings.log | sort; echo '```'; \
 	  echo; echo '```'; grep -E '^row ' build/crossings.log; echo '```'; } > runs/crossings.md
 	@cat runs/crossings.md
+
 # Supply current, gain and step over 60 mismatch samples at tt, outside CI
 mismatch: venv
 	@test -n "$(VIEW_NAME)" || { echo "VIEW must be sch or pex"; exit 2; }
