@@ -59,9 +59,9 @@ XMP3 vcas pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
 * 20 uA/um like M2, so it tracks M2's Vgs
 XMC2 vcas vcas nrep vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1
 + ad={1*2.5*0.29} as={1*2.5*0.29} pd={2*(2.5+0.29)} ps={2*(2.5+0.29)}
-* 6.9 kohm at 50 uA puts casc near 0.33 V, which splits the stack's headroom
+* 6.7 kohm at 50 uA puts casc near 0.32 V, which splits the stack's headroom
 * between M1 (tightest at ss, low resistors) and M2 (at ss with high resistors)
-XRC nrep vss vss sky130_fd_pr__res_high_po w=0.69 l=13.4
+XRC nrep vss vss sky130_fd_pr__res_high_po w=0.69 l=13.0
 * 45.5 pF in 25 units of 30 x 30 um (40.2 pF with low MIM), the RF ground of
 * M2, M2B and M3. At each range change the cascode gate that turns on takes its
 * charge from here, and this generator restores vcas only over hundreds of ns,

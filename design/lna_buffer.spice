@@ -8,10 +8,13 @@
 XCC fgate load sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * gate bias
-* 2.1 kohm with Cc gives 2.0 ns at tt and at most 2.6 ns at the corners.
+* Two 3 kohm strips give 1.5 kohm. One 2.1 kohm strip left out 3.8 mV off 20 ns
+* after a range change on the extracted core at ss with high resistors, where
+* the time constant with Cc, the follower's gate and vbuf's source was 3.5 ns.
 * Every range change moves about 0.4 pC through Rb into vbuf, so out settles
-* within Rb x Cc only if vbuf is driven from 300 ohm or less.
-XRB vbuf fgate vss sky130_fd_pr__res_high_po w=0.69 l=3.3
+* within that time constant only if vbuf is driven from 300 ohm or less.
+XRB1 vbuf fgate vss sky130_fd_pr__res_high_po w=0.69 l=4.8
+XRB2 vbuf fgate vss sky130_fd_pr__res_high_po w=0.69 l=4.8
 
 * follower
 * 40 fingers of 2 um, each a copy of the bias replica finger

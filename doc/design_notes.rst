@@ -107,6 +107,10 @@ Supply current                 8.5 mA         8.25 mA high range,    0.37 mA ove
 Range steering with a split cascode
 -----------------------------------
 
+The figures in this section and the next were taken when each change was
+made, with RL at 120 ohm. The figures of the design as it stands are in
+``runs/signoff_schematic.md`` and ``runs/signoff_extracted.md``.
+
 The main cascode is split into a fixed part M2 (16 fingers of 5 um, in
 lna_stage) and a switched part M2B (44 fingers, in lna_steer, drain on load).
 The dump cascode M3 is 44 fingers too, with its drain on vdd. In the
@@ -141,7 +145,7 @@ Before the split, with M3 at 1000 um, the same benches read 19.42 dB of
 gain and 2.24 dB of noise figure at tt, 3.06 dB at ss, and 8.88 mA in the
 low range. Over 10 mismatch samples at tt the ac step is 11.23 to 11.42 dB
 and the tran step 11.11 to 11.32 dB. At the crossings the ac step is 10.94 to
-11.46 dB and the tran step 10.67 to 11.35 dB (``runs/gain_step_crossings.txt``),
+11.46 dB and the tran step 10.67 to 11.35 dB (``runs/crossings.md``),
 except at ff_hot, where the operating point of the whole amplifier lands in
 the bias loop's zero-current state, as it did before this change.
 
@@ -151,25 +155,6 @@ over hundreds of ns, so the two changes of the bench add to 26 to 33 mV. No
 vcas driver is needed for the 0.5 dB settling: the gain 20 ns after each
 change is within 0.16 dB of its settled value at every corner and crossing. Changes closer together than the generator's few hundred ns
 would let the dips add further.
-
-Clamps drained vcas at the return
-   With 20 um clamps the return to high gain dipped vcas by 30 mV and casc by
-   40 mV. For one inverter delay the clamp of the gate that turns on and its
-   switch conduct together, and a 20 um clamp passes milliamperes from vcas
-   to vss in that time. A 1 um clamp passes little and still empties its
-   gate in a few ns.
-
-Switch resistance at the kit's sf corners
-   The kit's fs corner has the slow nfet and the fast pfet (its vth0 shifts
-   are +0.027 V for the nfet and +0.037 V for the pfet), so vcas is lowest
-   and the pfet weakest at sf. The switch reads 17.7 ohm at ss_cold, 8.7 ohm
-   at fs_hot, 14.5 ohm at sf_hot and 55.9 ohm at sf_cold
-   (``runs/steer_split_ss_cold.txt``, ``runs/steer_split_fs_hot.txt``). At
-   sf_cold both switches' nfets are off and the pfets have about 0.3 V of
-   overdrive. With 220 um cascodes the step holds there (ac 10.96 dB, tran
-   10.67 dB, noise figure 1.64 dB); 20 ohm at sf_cold would take about three
-   times the pfet width, and its channel charge would take the vcas move past
-   40 mV.
 
 vbuf driver and output buffer
 -----------------------------
@@ -264,17 +249,39 @@ XMP0A and XMP0B        0.019                0.017
 every other device     below 0.011          below 0.011
 =====================  ===================  ==================
 
-MB1 sets the sigma. Without it the rest adds to about 0.12 mA. The sigma of
+MB1 sets the sigma. Without it the rest adds to about 0.12 mA. With the split
+cascode, which holds M1's current in the low range, the 60-sample run gives a
+mean plus three sigma of 9.26 mA in the high range and 9.45 mA in the low
+range on the schematic, within the 9.5 mA budget by a small margin. The sigma of
 MB1 falls only with its area, and every extra finger of M1's geometry needs
 100 uA more through the mirror to keep M1 at 6.0 mA. A copy of iref that is
 independent of MB1 costs a second reference column, so four fingers cost
 about 0.4 mA and would give a sigma near 0.27 mA. The 60-sample run is in
-runs/supply_mismatch_60.md, and ``make mismatch`` repeats it.
+runs/mismatch_60.md, and ``make mismatch`` repeats it.
 
 Design failures
 ---------------
 
 Each note gives what failed, its cause and the fix.
+
+Clamps drained vcas at the return
+   With 20 um clamps the return to high gain dipped vcas by 30 mV and casc by
+   40 mV. For one inverter delay the clamp of the gate that turns on and its
+   switch conduct together, and a 20 um clamp passes milliamperes from vcas
+   to vss in that time. A 1 um clamp passes little and still empties its
+   gate in a few ns.
+
+Switch resistance at the kit's sf corners
+   The kit's fs corner has the slow nfet and the fast pfet (its vth0 shifts
+   are +0.027 V for the nfet and +0.037 V for the pfet), so vcas is lowest
+   and the pfet weakest at sf. The switch reads 17.7 ohm at ss_cold, 8.7 ohm
+   at fs_hot, 14.5 ohm at sf_hot and 55.9 ohm at sf_cold
+   (``runs/steer_split_ss_cold.txt``, ``runs/steer_split_skew.txt``). At
+   sf_cold both switches' nfets are off and the pfets have about 0.3 V of
+   overdrive. With 220 um cascodes the step holds there (ac 10.96 dB, tran
+   10.67 dB, noise figure 1.64 dB); 20 ohm at sf_cold would take about three
+   times the pfet width, and its channel charge would take the vcas move past
+   40 mV.
 
 Small drain switch gave a small step
    With MS at 20 to 40 um the step was 5.8 dB at tt and 6.8 dB at ss_cold.
@@ -391,3 +398,28 @@ Mirror with a larger MB1 at the same current
    drop must match a difference of Vgs that follows temperature and process
    differently, and M1's current moves 15 % per 10 mV. The mirror keeps one
    finger.
+
+Bias loop dead at ff, 1.98 V, 85 C
+   At that crossing the operating point of the whole amplifier settled in the
+   reference loop's zero-current state with iref at 2.2 kV, where the models
+   give the start-up device no current, so the gain read -19.8 dB and the
+   transient stopped. The transient start-up bench started normally. MCL, a
+   diode-connected nfet from iref to vdd, now clamps iref about a threshold
+   above vdd, and the operating point starts the loop at every corner. ff at
+   1.98 V and 85 C is kept as a corner of ``signoff/lichen_rx.toml``.
+
+M2 in triode at ss with high resistors
+   At ss, 1.62 V, 85 C with high resistors, the peak of a -20 dBm tone took
+   M2 16 mV into triode with RL at 120 ohm, while M1 kept only 33 mV at ss
+   with low resistors. RL is now 100 ohm (gain about 0.6 dB lower) and casc
+   sits about 30 mV higher, so both keep 56 mV or more. The headroom bench
+   holds it as the own row stack_headroom, and that crossing is kept as a
+   corner of ``signoff/lichen_rx.toml``.
+
+Output settling on the extracted core
+   On the extracted core, out was 3.8 mV off its settled level 20 ns after
+   the return to the high range at ss with high resistors, against 2.4 mV on
+   the schematic. The time constant of Cc with Rb, the follower's gate and
+   vbuf's source was 3.5 ns there, and the load node's edge arrives about
+   2 ns after the pin's. Rb is now two 3 kohm strips in parallel, which costs
+   about 0.2 dB of gain because Rb loads the load node through Cc.

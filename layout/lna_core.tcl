@@ -23,7 +23,7 @@ set clamp_width 1
 # bias
 set rs_count 3
 set rs_length 0.83
-set rc_length 13.4
+set rc_length 13.0
 set rlevel_length 30
 set rshift_length 150
 set rshift_segments 3
