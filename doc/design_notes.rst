@@ -274,8 +274,9 @@ Clamps drained vcas at the return
 Switch resistance at the kit's sf corners
    The kit's fs corner has the slow nfet and the fast pfet (its vth0 shifts
    are +0.027 V for the nfet and +0.037 V for the pfet), so vcas is lowest
-   and the pfet weakest at sf. The switch reads 17.7 ohm at ss_cold, 8.7 ohm
-   at fs_hot, 14.5 ohm at sf_hot and 55.9 ohm at sf_cold
+   and the pfet weakest at sf. The switch read 17.7 ohm at ss_cold, 8.7 ohm
+   at fs_hot, 14.5 ohm at sf_hot and 55.9 ohm at sf_cold when the split was
+   made (15.3, 8.2, 13.2 and 41.7 ohm now)
    (``runs/steer_split_ss_cold.txt``, ``runs/steer_split_skew.txt``). At
    sf_cold both switches' nfets are off and the pfets have about 0.3 V of
    overdrive. With 220 um cascodes the step holds there (ac 10.96 dB, tran
@@ -412,7 +413,7 @@ M2 in triode at ss with high resistors
    At ss, 1.62 V, 85 C with high resistors, the peak of a -20 dBm tone took
    M2 16 mV into triode with RL at 120 ohm, while M1 kept only 33 mV at ss
    with low resistors. RL is now 100 ohm (gain about 0.6 dB lower) and casc
-   sits about 30 mV higher, so both keep 56 mV or more. The headroom bench
+   sits about 30 mV higher, then 20 mV lower again, so both keep 56 mV or more. The headroom bench
    holds it as the own row stack_headroom, and that crossing is kept as a
    corner of ``signoff/lichen_rx.toml``.
 

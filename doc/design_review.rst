@@ -26,9 +26,9 @@ added D1 to D8.
        transmission gates of a 640 um pfet and a 200 um nfet, with 45.5 pF
        on vcas. With cascodes of 220 um the gates need less of an RF ground
        than M3's 1000 um did.
-     - Block bench ``benches/steer_split.sp``: each switch at 14.8 ohm at
+     - Block bench ``benches/steer_split.sp``: each switch at 15.3 ohm at
        ss_cold (row gate_switch, at most 20 ohm, ``runs/steer_split_ss_cold.txt``)
-       and 12.9 ohm at sf, 85 C (``runs/steer_split_skew.txt``). Rows
+       and 13.2 ohm at sf, 85 C (``runs/steer_split_skew.txt``). Rows
        gain_step and function at every corner and gain_step_mismatch.
    * - R2
      - A 50 ohm port on out keeps its resistance in the operating point and
@@ -74,10 +74,10 @@ added D1 to D8.
      - Headroom is budgeted at that crossing, and the bias and buffer at
        ss_cold. At 120 ohm of RL, M2 left saturation there by 16 mV at the
        peak of a -20 dBm tone, so RL is now 100 ohm and casc sits 30 mV
-       higher.
+       higher, then 20 mV lower again for M1 at ss.
      - The schematic block bench ``benches/headroom.sp`` and the own row
        stack_headroom (at least 50 mV), with ss at 85 C and high resistors
-       kept as a corner of ``signoff/lichen_rx.toml``: 58 mV there, 64 mV at
+       kept as a corner of ``signoff/lichen_rx.toml``: 62 mV there, 56 mV at
        ss. The block benches at the other crossings are recorded in
        ``runs/crossings.md`` (``make crossings``).
    * - R8
@@ -109,7 +109,8 @@ added D1 to D8.
        split into a fixed M2 (16 fingers) and a switched M2B (44 fingers),
        and M3 (44 fingers) takes M2B's place in the low-gain range, so casc
        sees the same width in both ranges. MS is gone.
-     - Rows nf (3.08 dB at ss on the schematic), gain, gain_step and function
+     - Rows nf (3.01 dB at ss on the schematic, 3.24 dB extracted), gain,
+       gain_step and function
        at every corner. The steering block bench at ss_cold and at the kit's
        sf and fs corners at 85 C (``runs/steer_split_ss_cold.txt``,
        ``runs/steer_split_skew.txt``).
@@ -120,7 +121,8 @@ added D1 to D8.
      - vbuf is driven by a PMOS source follower (640 um, 300 uA) of about
        250 ohm, with its gate on a replica.
      - Own row range_settling_out (at most 3 mV, both edges, every corner)
-       from the tran bench, and ``benches/vbuf_impedance.sp``.
+       from the tran bench (1.01 mV at the worst on the extracted core, after
+       Rb was halved), and ``benches/vbuf_impedance.sp``.
    * - D3
      - The supply current reached 10.05 mA over 60 mismatch samples (sigma
        0.43 mA), and the locked 10-sample row passed only through its seeds.
@@ -130,7 +132,7 @@ added D1 to D8.
        and the vbuf driver's 0.3 mA is counted. MB1 sets the sigma (0.46 mA
        of it); its area could grow only with more mirror current.
      - ``make mismatch`` (``runs/mismatch_60.md``): mean plus three sigma
-       9.26 mA in the high range and 9.45 mA in the low range on the
+       9.27 mA in the high range and 9.43 mA in the low range on the
        schematic. Row supply_current_mismatch.
    * - D4
      - The gain step fell to 8.34 dB at fs, 1.62 V, 85 C, close to its 8 dB
@@ -138,9 +140,9 @@ added D1 to D8.
      - medium
      - The step is set by the 16 of 60 cascode fingers left on the load in
        the low-gain range, centred near 11.4 dB.
-     - Rows gain_step, function and gain_step_mismatch (11.18 to 11.56 dB on
-       the schematic), and the crossings in ``runs/crossings.md`` (11.18 to
-       11.55 dB).
+     - Rows gain_step, function and gain_step_mismatch (11.05 to 11.49 dB on
+       the extracted core), and the crossings in ``runs/crossings.md``
+       (10.6 dB at the least, tran at sf, -40 C).
    * - D5
      - Switching M3's gate dipped vcas by 73 to 82 mV, which its generator
        restored over hundreds of ns.
@@ -172,7 +174,7 @@ added D1 to D8.
      - low
      - Each switch is a transmission gate of a 640 um pfet and a 200 um nfet.
        Note that the kit names the fast-nfet, slow-pfet corner sf.
-     - Own row gate_switch (at most 20 ohm, 14.8 ohm at ss_cold) and the
-       steering block bench at sf and fs, 85 C (12.9 and 8.1 ohm). At sf,
-       -40 C the switch reads 38.6 ohm and the step still holds
+     - Own row gate_switch (at most 20 ohm, 15.3 ohm at ss_cold) and the
+       steering block bench at sf and fs, 85 C (13.2 and 8.2 ohm). At sf,
+       -40 C the switch reads 41.7 ohm and the step still holds
        (``signoff/pending``).

@@ -1,35 +1,42 @@
 # Lichen-RX
 
-Lichen-RX is a 2.45 GHz low-noise amplifier IP for the receive path of a short-range radio in SKY130. It is an inductively degenerated cascode stage with a poly load, followed by an AC-coupled source follower that drives a 100 fF mixer gate. One pin selects a high-gain or a low-gain range. In the low-gain range a second cascode steers part of the signal current to the supply, so the input device and the input match stay as they are. The gate and degeneration coils are off-core lumped coils with a Q of 10.
+Lichen-RX is a 2.45 GHz low-noise amplifier IP for the receive path of a short-range radio in SKY130. It is an inductively degenerated cascode stage with a poly load, followed by an AC-coupled source follower that drives a 100 fF mixer gate. One pin selects a high-gain or a low-gain range. In the low-gain range a switched part of the cascode hands its share of the signal current to a dump cascode on the supply, so the input device and the input match stay as they are. The gate and degeneration coils are off-core lumped coils with a Q of 10.
 
 ```
-            off-core   +--------------------------- lichen_rx ----------------------------+
- 50 ohm port --[Lg]--- rfin --|Cb|-- gate --+-- M1 -- casc --+-- M2 -- load --|Cc|-- M5 -- out --> 100 fF
-                       |                    |   |            +-- M3 -- MS -- vdd  (lna_buffer) |
-                       |  lna_stage  Rfeed -+   deg          (lna_steer)                      |
-                       |  lna_bias: mirror, vcas, vbuf, vsink <-- iref (100 uA)              |
-                       |  lowgain ------------------------------> lna_steer                   |
-                       +----------------------- deg --[Ls]-- vss ----------------------------+
+            off-core   +------------------------------ lichen_rx -------------------------------+
+ 50 ohm port --[Lg]--- rfin --|Cb|-- gate --+-- M1 -- casc --+-- M2 (16 fingers) -- load --|Cc|-- M5 -- out --> 100 fF
+                       |                    |   |            +-- M2B (44, high range) -- load     (lna_buffer)
+                       |  lna_stage  Rfeed -+   deg          +-- M3 (44, low range) -- vdd        |
+                       |  lna_bias: mirror, vcas, vbuf driver, vsink <-- iref (100 uA)           |
+                       |  lowgain --> lna_steer: M2B's and M3's gates to vcas or vss             |
+                       |  lna_core = lna_stage + lna_steer + lna_bias, one drawn cell            |
+                       +----------------------- deg --[Ls]-- vss -------------------------------+
 ```
+
+In the high-gain range M2 and M2B carry the whole signal current to the load. In the low-gain range M2B's gate is held at vss and M3's gate is tied to vcas, so M3 takes 44 of the 60 cascode fingers' share to the supply. casc sees the same cascode width in both ranges, so M1's current and the input match hold.
 
 ## Results
 
-Every figure below is from the schematic netlists (transistors with estimated wire loads, no layout yet), made by `signoff run signoff/lichen_rx.toml`. The whole table, with every corner and mismatch sample, is in `runs/signoff_schematic.md`. Worst is over the four corners (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V and -40 C) and, for the mismatch rows, over 10 samples at tt.
+The extracted column is from `signoff run signoff/lichen_rx.toml`, in which lna_core is its extracted layout (capacitance only) and lna_buffer its schematic (`runs/signoff_extracted.md`). The schematic column is from `make record VIEW=sch` (`runs/signoff_schematic.md`). Worst is over the six corners of `signoff/lichen_rx.toml`: the four locked ones (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V and -40 C), ff at 1.98 V and 85 C, and ss at 1.62 V and 85 C with high resistors. Mismatch rows are over 10 samples at tt.
 
-| Figure | tt | Worst | Limit | View |
+| Figure | Schematic, tt | Extracted, tt | Extracted, worst | Limit |
 |---|---|---|---|---|
-| Gain, port to mixer gate, 2.45 GHz, high range | 17.22 dB | 15.61 dB (ss) | at least 11 dB | schematic |
-| Gain step, low range below high | 9.39 dB | 9.30 to 9.52 dB | 8 to 14 dB | schematic |
-| Noise figure, 2.45 GHz, high range | 2.90 dB | 4.03 dB (ss) | at most 4.5 dB (3.0 dB at tt, stretch) | schematic |
-| S11, 2.40 to 2.48 GHz, worst range | -11.93 dB | -11.47 dB (ss, low range) | at most -7 dB | schematic |
-| Rollett K, 0.1 to 10 GHz, least | 328 | 194 (ff) | above 1 | schematic |
-| Rollett abs(Delta), 0.1 to 10 GHz, greatest | 0.31 | 0.35 (ss) | below 1 | schematic |
-| Supply current, high and low range | 8.25 and 8.87 mA | 9.32 mA (mismatch) | at most 9.5 mA at tt | schematic |
-| Transient gain of a -40 dBm tone, high range | 17.18 dB | | at least 11 dB at tt | schematic |
-| Transient gain step after the pin switches | 9.27 dB | 9.19 dB (ss) | 8 to 14 dB | schematic |
-| Input 1 dB compression, high range | -13.4 dBm | | at least -20 dBm at tt, stretch | schematic |
-| Supply current after a supply ramp from zero | 8.25 mA | 8.14 to 8.37 mA | 7 to 9.5 mA (own row) | schematic |
-| Model noise figure against .noise | | | within 0.5 dB | not built yet |
+| Gain, port to mixer gate, 2.45 GHz, high range | 18.67 dB | 19.39 dB | 17.93 dB (ss) | at least 11 dB |
+| Gain step, low range below high | 11.61 dB | 11.37 dB | 11.05 to 11.49 dB | 8 to 14 dB |
+| Noise figure, 2.45 GHz, high range | 2.18 dB | 2.34 dB | 3.24 dB (ss) | at most 4.5 dB (3.0 dB at tt, stretch) |
+| S11, 2.40 to 2.48 GHz, worse range | -12.08 dB | -12.73 dB | -11.73 dB (ff at 85 C, low range) | at most -7 dB |
+| Rollett K, 0.1 to 10 GHz, least | 315 | 294 | 171 (ff) | above 1 |
+| Rollett abs(Delta), 0.1 to 10 GHz, greatest | 0.34 | 0.36 | 0.41 (ss) | below 1 |
+| Supply current, high and low range | 8.06 and 8.19 mA | 8.06 and 8.19 mA | 8.64 mA (mismatch) | at most 9.5 mA at tt |
+| Transient gain of a -40 dBm tone, high range | 18.65 dB | 19.34 dB | | at least 11 dB at tt |
+| Transient gain step after the pin switches | 11.60 dB | 11.34 dB | 11.07 dB | 8 to 14 dB |
+| Input 1 dB compression, high range | -13.9 dBm | -13.6 dBm | | at least -20 dBm at tt, stretch |
+| Output level 20 ns after a range change | | | 1.01 mV (ss, high resistors) | at most 3 mV (own row) |
+| Gain 20 ns after a range change | | | 0.10 dB (ff) | at most 0.5 dB (own row) |
+| Supply current after a supply ramp from zero | | | 7.82 to 8.55 mA | 7 to 9.5 mA (own row) |
+| Model noise figure against .noise | | | | within 0.5 dB, not built yet |
+
+Over 60 mismatch samples at tt on the schematic, the supply current has a mean plus three sigma of 9.27 mA in the high range and 9.43 mA in the low range (`make mismatch`, `runs/mismatch_60.md`). The drawn core is 245 by 236 um (0.058 mm2) and passes DRC and LVS (`signoff run signoff/lna_core.toml`). Its layout and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
 
 ## Pins
 
@@ -37,7 +44,7 @@ Every figure below is from the schematic netlists (transistors with estimated wi
 |---|---|
 | rfin | RF input, after the off-core gate coil Lg (5.2 nH at Q 10) |
 | deg | source of the input device, to the off-core degeneration coil Ls (0.5 nH at Q 10), whose other end is on vss |
-| out | to the mixer gate (100 fF), DC near 0.55 V |
+| out | to the mixer gate (100 fF), DC near 0.55 V at tt (0.46 to 0.64 V over corners) |
 | lowgain | 0 selects the high-gain range, vdd the low-gain range |
 | iref | 100 uA reference current into the IP from the supply |
 | vdd, vss | 1.62 to 1.98 V |
@@ -51,7 +58,12 @@ make bench MODE=high CORNER=tt
 make test
 ```
 
-`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted core. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws the core into `build/layout/lna_core.gds`, `make extract` writes its netlist to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`. The layout is described in `doc/layout_notes.rst`. `make model` and `make datasheet` are not built yet.
+`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted core. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws the core into `build/layout/lna_core.gds`, `make extract` writes its netlist to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`. The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the 60-sample spread, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make model` and `make datasheet` are not built yet.
+
+```
+make extract
+make bench VIEW=pex MODE=low CORNER=ss
+```
 
 ## Layout of the repository
 
@@ -60,7 +72,7 @@ make test
 | design/ | one hand-written subcircuit a block, lna_core.spice that wires the drawn three, and the top cell lichen_rx.spice |
 | layout/ | the Magic script that draws lna_core, and the plot script |
 | benches/ | ngspice decks, the coil model and the shared bench fixture |
-| lichen/ | measurements (measure.py) and the input sizing sweep (input_sizing.py) |
+| lichen/ | measurements (measure.py), the mismatch spread (spread.py) and the input sizing sweep (input_sizing.py) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | runs/ | recorded figures, each with the command that made it |
