@@ -413,7 +413,7 @@ M2 in triode at ss with high resistors
    At ss, 1.62 V, 85 C with high resistors, the peak of a -20 dBm tone took
    M2 16 mV into triode with RL at 120 ohm, while M1 kept only 33 mV at ss
    with low resistors. RL is now 100 ohm (gain about 0.6 dB lower) and casc
-   sits about 30 mV higher, then 20 mV lower again, so both keep 56 mV or more. The headroom bench
+   sits about 25 mV higher, so both keep 56 mV or more. The headroom bench
    holds it as the own row stack_headroom, and that crossing is kept as a
    corner of ``signoff/lichen_rx.toml``.
 

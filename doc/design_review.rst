@@ -73,8 +73,8 @@ added D1 to D8.
      - medium
      - Headroom is budgeted at that crossing, and the bias and buffer at
        ss_cold. At 120 ohm of RL, M2 left saturation there by 16 mV at the
-       peak of a -20 dBm tone, so RL is now 100 ohm and casc sits 30 mV
-       higher, then 20 mV lower again for M1 at ss.
+       peak of a -20 dBm tone, so RL is now 100 ohm and casc sits 25 mV
+       higher.
      - The schematic block bench ``benches/headroom.sp`` and the own row
        stack_headroom (at least 50 mV), with ss at 85 C and high resistors
        kept as a corner of ``signoff/lichen_rx.toml``: 62 mV there, 56 mV at
