@@ -8,11 +8,6 @@ Lichen-RX steering split at 2.45 GHz, switch resistance and vcas at a range chan
 * to the other range at 10 ns and back at 50 ns in the transient run
 .param lowgain=0 hop=0
 
-* The reference loop of lna_bias has a zero-current state with iref at kilovolts,
-* where this bench's operating point landed at ff and ff_hot without the rest of the
-* amplifier; start the search with vcas near its live level (1.07 to 1.19 V)
-.nodeset v(vcas)=1.15
-
 * supplies, reference and range
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
