@@ -8,6 +8,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from lichen import model
+
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
 KIT_FILES = [
     "continuous/parameters_fet_tt.spice",
@@ -22,11 +24,7 @@ KIT_FILES = [
 KIT_PARAMS = ("MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 "
               "process_mc_factor=1 mismatch_factor=1")
 
-BOLTZMANN = 1.380649e-23
-TEMPERATURE = 300.15
-OMEGA = 2 * math.pi * 2.45e9
-SOURCE_OHM = 50.0
-COIL_Q = 10.0
+TEMPERATURE_C = 27.0
 DRAIN_CURRENT = 6.0e-3
 FINGERS = 60
 FINGER_WIDTHS = [6.0, 8.0, 9.0, 10.0, 11.5, 13.0]
@@ -37,7 +35,7 @@ GATE_NOISE = (0.32, 0.55)
 def header():
     lines = [f".param {KIT_PARAMS}"]
     lines += [f".include {PDK / name}" for name in KIT_FILES]
-    lines += [".temp 27"]
+    lines += [f".temp {TEMPERATURE_C:g}"]
     return "\n".join(lines)
 
 
@@ -120,23 +118,19 @@ def gate_for_current(finger):
     return (low + high) / 2
 
 
-def noise_factor(q, drain_coefficient, chi=0.0, correlation=0.0):
-    """F = 1 + T/290 (Q/Qc + A/Q (1 - 2|c| chi + chi^2 (Q^2 + 1)))."""
-    shape = 1 - 2 * correlation * chi + chi**2 * (q**2 + 1)
-    return 1 + TEMPERATURE / 290 * (q / COIL_Q + drain_coefficient / q * shape)
-
-
 def main():
     print("finger_um width_um gate_v gm_ms cin_pf gamma_gdo_ms q a nf_db nf_gate_noise_db")
     for finger in FINGER_WIDTHS:
         gate_volts = gate_for_current(finger)
         figures = small_signal(finger, gate_volts)
-        gamma_gdo = drain_noise(finger, gate_volts) / (4 * BOLTZMANN * TEMPERATURE)
+        kelvin = TEMPERATURE_C + model.KELVIN
+        gamma_gdo = drain_noise(finger, gate_volts) / (4 * model.BOLTZMANN * kelvin)
         gm, cin = figures["gm"], figures["cin"]
-        q = 1 / (OMEGA * SOURCE_OHM * cin)
-        drain_coefficient = OMEGA * cin / gm * gamma_gdo / gm
-        plain = noise_factor(q, drain_coefficient)
-        with_gate = noise_factor(q, drain_coefficient, *GATE_NOISE)
+        q = model.quality_factor(cin)
+        drain_coefficient = model.drain_coefficient(gm, cin, gamma_gdo)
+        scale = model.thermal_scale(TEMPERATURE_C)
+        plain = model.hand_noise_factor(q, drain_coefficient, scale=scale)
+        with_gate = model.hand_noise_factor(q, drain_coefficient, model.COIL_Q, *GATE_NOISE, scale=scale)
         print(f"{finger:.1f} {FINGERS * finger:.0f} {gate_volts:.3f} {gm * 1e3:.1f} "
               f"{cin * 1e12:.3f} {gamma_gdo * 1e3:.1f} {q:.2f} {drain_coefficient:.3f} "
               f"{10 * math.log10(plain):.2f} {10 * math.log10(with_gate):.2f}", flush=True)

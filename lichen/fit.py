@@ -1,0 +1,387 @@
+# Noise model fit at one corner
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from lichen import model
+
+ROOT = Path(__file__).resolve().parent.parent
+OMEGA0 = model.OMEGA0
+LOW_FREQUENCY = 1e6
+
+
+class FitFailed(Exception):
+    """A block simulation that failed or printed too little."""
+
+
+# Extraction from port quantities
+
+def input_figures(current_in, current_deg, cb, omega=OMEGA0, drive=1.0):
+    """gm and Cin from the currents into rfin and out of deg, deg grounded.
+
+    The gate voltage is the drive less the drop across Cb. Cin is every capacitance
+    from the gate to AC ground, and gm is the real part of deg's current per gate volt.
+    """
+    gate = drive - current_in / (1j * omega * cb)
+    cin = (current_in / gate).imag / omega
+    gm = (current_deg / gate).real
+    return {"gate": gate, "cin": cin, "gm": gm}
+
+
+def gate_parasitic(stage_gain, gm, cin, cb, cascode, omega=OMEGA0, steps=60):
+    """Cp for which the model's port-to-load transconductance has the measured size.
+
+    The kit's charge model sends part of the gate's current out through the drain, so
+    deg's current cannot split Cin. The stage's gain with its coils sets Cp instead.
+    """
+    def size(cp):
+        return abs(cascode * model.transconductance(gm, cin, cp, cb, omega))
+
+    target = abs(stage_gain)
+    low, high = 0.0, 0.95 * cin
+    if target <= size(low):
+        return 0.0
+    if target > size(high):
+        raise FitFailed(f"stage gain {target:.4g} S is above the model's at any Cp")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if size(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def cascode_gain(current_load, gm, gate):
+    """Share of M1's signal current that reaches the load, as a complex ratio."""
+    return current_load / (gm * gate)
+
+
+def drain_conductance(current_plus, current_minus, step):
+    """gdo = dId/dVds at Vds = 0, by a central difference."""
+    return (current_plus - current_minus) / (2 * step)
+
+
+def cascode_noise(load_noise, drain_noise, gain, load_conductance, temp_c):
+    """Load short-circuit noise less M1's share and RL's: what the cascode adds."""
+    thermal = 4 * model.BOLTZMANN * (temp_c + model.KELVIN) * load_conductance
+    return load_noise - abs(gain) ** 2 * drain_noise - thermal
+
+
+# Simulation
+
+def figures_of(text):
+    found = {}
+    for match in re.finditer(r"^(\w+) = (\S+)", text, re.M):
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise FitFailed(f"unparsed figure {match.group(0)!r}") from None
+    return found
+
+
+def run(name, deck, folder, wanted):
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
+                            cwd=folder)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    found = figures_of(result.stdout)
+    missing = [key for key in wanted if key not in found]
+    if result.returncode != 0 or missing or re.search(r"^Error", result.stdout + result.stderr, re.M):
+        raise FitFailed(f"{name}: ngspice exit {result.returncode}, missing {missing}; "
+                        f"see {folder / (name + '.log')}")
+    return found
+
+
+def preamble(title, header, netlist):
+    return f"""{title}
+.include {header}
+.include {netlist}
+"""
+
+
+def core_circuit():
+    """The core and buffer with the input driven hard, deg grounded and load shorted."""
+    return """
+* supplies and reference
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Vpin lowgain 0 0
+
+* blocks
+xcore rfin deg load lowgain iref vbuf vsink vdd 0 lna_core
+xbuffer load vbuf vsink out vdd 0 lna_buffer
+Cmix out 0 100f
+
+* port drive and current senses
+Vrf rfin 0 dc 0 ac 1
+Vdeg deg 0 0
+Vload load short 0
+Vtest short cap dc 0 ac 0
+Cshort cap 0 1
+Hdeg sense_deg 0 Vdeg 1
+Hload sense_load 0 Vload 1
+"""
+
+
+def block_deck(header, netlist, cb_units):
+    cb = "\n".join(f"XCBR{index} cbtop 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length}"
+                   for index, (width, length) in enumerate(cb_units, 1))
+    return preamble("lichen-rx model fit, block runs", header, netlist) + core_circuit() + f"""
+* copy of Cb for its value at this corner
+Vcb cbtop 0 dc 0 ac 1
+{cb}
+
+.control
+set num_threads=1
+set sqrnoise
+op
+print v(iref)
+let vgate = v(iref)
+echo "gate_dc = $&vgate"
+
+* drive rfin
+ac lin 1 {model.F0} {model.F0}
+let i_in = -i(vrf)
+let i_deg = i(vdeg)
+let i_load = -i(vload)
+let i_cb = -i(vcb)
+let in_re = real(i_in)
+echo "in_re = $&in_re"
+let in_im = imag(i_in)
+echo "in_im = $&in_im"
+let deg_re = real(i_deg)
+echo "deg_re = $&deg_re"
+let deg_im = imag(i_deg)
+echo "deg_im = $&deg_im"
+let load_re = real(i_load)
+echo "load_re = $&load_re"
+let load_im = imag(i_load)
+echo "load_im = $&load_im"
+let cb_im = imag(i_cb)
+echo "cb_im = $&cb_im"
+
+* drive load
+alter vrf ac = 0
+alter vtest ac = 1
+ac lin 1 {model.F0} {model.F0}
+let y_load = -i(vload)
+let buffer = v(out)
+let yload_re = real(y_load)
+echo "yload_re = $&yload_re"
+let yload_im = imag(y_load)
+echo "yload_im = $&yload_im"
+let buffer_re = real(buffer)
+echo "buffer_re = $&buffer_re"
+let buffer_im = imag(buffer)
+echo "buffer_im = $&buffer_im"
+ac lin 1 {LOW_FREQUENCY} {LOW_FREQUENCY}
+let y_low = -i(vload)
+let yload_low = real(y_low)
+echo "yload_low = $&yload_low"
+
+* noise with rfin held and load shorted
+alter vtest ac = 0
+alter vrf ac = 1
+noise v(sense_deg) vrf lin 1 {model.F0} {model.F0}
+let s = onoise_spectrum
+echo "deg_noise = $&s"
+destroy all
+noise v(sense_load) vrf lin 1 {model.F0} {model.F0}
+let s = onoise_spectrum
+echo "load_noise = $&s"
+destroy all
+noise v(out) vrf lin 1 {model.F0} {model.F0}
+let s = onoise_spectrum
+echo "out_noise = $&s"
+.endc
+.end
+"""
+
+
+def replica_deck(header, gate_volts, step):
+    """M1's own geometry at the core's gate voltage, drain swept through 0 V."""
+    return f"""lichen-rx model fit, drain conductance
+.include {header}
+Vgate gate 0 {gate_volts}
+Vdrain drain 0 0
+XM1 drain gate 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=540 nf=60
++ ad={{30*9*0.29}} as={{31*9*0.29}} pd={{60*(9+0.29)}} ps={{62*(9+0.29)}}
+.control
+set num_threads=1
+alter vdrain dc = {step}
+op
+let plus = -i(vdrain)
+echo "plus = $&plus"
+alter vdrain dc = {-step}
+op
+let minus = -i(vdrain)
+echo "minus = $&minus"
+.endc
+.end
+"""
+
+
+def rfeed_deck(header):
+    """Rfeed's drawn size, read at this corner."""
+    return f"""lichen-rx model fit, Rfeed
+.include {header}
+Vtest top 0 1
+XRFEED top 0 0 sky130_fd_pr__res_high_po w=0.69 l=52
+.control
+set num_threads=1
+op
+let r = 1/(-i(vtest))
+echo "rfeed = $&r"
+.endc
+.end
+"""
+
+
+def stage_deck(header, netlist):
+    """The core between its coils and a 50 ohm port, load shorted."""
+    return preamble("lichen-rx model fit, stage gain", header, netlist) + f"""
+.include {ROOT / 'benches/coils.spice'}
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 100u
+Vpin lowgain 0 0
+xcore rfin deg load lowgain iref vbuf vsink vdd 0 lna_core
+xbuffer load vbuf vsink out vdd 0 lna_buffer
+Cmix out 0 100f
+Vsource source 0 dc 0 ac 1
+Rsource source port 50
+xlg port rfin coil l={{lg}}
+xls deg 0 coil l={{ls}}
+Vload load short 0
+Cshort short 0 1
+.control
+set num_threads=1
+ac lin 1 {model.F0} {model.F0}
+let gain = mag(i(vload))
+echo "stage_gain = $&gain"
+.endc
+.end
+"""
+
+
+def amplifier_deck(header, netlist):
+    """The whole amplifier between its coils, as the noise bench."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    return preamble("lichen-rx model fit, whole amplifier", header, netlist) + f"""
+.include {kit}
+.include {ROOT / 'design/lichen_rx.spice'}
+.include {ROOT / 'benches/coils.spice'}
+.include {ROOT / 'benches/fixture.spice'}
+.param lowgain=0
+Vpin pin 0 {{lowgain*vdd}}
+Vsource source 0 dc 0 ac 1
+Rsource source port 50 noisy=0
+.control
+set num_threads=1
+set sqrnoise
+noise v(out) Vsource lin 1 {model.F0} {model.F0}
+let s = inoise_spectrum
+echo "input_noise = $&s"
+.endc
+.end
+"""
+
+
+CB_UNITS = [(28.5, 28.5)] * 6
+
+
+def fit_corner(header, netlist, folder, temp_c):
+    block = run("block", block_deck(header, netlist, CB_UNITS), folder,
+                ["gate_dc", "in_re", "in_im", "deg_re", "deg_im", "load_re", "load_im", "cb_im",
+                 "yload_re", "yload_im", "buffer_re", "buffer_im", "yload_low",
+                 "deg_noise", "load_noise", "out_noise"])
+    step = 0.005
+    replica = run("replica", replica_deck(header, block["gate_dc"], step), folder, ["plus", "minus"])
+    rfeed = run("rfeed", rfeed_deck(header), folder, ["rfeed"])
+    stage = run("stage", stage_deck(header, netlist), folder, ["stage_gain"])
+    whole = run("amplifier", amplifier_deck(header, netlist), folder, ["input_noise"])
+
+    cb = block["cb_im"] / OMEGA0
+    found = input_figures(complex(block["in_re"], block["in_im"]),
+                          complex(block["deg_re"], block["deg_im"]), cb)
+    gain = cascode_gain(complex(block["load_re"], block["load_im"]), found["gm"], found["gate"])
+    load_impedance = 1 / complex(block["yload_re"], block["yload_im"])
+    buffer_gain = complex(block["buffer_re"], block["buffer_im"])
+    fit = {
+        "temp_c": temp_c,
+        "gate_dc_v": block["gate_dc"],
+        "gm_s": found["gm"],
+        "gdo_s": drain_conductance(replica["plus"], replica["minus"], step),
+        "cin_f": found["cin"],
+        "cp_f": gate_parasitic(stage["stage_gain"], found["gm"], found["cin"], cb, gain),
+        "cb_f": cb,
+        "drain_noise_a2_hz": block["deg_noise"],
+        "cascode_gain_re": gain.real,
+        "cascode_gain_im": gain.imag,
+        "load_conductance_s": block["yload_low"],
+        "cascode_noise_a2_hz": cascode_noise(block["load_noise"], block["deg_noise"], gain,
+                                             block["yload_low"], temp_c),
+        "load_re_ohm": load_impedance.real,
+        "load_im_ohm": load_impedance.imag,
+        "follower_noise_v2_hz": block["out_noise"] / abs(buffer_gain) ** 2,
+        "rfeed_ohm": rfeed["rfeed"],
+    }
+    spice_factor = 1 + whole["input_noise"] / (4 * model.BOLTZMANN * model.T0 * model.SOURCE_OHM)
+    return fit, spice_factor
+
+
+def report(fit, spice_factor):
+    found = model.terms(fit)
+    model_db = model.noise_figure_db(fit)
+    spice_db = 10 * math.log10(spice_factor)
+    lines = {
+        "gm_ms": fit["gm_s"] * 1e3,
+        "gdo_ms": fit["gdo_s"] * 1e3,
+        "cin_pf": fit["cin_f"] * 1e12,
+        "cp_pf": fit["cp_f"] * 1e12,
+        "gamma": model.gamma_gdo(fit) / fit["gdo_s"],
+        "q": model.quality_factor(fit["cin_f"]),
+    }
+    lines.update({f"f_{name}": value for name, value in found.items()})
+    lines.update({"nf_model_db": model_db, "nf_spice_db": spice_db,
+                  "nf_error_db": abs(model_db - spice_db)})
+    return lines
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"fit error: signoff's environment is incomplete ({error})", file=sys.stderr)
+        return 2
+    try:
+        fit, spice_factor = fit_corner(header, netlist, folder, temp_c)
+    except FitFailed as error:
+        print(f"fit error: {error}", file=sys.stderr)
+        return 1
+    lines = report(fit, spice_factor)
+
+    # record for make model
+    with (folder / "fit.txt").open("w") as record:
+        record.write(f"corner = {corner}\n")
+        record.write(f"vdd_v = {vdd}\n")
+        for name, value in {**fit, **lines}.items():
+            record.write(f"{name} = {value:.6g}\n")
+
+    for name, value in lines.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
