@@ -28,7 +28,7 @@ Copied from the report of `signoff run signoff/lichen_rx.toml`, in which lna_cor
 
 ## Every value
 
-\`\`\`
+```
 row,where,value,unit,netlist
 nf,tt,2.33591,dB,schematic
 nf,ss,3.23965,dB,schematic
@@ -177,4 +177,4 @@ stack_headroom,ff_hot,192.378,mV,schematic
 stack_headroom,ff_hot,508.983,mV,schematic
 stack_headroom,ss_hot_high,121.262,mV,schematic
 stack_headroom,ss_hot_high,61.7679,mV,schematic
-\`\`\`
+```
