@@ -15,12 +15,17 @@ LOWGAIN_high := 0
 LOWGAIN_low := 1
 LOWGAIN := $(LOWGAIN_$(MODE))
 
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
 VIEW_FLAG_sch := --schematic
 VIEW_FLAG_pex :=
 VIEW_NAME_sch := schematic
 VIEW_NAME_pex := extracted
 VIEW_FLAG := $(VIEW_FLAG_$(VIEW))
 VIEW_NAME := $(VIEW_NAME_$(VIEW))
+VIEW_ARG := $(if $(VIEW_FLAG), $(VIEW_FLAG))
 # the extracted core needs the layout built first
 VIEW_NEEDS := $(if $(filter pex,$(VIEW)),layout)
 
@@ -29,7 +34,12 @@ CROSSING_BENCHES := ac noise steer_split headroom supply tran startup
 
 ROW_BENCHES := ac noise sp supply tran linearity startup steer_split headroom
 
-.PHONY: bench test pytest signoff venv mismatch record layout extract plot model datasheet crossings clean
+CURVES := benches/curves.toml
+CURVE_CORNERS := tt ss
+CURVE_CORNER_LIST := $(subst $(space),$(comma),$(CURVE_CORNERS))
+CURVE_OUT := build/curves_$(VIEW)
+
+.PHONY: bench test pytest signoff venv mismatch record curves layout extract plot model datasheet crossings clean
 
 # Python environment of the project
 venv: $(VENV)/.installed
@@ -112,6 +122,33 @@ extract: layout
 # Picture of the core for the documents
 plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
+
+# Frequency sweeps at tt and ss and the tone through a range change at tt, outside CI
+# The sweeps run in two calls because --at lowgain would also set the range of curve_ac.
+curves: venv $(VIEW_NEEDS)
+	@test -n "$(VIEW_NAME)" || { echo "VIEW must be sch or pex"; exit 2; }
+	@mkdir -p build
+	signoff sim $(CURVES) curve_sp --corner $(CURVE_CORNER_LIST) --at lowgain=0,1 -j 2 $(VIEW_FLAG) \
+	  --out $(CURVE_OUT)_sp > $(CURVE_OUT)_sp.log 2>&1 || { tail -20 $(CURVE_OUT)_sp.log; exit 1; }
+	signoff sim $(CURVES) curve_ac --corner $(CURVE_CORNER_LIST) -j 2 $(VIEW_FLAG) \
+	  --out $(CURVE_OUT)_ac > $(CURVE_OUT)_ac.log 2>&1 || { tail -20 $(CURVE_OUT)_ac.log; exit 1; }
+	signoff sim $(CONFIG) tran --corner tt --samples 0 -j 1 $(VIEW_FLAG) \
+	  --out $(CURVE_OUT)_tran > $(CURVE_OUT)_tran.log 2>&1 || { tail -20 $(CURVE_OUT)_tran.log; exit 1; }
+	@set -e; for corner in $(CURVE_CORNERS); do \
+	  record=runs/curves_$(VIEW_NAME)_$$corner.txt; \
+	  { echo "# made by: make curves VIEW=$(VIEW), which runs signoff sim $(CURVES) curve_sp --corner $$corner --at lowgain=0,1$(VIEW_ARG)," \
+	    "signoff sim $(CURVES) curve_ac --corner $$corner$(VIEW_ARG) and python -m lichen.curves sweep"; \
+	    echo "# Generated file, do not edit."; echo "# view: $(VIEW_NAME)"; echo "# corner: $$corner"; \
+	    $(PYTHON) -m lichen.curves sweep $(CURVE_OUT)_sp/spec/curve_sp/$${corner}_lowgain_0.0 \
+	      $(CURVE_OUT)_sp/spec/curve_sp/$${corner}_lowgain_1.0 $(CURVE_OUT)_ac/spec/curve_ac/$$corner; \
+	  } > $$record.tmp; mv $$record.tmp $$record; echo "wrote $$record"; done
+	@set -e; record=runs/range_change_$(VIEW_NAME)_tt.txt; \
+	{ echo "# made by: make curves VIEW=$(VIEW), which runs signoff sim $(CONFIG) tran --corner tt --samples 0$(VIEW_ARG)" \
+	    "and python -m lichen.curves range on its tran.txt, a row for each tone cycle"; \
+	  echo "# Generated file, do not edit."; echo "# view: $(VIEW_NAME)"; echo "# corner: tt"; \
+	  echo "# The range pin moves to the low range at 25 ns and back to the high range at 60 ns."; \
+	  $(PYTHON) -m lichen.curves range $(CURVE_OUT)_tran/spec/tran/tt; \
+	} > $$record.tmp; mv $$record.tmp $$record; echo "wrote $$record"
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 2
