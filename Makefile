@@ -39,7 +39,7 @@ CURVE_CORNERS := tt ss
 CURVE_CORNER_LIST := $(subst $(space),$(comma),$(CURVE_CORNERS))
 CURVE_OUT := build/curves_$(VIEW)
 
-.PHONY: bench test pytest signoff venv mismatch record curves layout extract plot model datasheet crossings clean
+.PHONY: bench test pytest signoff venv mismatch record curves datasheet layout extract plot model crossings clean
 
 # Python environment of the project
 venv: $(VENV)/.installed
@@ -150,7 +150,11 @@ curves: venv $(VIEW_NEEDS)
 	  $(PYTHON) -m lichen.curves range $(CURVE_OUT)_tran/spec/tran/tt; \
 	} > $$record.tmp; mv $$record.tmp $$record; echo "wrote $$record"
 
-model datasheet:
+# doc/datasheet.md and its plots from the records in runs/, with no simulation
+datasheet: venv
+	$(PYTHON) -m lichen.datasheet
+
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 2
 
 clean:

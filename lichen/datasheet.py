@@ -1,0 +1,680 @@
+# Lichen-RX datasheet from recorded runs
+
+import csv
+import importlib
+import io
+import math
+import re
+import statistics
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from lichen.measure import RANGE_EDGES_S
+
+SPEC_FILES = ("signoff/lichen_rx.limits.toml", "signoff/lichen_rx.toml")
+SCHEMATIC_RECORD = "runs/signoff_schematic.md"
+EXTRACTED_RECORD = "runs/signoff_extracted.md"
+MISMATCH_RECORD = "runs/mismatch_60.md"
+CURVE_RECORD = "runs/curves_extracted_{corner}.txt"
+RANGE_RECORD = "runs/range_change_extracted_tt.txt"
+MODEL_RECORD = "runs/model_{corner}.txt"
+LAYOUT_PLOT = "doc/lna_core_layout.png"
+
+MODEL_CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "ss_hot_high")
+CURVE_CORNERS = ("tt", "ss")
+CURVE_COLUMNS = ("freq_ghz", "s11_high_db", "s11_low_db", "gain_high_db", "gain_low_db", "nf_high_db")
+RANGE_COLUMNS = ("time_ns", "out_dc_mv", "gain_db")
+VALUES_COLUMNS = ("row", "where", "value", "unit", "netlist")
+MISMATCH_FIGURES = {
+    "supply_current_mismatch": ("Supply current, high range (mA)", "Supply current, low range (mA)"),
+    "gain_mismatch": ("Gain, high range (dB)",),
+    "gain_step_mismatch": ("Gain step (dB)",),
+}
+MODEL_ROW = "model_nf"
+
+# induced gate noise of the model
+DELTA_OVER_GAMMA = 2.0
+CORRELATION = 0.55
+
+FIGURE_SIZE_IN = (6.0, 4.0)
+FIGURE_DPI = 100
+
+
+class DatasheetError(Exception):
+    """A record the datasheet needs is missing, garbled or incomplete."""
+
+
+# Records
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such record")
+    return path.read_text()
+
+
+def finite(text, path, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{path}: {what} is not a number ({text!r})") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}: {what} is not finite")
+    return value
+
+
+def first_command(text, path):
+    """The first command quoted in backticks in the record's opening paragraph."""
+    head = text.split("\n|", 1)[0].split("\n## ", 1)[0]
+    found = re.search(r"`([^`]+)`", head)
+    if not found:
+        raise DatasheetError(f"{path}: the header names no command")
+    return found.group(1)
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+
+
+@dataclass
+class SignoffRecord:
+    path: str
+    command: str
+    values: list = field(default_factory=list)
+
+    def of(self, row):
+        found = [value for value in self.values if value.row == row]
+        if not found:
+            raise DatasheetError(f"{self.path}: no values of row {row}")
+        return found
+
+
+def read_signoff_record(path, name=None):
+    """The csv block under "## Every value" of a sign-off record.
+
+    name is how the document cites the record, by default its path.
+    """
+    text = read_text(path)
+    lines = text.splitlines()
+    try:
+        start = lines.index("## Every value")
+    except ValueError:
+        raise DatasheetError(f"{path}: no section '## Every value'") from None
+    fences = [index for index in range(start + 1, len(lines)) if lines[index].strip() == "```"]
+    if len(fences) < 2:
+        raise DatasheetError(f"{path}: the values under '## Every value' are not in a ``` block")
+    block = "\n".join(lines[fences[0] + 1:fences[1]])
+
+    reader = csv.DictReader(io.StringIO(block))
+    if reader.fieldnames is None or tuple(reader.fieldnames) != VALUES_COLUMNS:
+        raise DatasheetError(f"{path}: the values block lacks the columns {','.join(VALUES_COLUMNS)}")
+    record = SignoffRecord(name or str(path), first_command(text, path))
+    for number, entry in enumerate(reader, start=2):
+        if None in entry or any(entry[name] is None for name in VALUES_COLUMNS):
+            raise DatasheetError(f"{path}: line {number} of the values block has the wrong number of fields")
+        if not entry["row"] or not entry["where"]:
+            raise DatasheetError(f"{path}: line {number} of the values block has no row or place")
+        value = finite(entry["value"], path, f"value of {entry['row']} at {entry['where']}")
+        record.values.append(Value(entry["row"], entry["where"], value, entry["unit"]))
+    if not record.values:
+        raise DatasheetError(f"{path}: the values block is empty")
+    return record
+
+
+def read_spec_rows(root):
+    rows = []
+    for name in SPEC_FILES:
+        path = Path(root) / name
+        try:
+            config = tomllib.loads(read_text(path))
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{path}: not readable TOML ({error})") from None
+        found = config.get("spec", [])
+        if not found:
+            raise DatasheetError(f"{path}: no [[spec]] rows")
+        for row in found:
+            if "name" not in row or ("min" not in row and "max" not in row):
+                raise DatasheetError(f"{path}: a [[spec]] row lacks its name or limit")
+        rows.extend(found)
+    return rows
+
+
+def read_table_record(path, columns):
+    """A whitespace table after '#' comment lines, and the comments as keys.
+
+    The first comment says what made the file. Later comments of the form
+    "key: value" are returned by key.
+    """
+    text = read_text(path)
+    comments = [line[1:].strip() for line in text.splitlines() if line.startswith("#")]
+    body = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if not comments or not comments[0].startswith("made by:"):
+        raise DatasheetError(f"{path}: the first line does not say what made the file")
+    header = {"made by": comments[0].split(":", 1)[1].strip()}
+    for comment in comments[1:]:
+        key, colon, value = comment.partition(":")
+        if colon and " " not in key.strip():
+            header[key.strip()] = value.strip()
+    if len(body) < 3:
+        raise DatasheetError(f"{path}: fewer than two rows under the column names")
+
+    names = body[0]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise DatasheetError(f"{path}: no column {', '.join(missing)}")
+    table = {name: [] for name in names}
+    for number, words in enumerate(body[1:], start=2):
+        if len(words) != len(names):
+            raise DatasheetError(f"{path}: table row {number} has {len(words)} values under {len(names)} names")
+        for name, word in zip(names, words):
+            table[name].append(finite(word, path, f"{name} in table row {number}"))
+    return header, {name: np.array(values) for name, values in table.items()}
+
+
+def read_mismatch_record(path):
+    """Mean, sigma, least, greatest and mean plus three sigma of each spread figure."""
+    text = read_text(path)
+    counts = {row: int(count) for count, row in re.findall(r"^(\d+) samples of (\w+)$", text, re.MULTILINE)}
+    figures = {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if not line.startswith("|") or len(cells) != 6 or cells[0] == "Figure" or cells[1].startswith("---"):
+            continue
+        values = [finite(cell, path, f"{cells[0]}") for cell in cells[1:]]
+        figures[cells[0]] = dict(zip(("mean", "sigma", "least", "greatest", "mean_3sigma"), values))
+    for row, names in MISMATCH_FIGURES.items():
+        if row not in counts:
+            raise DatasheetError(f"{path}: no spread of row {row}")
+        for name in names:
+            if name not in figures:
+                raise DatasheetError(f"{path}: no figure '{name}'")
+    return first_command(text, path), counts, figures
+
+
+# Worst and typical
+
+def margin(value, row):
+    """How far a value lies inside the row's limits; negative outside."""
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    if not margins:
+        raise DatasheetError(f"row {row.get('name')} has no limit")
+    return min(margins)
+
+
+def worst(values, row, judged=lambda value: value):
+    """The value with the least margin to the row's limits, and where it was taken."""
+    if not values:
+        raise DatasheetError(f"no values of row {row['name']}")
+    return min(values, key=lambda value: margin(judged(value.value), row))
+
+
+def nominal_tt(where):
+    return where == "tt" or where.startswith("tt lowgain=")
+
+
+def typical(values, row, judged=lambda value: value):
+    """The worst value at the nominal tt corner, or the mean of each mismatch sample's worst."""
+    at_tt = [value for value in values if nominal_tt(value.where)]
+    if at_tt:
+        return worst(at_tt, row, judged).value, "tt"
+    samples = {}
+    for value in values:
+        if value.where.startswith("tt sample "):
+            samples.setdefault(value.where, []).append(value)
+    if len(samples) >= 2:
+        per_sample = [worst(group, row, judged).value for group in samples.values()]
+        return statistics.fmean(per_sample), f"mean of {len(samples)} samples"
+    raise DatasheetError(f"row {row['name']} has no value at tt")
+
+
+# Model records
+
+def model_module():
+    try:
+        return importlib.import_module("lichen.model")
+    except ImportError as error:
+        raise DatasheetError(f"lichen.model cannot be imported ({error}), so the model rows cannot be built") from None
+
+
+def read_model_records(root):
+    """The model's fit at each corner, through lichen.model, with the gate-noise figures."""
+    missing = [MODEL_RECORD.format(corner=corner) for corner in MODEL_CORNERS
+               if not (Path(root) / MODEL_RECORD.format(corner=corner)).is_file()]
+    if missing:
+        raise DatasheetError(f"no model record {', '.join(missing)} (made by python -m lichen.model)")
+    model = model_module()
+
+    corners = {}
+    for corner in MODEL_CORNERS:
+        path = Path(root) / MODEL_RECORD.format(corner=corner)
+        try:
+            fit = model.read_fit(corner, runs=str(Path(root) / "runs"))
+            chi = float(model.gate_noise_chi(fit, delta_over_gamma=DELTA_OVER_GAMMA))
+            with_gate = float(model.noise_figure_db(fit, chi=chi, correlation=CORRELATION))
+            without_gate = float(model.noise_figure_db(fit))
+        except model.FitError as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        figures = {"chi": chi, "nf_gate_db": with_gate, "nf_no_gate_db": without_gate}
+        for key in ("nf_model_db", "nf_spice_db", "nf_error_db"):
+            if key not in fit:
+                raise DatasheetError(f"{path}: no {key}")
+            figures[key] = finite(fit[key], path, key)
+        for key, value in figures.items():
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: {key} is not finite")
+        view = fit.get("view")
+        if view not in ("schematic", "extracted"):
+            raise DatasheetError(f"{path}: view is {view!r}, not schematic or extracted")
+        figures["view"] = view
+        figures["made_by"] = model_made_by(path)
+        corners[corner] = figures
+
+    views = {figures["view"] for figures in corners.values()}
+    if len(views) != 1:
+        raise DatasheetError(f"the model records mix views ({', '.join(sorted(views))})")
+    return corners
+
+
+def model_made_by(path):
+    lines = read_text(path).splitlines()
+    if not lines or not lines[0].startswith("#") or not lines[0][1:].strip():
+        raise DatasheetError(f"{path}: the first line does not say what made the file")
+    return lines[0][1:].strip().removeprefix("made by:").strip()
+
+
+# Everything the datasheet shows
+
+def gather(root):
+    root = Path(root)
+    data = {
+        "rows": read_spec_rows(root),
+        "schematic": read_signoff_record(root / SCHEMATIC_RECORD, SCHEMATIC_RECORD),
+        "extracted": read_signoff_record(root / EXTRACTED_RECORD, EXTRACTED_RECORD),
+        "mismatch": read_mismatch_record(root / MISMATCH_RECORD),
+        "curves": {},
+        "model": read_model_records(root),
+    }
+    for corner in CURVE_CORNERS:
+        path = root / CURVE_RECORD.format(corner=corner)
+        header, table = read_table_record(path, CURVE_COLUMNS)
+        check_header(path, header, "extracted", corner)
+        data["curves"][corner] = (CURVE_RECORD.format(corner=corner), header, table)
+    path = root / RANGE_RECORD
+    header, table = read_table_record(path, RANGE_COLUMNS)
+    check_header(path, header, "extracted", "tt")
+    data["range"] = (RANGE_RECORD, header, table)
+    if not (root / LAYOUT_PLOT).is_file():
+        raise DatasheetError(f"{root / LAYOUT_PLOT}: no layout plot (made by make plot)")
+    return data
+
+
+def check_header(path, header, view, corner):
+    if header.get("view") != view or header.get("corner") != corner:
+        raise DatasheetError(f"{path}: expected view {view} and corner {corner}, the header gives "
+                             f"{header.get('view')} and {header.get('corner')}")
+
+
+# Text
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        text = f"{number(row['min'])} to {number(row['max'])}{unit}"
+    elif "min" in row:
+        text = f"at least {number(row['min'])}{unit}"
+    else:
+        text = f"at most {number(row['max'])}{unit}"
+    return text + (", stretch" if row.get("stretch") else "")
+
+
+def row_cells(row, record):
+    values = record.of(row["name"])
+    value, basis = typical(values, row)
+    typical_text = number(value) if basis == "tt" else f"{number(value)} ({basis})"
+    bad = worst(values, row)
+    return [typical_text, f"{number(bad.value)} ({bad.where})"]
+
+
+def model_row_cells(row, model):
+    values = [Value(MODEL_ROW, corner, figures["nf_error_db"], "dB") for corner, figures in model.items()]
+    judged = abs
+    tt_value = typical(values, row, judged)[0]
+    bad = worst(values, row, judged)
+    return [f"{number(tt_value)} (model)", f"{number(bad.value)} ({bad.where}, model)"]
+
+
+def spec_table(data):
+    model_view = next(iter(data["model"].values()))["view"]
+    lines = ["| Row | Figure | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |",
+             "|---|---|---|---|---|---|---|"]
+    for row in data["rows"]:
+        if row["name"] == MODEL_ROW:
+            model_cells = model_row_cells(row, data["model"])
+            blank = ["not recorded", "not recorded"]
+            cells = blank + model_cells if model_view == "extracted" else model_cells + blank
+        else:
+            cells = row_cells(row, data["schematic"]) + row_cells(row, data["extracted"])
+        about = row.get("about", "").replace("|", "\\|")
+        lines.append(f"| {row['name']} | {about} | {limit_text(row)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def supply_by_range(record):
+    values = [value.value for value in record.of("supply_current") if value.where == "tt"]
+    if len(values) != 2:
+        raise DatasheetError(f"{record.path}: supply_current at tt has {len(values)} values, not one for each range")
+    return values
+
+
+def range_point(table, time_ns):
+    """The row of the tone cycle that holds time_ns."""
+    index = int(np.argmin(np.abs(table["time_ns"] - time_ns)))
+    if abs(table["time_ns"][index] - time_ns) > 1.0:
+        raise DatasheetError(f"the range change record has no cycle near {time_ns} ns")
+    return table["out_dc_mv"][index], table["gain_db"][index]
+
+
+def largest_move(table, edge_ns, span_ns=20.0):
+    """Largest move of the output DC level within span_ns after an edge, off its level a cycle before."""
+    before = table["time_ns"] < edge_ns - 0.5
+    after = (table["time_ns"] > edge_ns) & (table["time_ns"] < edge_ns + span_ns)
+    if not before.any() or not after.any():
+        raise DatasheetError(f"the range change record does not cover {edge_ns} ns")
+    level = table["out_dc_mv"][before][-1]
+    return float(np.max(np.abs(table["out_dc_mv"][after] - level)))
+
+
+# Plots
+
+def new_figure(rows=1):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(rows, 1, figsize=FIGURE_SIZE_IN, dpi=FIGURE_DPI, sharex=True, squeeze=False)
+    return plt, figure, axes[:, 0]
+
+
+def save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=FIGURE_DPI, metadata={"Software": None})
+    plt.close(figure)
+
+
+def plot_sweep(path, curves, names, ylabel, title, limit=None):
+    plt, figure, (axes,) = new_figure()
+    for corner, column, label in names:
+        table = curves[corner][2]
+        axes.plot(table["freq_ghz"], table[column], label=label)
+    axes.axvspan(2.40, 2.48, color="0.9", label="2.40 to 2.48 GHz")
+    if limit is not None:
+        axes.axhline(limit, color="k", linestyle="--", linewidth=1, label=f"limit {number(limit)}")
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel(ylabel)
+    axes.set_title(title)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(plt, figure, path)
+
+
+def plot_range(path, table):
+    plt, figure, (top, bottom) = new_figure(2)
+    top.plot(table["time_ns"], table["out_dc_mv"])
+    bottom.plot(table["time_ns"], table["gain_db"])
+    for edge in RANGE_EDGES_S:
+        for axes in (top, bottom):
+            axes.axvline(edge * 1e9, color="0.6", linestyle=":")
+    top.set_ylabel("Output DC (mV)")
+    bottom.set_ylabel("Gain (dB)")
+    bottom.set_xlabel("Time (ns)")
+    top.set_title("Range change, extracted core, tt")
+    for axes in (top, bottom):
+        axes.grid(True, alpha=0.3)
+    save(plt, figure, path)
+
+
+def plot_model_corners(path, model):
+    view = next(iter(model.values()))["view"]
+    plt, figure, (axes,) = new_figure()
+    positions = np.arange(len(model))
+    axes.plot(positions, [figures["nf_spice_db"] for figures in model.values()], "o", label="transistors (.noise)")
+    axes.plot(positions, [figures["nf_model_db"] for figures in model.values()], "s", label="model")
+    axes.plot(positions, [figures["nf_gate_db"] for figures in model.values()], "^",
+              label="model with induced gate noise")
+    axes.set_xticks(positions, list(model))
+    axes.set_ylabel("Noise figure (dB)")
+    axes.set_title(f"Noise figure at 2.45 GHz, high range, model, {view} core")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    save(plt, figure, path)
+
+
+# Document
+
+def spec_limit(rows, name):
+    for row in rows:
+        if row["name"] == name:
+            return row
+    raise DatasheetError(f"no [[spec]] row {name}")
+
+
+def render(data, doc):
+    doc = Path(doc)
+    doc.mkdir(parents=True, exist_ok=True)
+    curves = data["curves"]
+    tt_path, tt_header = curves["tt"][0], curves["tt"][1]
+    ss_path, ss_header = curves["ss"][0], curves["ss"][1]
+    range_path, range_header, range_table = data["range"]
+    schematic, extracted = data["schematic"], data["extracted"]
+    mismatch_command, mismatch_counts, spread = data["mismatch"]
+    model = data["model"]
+    model_view = next(iter(model.values()))["view"]
+    model_made = sorted({figures["made_by"] for figures in model.values()})
+
+    nf_worst = worst(extracted.of("nf"), spec_limit(data["rows"], "nf"))
+    supply_schematic = supply_by_range(schematic)
+    supply_extracted = supply_by_range(extracted)
+    to_low, to_high = (edge * 1e9 for edge in RANGE_EDGES_S)
+    points = [
+        ("High range, 1 ns before the change to the low range", to_low - 1),
+        ("Low range, 20 ns after the change", to_low + 20),
+        ("Low range, 1 ns before the change back", to_high - 1),
+        ("High range, 20 ns after the change back", to_high + 20),
+    ]
+
+    text = []
+    add = text.append
+    add("# Lichen-RX datasheet")
+    add("")
+    add("This file is generated by `make datasheet` from `python -m lichen.datasheet` and must not be edited. "
+        "It is built from the records in `runs/` alone, and no simulation is run to make it.")
+    add("")
+    add("Lichen-RX is a 2.45 GHz low-noise amplifier IP for SKY130. It is an inductively degenerated cascode "
+        "stage with a poly load, followed by a source follower that drives a 100 fF mixer gate. "
+        "The gate coil Lg (5.2 nH) and the degeneration coil Ls (0.5 nH) are off-core, each with a Q of 10. "
+        "The lowgain pin selects a high-gain or a low-gain range, and the input match holds in both.")
+    add("")
+    add("Every figure below is marked as coming from the schematic, from the extracted core (lna_core as "
+        "its extracted layout with wiring capacitance, lna_buffer as its schematic) or from the noise model, "
+        "and it names the record and the command that made it.")
+    add("")
+
+    add("## Pins")
+    add("")
+    add("| Pin | Use |")
+    add("|---|---|")
+    add("| rfin | RF input, after the off-core gate coil Lg |")
+    add("| deg | source of the input device, to the off-core degeneration coil Ls, whose other end is on vss |")
+    add("| out | output to the mixer gate (100 fF) |")
+    add("| lowgain | 0 selects the high-gain range, vdd the low-gain range |")
+    add("| iref | 100 uA reference current into the IP from the supply |")
+    add("| vdd, vss | supply, 1.62 to 1.98 V |")
+    add("")
+
+    add("## Specification")
+    add("")
+    add(f"The schematic columns are from `{schematic.path}` (`{schematic.command}`), and the extracted columns "
+        f"from `{extracted.path}` (`{extracted.command}`). The worst value is the one nearest a limit, and the "
+        "place where it was taken is given beside it as the corner, the range (lowgain) or the mismatch sample. "
+        "The typical value is the worst at tt over both ranges where a row covers both, and the mean of the "
+        "samples for a mismatch row.")
+    add("")
+    add(f"Row {MODEL_ROW} is the model's noise figure less the transistors' (.noise), without induced gate noise, "
+        f"from the model records `runs/model_<corner>.txt` ({'; '.join(model_made)}). The model was fitted to the "
+        f"{model_view} core, and its worst is the largest error either way. "
+        "Rows vcas_dip, gate_switch and stack_headroom come from block benches that run on the block "
+        "schematics in both columns.")
+    add("")
+    add(spec_table(data))
+    add("")
+
+    add("## Supply current")
+    add("")
+    add("The supply bench takes the high range first, then the low range 1.5 us after the pin moves. "
+        f"The mismatch spread is over {mismatch_counts['supply_current_mismatch']} samples at tt on the "
+        f"schematic, from `{MISMATCH_RECORD}` (`{mismatch_command}`).")
+    add("")
+    add("| Range | Schematic, tt (mA) | Extracted, tt (mA) | Mismatch mean (mA) | Mismatch sigma (mA) | Mean + 3 sigma (mA) |")
+    add("|---|---|---|---|---|---|")
+    for index, (name, figure) in enumerate((("High", "Supply current, high range (mA)"),
+                                            ("Low", "Supply current, low range (mA)"))):
+        figures = spread[figure]
+        add(f"| {name} | {supply_schematic[index]:.2f} | {supply_extracted[index]:.2f} | {figures['mean']:.2f} "
+            f"| {figures['sigma']:.3f} | {figures['mean_3sigma']:.2f} |")
+    add("")
+    add(f"The gain and the gain step spread as follows over the same samples (schematic, `{mismatch_command}`).")
+    add("")
+    add("| Figure | Samples | Mean | Sigma | Least | Greatest |")
+    add("|---|---|---|---|---|---|")
+    for row, name in (("gain_mismatch", "Gain, high range (dB)"), ("gain_step_mismatch", "Gain step (dB)")):
+        figures = spread[name]
+        add(f"| {name} | {mismatch_counts[row]} | {figures['mean']:.2f} | {figures['sigma']:.3f} "
+            f"| {figures['least']:.2f} | {figures['greatest']:.2f} |")
+    add("")
+
+    add("## Match and gain")
+    add("")
+    add("You can use either range over the whole 2.40 to 2.48 GHz band. The curves are from the extracted core at tt.")
+    add("")
+    add("![S11 against frequency](datasheet_s11.png)")
+    add("")
+    add(f"S11 in both ranges, extracted core, tt, from `{tt_path}` ({tt_header['made by']}).")
+    add("")
+    add("![Gain against frequency](datasheet_gain.png)")
+    add("")
+    add(f"Voltage gain from the port to out in both ranges, extracted core, tt, from `{tt_path}` "
+        f"({tt_header['made by']}).")
+    add("")
+
+    add("## Noise figure")
+    add("")
+    add("The noise figure is that of the high range with a noiseless 50 ohm source, F = 1 + S_in / (4 k 290 K 50 ohm), "
+        f"where S_in is the input-referred noise of the amplifier. Over the corners the noise figure at 2.45 GHz "
+        f"is worst at {nf_worst.where} ({nf_worst.value:.2f} dB on the extracted core).")
+    add("")
+    add("![Noise figure against frequency](datasheet_nf.png)")
+    add("")
+    add(f"Noise figure in the high range, extracted core, at tt from `{tt_path}` ({tt_header['made by']}) "
+        f"and at ss from `{ss_path}` ({ss_header['made by']}).")
+    add("")
+    add("![Noise figure over the corners](datasheet_nf_corners.png)")
+    add("")
+    add(f"Noise figure at 2.45 GHz over the corners, from the model with and without induced gate noise and from "
+        f"the transistors' .noise on the {model_view} core, from `runs/model_<corner>.txt` ({'; '.join(model_made)}).")
+    add("")
+    add("The kit's transistor models have no induced gate noise, so .noise leaves it out. "
+        f"The model adds it with delta = {DELTA_OVER_GAMMA:g} gamma and |c| = {CORRELATION:g}, "
+        "and the table gives both figures. You should allow for the difference in your receiver budget.")
+    add("")
+    add(f"| Corner | Transistors, .noise (dB) | Model, no gate noise (dB) | chi | Model, with gate noise (dB) |")
+    add("|---|---|---|---|---|")
+    for corner, figures in model.items():
+        add(f"| {corner} | {figures['nf_spice_db']:.2f} | {figures['nf_no_gate_db']:.2f} | {figures['chi']:.3f} "
+            f"| {figures['nf_gate_db']:.2f} |")
+    add("")
+
+    add("## Range change")
+    add("")
+    add(f"You can move the lowgain pin while a signal is present. Rows range_settling_out and range_settling_gain "
+        f"of the specification hold the output DC level and the gain 20 ns after a change. In the run below a "
+        f"-40 dBm tone at 2.45 GHz is applied, and the pin moves to the low range at {to_low:g} ns and back at "
+        f"{to_high:g} ns. Note that the output DC level moves by up to {largest_move(range_table, to_low):.0f} mV "
+        f"within 20 ns of the change to the low range and by up to {largest_move(range_table, to_high):.0f} mV "
+        f"after the change back, before it settles.")
+    add("")
+    add("![Output DC and gain through a range change](datasheet_range_change.png)")
+    add("")
+    add(f"Output DC level and gain for each tone cycle, extracted core, tt, from `{range_path}` "
+        f"({range_header['made by']}).")
+    add("")
+    add("| Time | Output DC (mV) | Gain (dB) |")
+    add("|---|---|---|")
+    for name, time_ns in points:
+        dc, gain = range_point(range_table, time_ns)
+        add(f"| {name} | {dc:.1f} | {gain:.2f} |")
+    add("")
+
+    add("## Layout")
+    add("")
+    add("![Layout of lna_core](lna_core_layout.png)")
+    add("")
+    add("The drawn core lna_core, from `make plot`.")
+    add("")
+
+    # plots, once the text has been built from every record
+    plot_sweep(doc / "datasheet_s11.png", curves,
+               [("tt", "s11_high_db", "high range"), ("tt", "s11_low_db", "low range")],
+               "S11 (dB)", "S11, extracted core, tt", spec_limit(data["rows"], "s11")["max"])
+    plot_sweep(doc / "datasheet_gain.png", curves,
+               [("tt", "gain_high_db", "high range"), ("tt", "gain_low_db", "low range")],
+               "Gain, port to out (dB)", "Gain, extracted core, tt")
+    plot_sweep(doc / "datasheet_nf.png", curves,
+               [("tt", "nf_high_db", "tt"), ("ss", "nf_high_db", "ss")],
+               "Noise figure (dB)", "Noise figure, high range, extracted core")
+    plot_range(doc / "datasheet_range_change.png", range_table)
+    plot_model_corners(doc / "datasheet_nf_corners.png", model)
+
+    (doc / "datasheet.md").write_text("\n".join(text))
+
+
+def build(root=".", doc=None):
+    root = Path(root)
+    data = gather(root)
+    render(data, Path(doc) if doc else root / "doc")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 2:
+        print("usage: python -m lichen.datasheet [ROOT [DOC_DIR]]", file=sys.stderr)
+        return 2
+    root = Path(argv[0]) if argv else Path(".")
+    doc = Path(argv[1]) if len(argv) > 1 else root / "doc"
+    try:
+        print(f"reading the records in {root / 'runs'}")
+        data = gather(root)
+        print(f"writing {doc / 'datasheet.md'} and its plots")
+        render(data, doc)
+    except DatasheetError as error:
+        print(f"datasheet error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

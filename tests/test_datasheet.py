@@ -1,0 +1,290 @@
+# Datasheet tests
+
+import math
+import shutil
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lichen import datasheet
+from lichen.datasheet import DatasheetError
+
+CASES = Path(__file__).parent / "cases"
+PROJECT = Path(__file__).parent.parent
+
+GAIN = {"name": "gain", "min": 11.0}
+NF = {"name": "nf", "max": 4.5}
+STEP = {"name": "step", "min": 8.0, "max": 14.0}
+S11 = {"name": "s11", "max": -7.0}
+CURRENT = {"name": "current", "max": 9.5}
+
+
+# Stand-in for lichen.model
+
+class FitError(Exception):
+    pass
+
+
+def stand_in_model(calls):
+    """A lichen.model with the fixed signatures, reading the stand-in records of tests/cases/model."""
+    module = types.ModuleType("lichen.model")
+    module.FitError = FitError
+
+    def read_fit(corner, runs="runs"):
+        path = Path(runs) / f"model_{corner}.txt"
+        if corner not in datasheet.MODEL_CORNERS or not path.is_file():
+            raise FitError(f"{path}: no model record")
+        fit = {}
+        for line in path.read_text().splitlines():
+            if not line.strip() or line.startswith("#"):
+                continue
+            name, equals, value = line.partition("=")
+            if not equals:
+                raise FitError(f"{path}: unparsed line {line!r}")
+            name, value = name.strip(), value.strip()
+            if name in ("corner", "view"):
+                fit[name] = value
+            else:
+                try:
+                    fit[name] = float(value)
+                except ValueError:
+                    raise FitError(f"{path}: {name} is not a number") from None
+        return fit
+
+    def gate_noise_chi(fit, delta_over_gamma=2.0):
+        calls.append(("chi", delta_over_gamma))
+        return fit["gm_s"] / fit["gdo_s"] * math.sqrt(delta_over_gamma / 5)
+
+    def noise_figure_db(fit, chi=0.0, correlation=0.0, q=None):
+        calls.append(("nf", chi, correlation))
+        q = fit["q"] if q is None else q
+        excess = 10 ** (fit["nf_model_db"] / 10) - 1
+        return 10 * math.log10(1 + excess * (1 - 2 * correlation * chi + chi ** 2 * (q ** 2 + 1)))
+
+    module.read_fit = read_fit
+    module.gate_noise_chi = gate_noise_chi
+    module.noise_figure_db = noise_figure_db
+    return module
+
+
+@pytest.fixture
+def model_calls(monkeypatch):
+    calls = []
+    monkeypatch.setitem(sys.modules, "lichen.model", stand_in_model(calls))
+    return calls
+
+
+@pytest.fixture
+def project(tmp_path):
+    """The project's records and configuration, with the stand-in model records."""
+    for folder in ("runs", "signoff", "doc"):
+        (tmp_path / folder).mkdir()
+    for name in datasheet.SPEC_FILES:
+        shutil.copy(PROJECT / name, tmp_path / name)
+    for name in (datasheet.SCHEMATIC_RECORD, datasheet.EXTRACTED_RECORD, datasheet.MISMATCH_RECORD,
+                 datasheet.RANGE_RECORD, datasheet.LAYOUT_PLOT):
+        shutil.copy(PROJECT / name, tmp_path / name)
+    for corner in datasheet.CURVE_CORNERS:
+        name = datasheet.CURVE_RECORD.format(corner=corner)
+        shutil.copy(PROJECT / name, tmp_path / name)
+    for path in (CASES / "model").glob("model_*.txt"):
+        shutil.copy(path, tmp_path / "runs" / path.name)
+    return tmp_path
+
+
+# Worst and typical
+
+def test_known_record_reads_command_and_values():
+    record = datasheet.read_signoff_record(CASES / "signoff_known.md")
+    assert record.command == "make record VIEW=sch"
+    assert len(record.values) == 31
+    assert record.of("s11")[3].where == "ss lowgain=1"
+
+
+@pytest.mark.parametrize("row", ["gain_up", "gain_down"])
+def test_worst_gain_is_the_least_in_either_order(row):
+    values = datasheet.read_signoff_record(CASES / "signoff_known.md").of(row)
+    bad = datasheet.worst(values, {**GAIN, "name": row})
+    assert (bad.value, bad.where) == (17.0, "ss")
+    assert datasheet.typical(values, GAIN) == (19.0, "tt")
+
+
+@pytest.mark.parametrize("row", ["nf_up", "nf_down"])
+def test_worst_noise_figure_is_the_greatest_in_either_order(row):
+    values = datasheet.read_signoff_record(CASES / "signoff_known.md").of(row)
+    bad = datasheet.worst(values, {**NF, "name": row})
+    assert (bad.value, bad.where) == (3.0, "ss")
+
+
+def test_worst_of_a_band_is_nearest_either_limit():
+    record = datasheet.read_signoff_record(CASES / "signoff_known.md")
+    low = datasheet.worst(record.of("step_low"), STEP)
+    high = datasheet.worst(record.of("step_high"), STEP)
+    assert (low.value, low.where) == (9.0, "ff")
+    assert (high.value, high.where) == (13.5, "ss")
+
+
+def test_typical_of_both_ranges_is_the_worse_at_tt():
+    values = datasheet.read_signoff_record(CASES / "signoff_known.md").of("s11")
+    assert datasheet.typical(values, S11) == (-12.0, "tt")
+    bad = datasheet.worst(values, S11)
+    assert (bad.value, bad.where) == (-11.0, "ss lowgain=1")
+
+
+def test_mismatch_row_typical_is_the_mean_and_worst_a_sample():
+    values = datasheet.read_signoff_record(CASES / "signoff_known.md").of("current_mismatch")
+    assert datasheet.typical(values, CURRENT) == (pytest.approx(9.0), "mean of 3 samples")
+    bad = datasheet.worst(values, CURRENT)
+    assert (bad.value, bad.where) == (10.0, "tt sample 2")
+
+
+def test_mismatch_typical_takes_each_sample_worst_range():
+    values = datasheet.read_signoff_record(CASES / "signoff_known.md").of("ranges_mismatch")
+    assert datasheet.typical(values, CURRENT) == (pytest.approx(8.7), "mean of 2 samples")
+    bad = datasheet.worst(values, CURRENT)
+    assert (bad.value, bad.where) == (9.0, "tt sample 2")
+
+
+def test_supply_current_keeps_the_range_order():
+    record = datasheet.read_signoff_record(CASES / "signoff_known.md")
+    assert datasheet.supply_by_range(record) == [8.0, 8.5]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_largest_move_after_an_edge_either_way(sign):
+    # level 550 mV before 25 ns, a swing of 40 mV within 20 ns, a larger one 30 ns on
+    time = np.arange(0.5, 60, 1.0)
+    dc = np.full_like(time, 550.0)
+    dc[(time > 26) & (time < 28)] += sign * 40
+    dc[time > 50] += sign * 100
+    table = {"time_ns": time, "out_dc_mv": dc}
+    assert datasheet.largest_move(table, 25.0) == pytest.approx(40.0)
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"min": 8, "max": 14, "unit": "dB"}) == "8 to 14 dB"
+    assert datasheet.limit_text({"max": 3.0, "unit": "dB", "stretch": True}) == "at most 3 dB, stretch"
+    assert datasheet.limit_text({"min": 1}) == "at least 1"
+
+
+# Records that are missing or garbled
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no such record"):
+        datasheet.read_signoff_record(tmp_path / "signoff_extracted.md")
+
+
+def test_garbled_value_fails():
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.read_signoff_record(CASES / "signoff_garbled.md")
+
+
+def test_missing_row_fails():
+    record = datasheet.read_signoff_record(CASES / "signoff_known.md")
+    with pytest.raises(DatasheetError, match="no values of row gain"):
+        record.of("gain")
+
+
+def test_record_without_values_block_fails(tmp_path):
+    path = tmp_path / "record.md"
+    path.write_text((CASES / "signoff_known.md").read_text().replace("## Every value", "## Values"))
+    with pytest.raises(DatasheetError, match="Every value"):
+        datasheet.read_signoff_record(path)
+
+
+def test_escaped_fence_fails(tmp_path):
+    path = tmp_path / "record.md"
+    path.write_text((CASES / "signoff_known.md").read_text().replace("```", "\\`\\`\\`"))
+    with pytest.raises(DatasheetError, match="block"):
+        datasheet.read_signoff_record(path)
+
+
+def test_curve_record_without_a_column_fails(project, model_calls):
+    path = project / datasheet.CURVE_RECORD.format(corner="ss")
+    path.write_text(path.read_text().replace("nf_high_db", "nf_db"))
+    with pytest.raises(DatasheetError, match="no column nf_high_db"):
+        datasheet.gather(project)
+
+
+def test_curve_record_with_a_short_row_fails(project, model_calls):
+    path = project / datasheet.CURVE_RECORD.format(corner="tt")
+    lines = path.read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DatasheetError, match="values under"):
+        datasheet.gather(project)
+
+
+# Model records
+
+def test_missing_model_record_fails(project, model_calls):
+    (project / "runs/model_ff_hot.txt").unlink()
+    with pytest.raises(DatasheetError, match="model_ff_hot.txt"):
+        datasheet.gather(project)
+
+
+def test_garbled_model_record_fails(project, model_calls):
+    path = project / "runs/model_ss.txt"
+    path.write_text(path.read_text().replace("nf_spice_db = 3.24", "nf_spice_db = 3.2.4"))
+    with pytest.raises(DatasheetError, match="model_ss.txt"):
+        datasheet.gather(project)
+
+
+def test_without_the_model_module_fails(project, monkeypatch):
+    monkeypatch.setitem(sys.modules, "lichen.model", None)
+    with pytest.raises(DatasheetError, match="lichen.model"):
+        datasheet.gather(project)
+
+
+def test_gate_noise_uses_stated_delta_and_correlation(project, model_calls):
+    model = datasheet.gather(project)["model"]
+    assert ("chi", 2.0) in model_calls
+    tt = model["tt"]
+
+    # gm/gdo = 2/3 and sqrt(2/5) give chi 0.4216, bracket 1 - 1.1 chi + 5 chi^2 = 1.4251
+    assert tt["chi"] == pytest.approx(2 / 3 * math.sqrt(0.4), rel=1e-9)
+    assert tt["nf_no_gate_db"] == pytest.approx(2.20, abs=1e-9)
+    expected = 10 * math.log10(1 + (10 ** 0.22 - 1) * 1.4251)
+    assert tt["nf_gate_db"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_model_row_worst_is_the_largest_error_either_way(project, model_calls):
+    model = datasheet.gather(project)["model"]
+    cells = datasheet.model_row_cells({"name": "model_nf", "max": 0.5}, model)
+    assert cells[0] == "-0.14 (model)"
+    assert cells[1] == "-0.16 (ff_hot, model)"
+
+
+# The whole datasheet
+
+def test_datasheet_from_the_records(project, model_calls):
+    datasheet.build(project)
+    text = (project / "doc/datasheet.md").read_text()
+    print(text[:400])
+    assert "generated by `make datasheet` from `python -m lichen.datasheet`" in text
+    rows = datasheet.read_spec_rows(project)
+    for row in rows:
+        assert f"| {row['name']} |" in text
+    assert "| nf_typical |" in text and "| p1db |" in text
+    for name in ("s11", "gain", "nf", "range_change", "nf_corners"):
+        image = project / f"doc/datasheet_{name}.png"
+        assert f"(datasheet_{name}.png)" in text
+        assert image.stat().st_size < 100_000
+        assert image.read_bytes()[16:24] == (600).to_bytes(4, "big") + (400).to_bytes(4, "big")
+    assert "(lna_core_layout.png)" in text
+
+
+def test_datasheet_from_missing_record_fails_and_writes_nothing(project, model_calls):
+    (project / datasheet.RANGE_RECORD).unlink()
+    with pytest.raises(DatasheetError, match="range_change_extracted_tt.txt"):
+        datasheet.build(project)
+    assert not (project / "doc/datasheet.md").exists()
+
+
+def test_command_line_fails_on_missing_record(project, model_calls, capsys):
+    (project / datasheet.MISMATCH_RECORD).unlink()
+    assert datasheet.main([str(project)]) == 1
+    assert "mismatch_60.md" in capsys.readouterr().err

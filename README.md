@@ -58,7 +58,7 @@ make bench MODE=high CORNER=tt
 make test
 ```
 
-`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted core. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws the core into `build/layout/lna_core.gds`, `make extract` writes its netlist to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`. The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the 60-sample spread, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make model` and `make datasheet` are not built yet.
+`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted core. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws the core into `build/layout/lna_core.gds`, `make extract` writes its netlist to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`. The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the 60-sample spread, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure from 1.5 to 3.5 GHz at tt and ss, and the output level and gain of a tone through a range change at tt, on the extracted core (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`). `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It needs the model records `runs/model_<corner>.txt`, and `make model` is not built yet.
 
 ```
 make extract
@@ -72,7 +72,7 @@ make bench VIEW=pex MODE=low CORNER=ss
 | design/ | one hand-written subcircuit a block, lna_core.spice that wires the drawn three, and the top cell lichen_rx.spice |
 | layout/ | the Magic script that draws lna_core, and the plot script |
 | benches/ | ngspice decks, the coil model and the shared bench fixture |
-| lichen/ | measurements (measure.py), the mismatch spread (spread.py) and the input sizing sweep (input_sizing.py) |
+| lichen/ | measurements (measure.py), the mismatch spread (spread.py), the input sizing sweep (input_sizing.py), the datasheet curves (curves.py) and the datasheet (datasheet.py) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | runs/ | recorded figures, each with the command that made it |
