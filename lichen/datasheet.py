@@ -253,7 +253,7 @@ def read_model_records(root):
     missing = [MODEL_RECORD.format(corner=corner) for corner in MODEL_CORNERS
                if not (Path(root) / MODEL_RECORD.format(corner=corner)).is_file()]
     if missing:
-        raise DatasheetError(f"no model record {', '.join(missing)} (made by python -m lichen.model)")
+        raise DatasheetError(f"no model record {', '.join(missing)} (made by make model)")
     model = model_module()
 
     corners = {}
