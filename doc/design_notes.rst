@@ -259,6 +259,96 @@ independent of MB1 costs a second reference column, so four fingers cost
 about 0.4 mA and would give a sigma near 0.27 mA. The 60-sample run is in
 runs/mismatch_60.md, and ``make mismatch`` repeats it.
 
+Noise model
+-----------
+
+``lichen/model.py`` holds the noise model of the whole amplifier. It refers
+every noise source to the port as an excess noise factor, a density over
+4 k 290 K Rs and over the square of the source's gain to that point, so each
+thermal term carries T/290. The terms are:
+
+=========  ==============================================================
+Term       Equation
+=========  ==============================================================
+lg_loss    (T/290) R_Lg / Rs, with R_Lg = w0 Lg / Qc
+ls_loss    (T/290) R_Ls / Rs, with R_Ls = w0 Ls / Qc
+drain      S_id abs(L)^2 / (gm^2 4 k T0 Rs), times 1 - 2|c| chi_d + chi_d^2 (Q^2 + 1)
+cascode    S_cascode / (abs(alpha Gm)^2 4 k T0 Rs)
+load       4 k T G_L / (abs(alpha Gm)^2 4 k T0 Rs)
+follower   S_follower / (abs(alpha Gm Z_load)^2 4 k T0 Rs)
+rfeed      (T/290) abs(Zg)^2 / (Rfeed Rs)
+=========  ==============================================================
+
+Zg = Rs + R_Lg + j w0 Lg + 1/(j w0 Cb) is the gate's path back to the port
+and Zs = R_Ls + j w0 Ls the degeneration. Of the input capacitance Cin, the
+part Cgs = Cin - Cp returns through Ls and the part Cp returns to ground, so
+L = (1 + j w0 Cp Zg)(1 + j w0 Cgs Zs) + j w0 Cgs Zg and the port-to-drain
+transconductance is Gm = gm / (L + gm Zs (1 + j w0 Cp Zg)). With Cp = 0 and a
+lossless, matched and resonant input, the drain term is Perrott's
+(w0/wT) gamma (gdo/gm) / Q with Q = 1/(w0 Rs Cin), which the tests check.
+alpha is the share of M1's signal current that reaches the load, and Z_load
+the impedance at the load node. The hand equation of the sizing above,
+F = 1 + T/290 (Q/Qc + (A/Q)(1 - 2|c| chi_d + chi_d^2 (Q^2 + 1))), and its
+optimum Q are in the same file, and ``lichen/input_sizing.py`` uses them.
+
+The model bench (``lichen/fit.py``, bench model of
+``signoff/lichen_rx.toml``) fits the figures at each corner from block runs
+of lna_core and lna_buffer, and names only nets at lna_core's ports:
+
+* rfin driven at 2.45 GHz with deg grounded and load shorted by 1 F. Cb is a
+  copy of its six MIM units at the same corner, so the gate voltage is the
+  drive less the drop across Cb. Cin is the imaginary part of rfin's current
+  per gate volt, gm the real part of deg's current per gate volt, and alpha
+  the load's current over gm times the gate voltage.
+* The same circuit in .noise. deg's noise current is M1's drain noise S_id.
+  The load's short-circuit noise less alpha^2 S_id and less 4 k T G_L is
+  the cascode's, with G_L the load node's conductance at 1 MHz. The noise at
+  out over the buffer's gain squared is the follower's.
+* gdo from a copy of M1 (540 um, 60 fingers) at the gate voltage of the iref
+  port with its drain moved 5 mV either side of zero. Rfeed from a copy of
+  its drawn resistor.
+* Cp from the core between its coils and a 50 ohm port, with load shorted:
+  Cp is set so that abs(alpha Gm) equals the measured port-to-load
+  transconductance.
+
+The same bench then runs the whole amplifier's .noise, as the noise bench
+does, and prints nf_model_db, nf_spice_db and nf_error_db. ``make model``
+runs it at the six corners on the extracted core and records each fit in
+``runs/model_<corner>.txt``, which ``python -m lichen.model`` and the
+datasheet read. These are the figures of that run:
+
+===========  ======  ======  ======  ======  =====  =========  =========  =========
+Corner       gm      gdo     Cin     Cp      Q      Model      .noise     Error
+             (mS)    (mS)    (pF)    (pF)           (dB)       (dB)       (dB)
+===========  ======  ======  ======  ======  =====  =========  =========  =========
+tt           74.9    81.1    0.938   0.219   1.38   2.370      2.336      0.034
+ss           67.4    76.3    0.920   0.201   1.41   3.250      3.240      0.010
+ss_cold      86.4    95.9    0.950   0.207   1.37   1.762      1.722      0.039
+ff           101.1   80.8    0.966   0.237   1.34   1.470      1.423      0.047
+ff_hot       67.3    64.5    0.932   0.235   1.39   2.801      2.758      0.043
+ss_hot_high  69.4    74.1    0.916   0.203   1.42   2.860      2.827      0.032
+===========  ======  ======  ======  ======  =====  =========  =========  =========
+
+At ss, where the noise figure is worst, F - 1 = 1.11 splits into the drain
+term 0.40, the follower 0.34, the loss of Lg 0.20, the load 0.10, the
+cascode 0.05, the loss of Ls 0.02 and Rfeed 0.01. The same bench on the
+schematic (``signoff sim signoff/lichen_rx.toml model --schematic``) reads
+0.06 to 0.12 dB under .noise, with Cp of 0.07 to 0.11 pF. The extracted core
+adds about 0.13 pF of gate wiring and Cb's bottom plate to Cp.
+
+Under the planted MB1 fault (``tests/faults/mb1_half_width.patch``) the
+model bench at tt on the extracted core fits gm at 115.6 mS (74.9 mS
+without it) and gdo at 123.1 mS (81.1 mS). The supply current is 15.4 mA.
+RL then drops about twice its usual voltage, which leaves the cascode little
+Vds, and the gain falls to 12.7 dB. The model reads 2.33 dB
+(2.37 dB without the fault) against 2.35 dB from .noise: the larger gm
+lowers the drain term from 0.29 to 0.19, and the lower gain raises the
+follower's term from 0.16 to 0.29. The cascode's share reads -0.018. The
+split of the load's noise assumes that the cascode passes M1's noise as it
+passes M1's signal, which no longer holds there, and this run's operating
+points were not examined further. The run is
+recorded in ``runs/model_fault_mb1_tt.txt``.
+
 Design failures
 ---------------
 
@@ -424,3 +514,13 @@ Output settling on the extracted core
    vbuf's source was 3.5 ns there, and the load node's edge arrives about
    2 ns after the pin's. Rb is now two 3 kohm strips in parallel, which costs
    about 0.2 dB of gain because Rb loads the load node through Cc.
+
+Model took all of Cin through Ls
+   The first model returned the whole of Cin through Ls. It read 0.02 dB
+   from .noise at tt on the schematic but 0.17 to 0.27 dB high on the
+   extracted core, whose gate carries about 0.15 pF more to ground. Splitting
+   Cin by deg's current per gate volt read 0.07 to 0.44 dB low instead,
+   because the kit's charge model sends part of the gate's current out
+   through the drain, and that split overstated the stage's gain by 25 %.
+   The fit now sets Cp from the stage's measured port-to-load gain, which
+   brings every corner within 0.05 dB.

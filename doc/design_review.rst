@@ -55,7 +55,11 @@ added D1 to D8.
      - high for CI
      - The fault gives MB1 half the width of an M1 finger, so M1 runs at about
        twice its current and fails supply_current.
-     - Comes with the model, not built yet (``signoff/pending``).
+     - The ``[[fault]]`` entry of ``signoff/lichen_rx.toml``,
+       ``tests/faults/mb1_half_width.patch``, patches the schematic and the
+       layout script and fails supply_current (15.4 mA at tt, extracted). The
+       model bench under the fault fits gm at 115.6 mS against 74.9 mS
+       (``runs/model_fault_mb1_tt.txt``).
    * - R6
      - The range change steps the load node by about 0.4 V. With Rb Cc of
        10 ns out is still drifting 20 ns later, and a max-minus-min amplitude
@@ -88,7 +92,10 @@ added D1 to D8.
        (0.824 pF at 540 um), in the hand calculation of
        ``doc/design_notes.rst``.
      - Rows gain and s11 at every corner (``runs/signoff_schematic.md``).
-       Row model_nf comes with the model.
+       Row model_nf at every corner on the extracted core: the model
+       (``lichen/model.py``) takes Cin from the fit, the coil losses from the
+       coil values, counts Ls's loss and scales every thermal term by T/290,
+       and reads within 0.05 dB of .noise (``runs/model_<corner>.txt``).
    * - C1
      - M2 and M3 are to share one diffusion and MB1 to sit beside M1, yet
        they belong to separately drawn blocks, each with its own LVS. Either
@@ -160,8 +167,11 @@ added D1 to D8.
        cell's nets. Rfeed's share of the noise comes from the schematic-only
        bench ``benches/rfeed_noise.sp``, the stack headroom from
        ``benches/headroom.sp`` and the switch figures from
-       ``benches/steer_split.sp``, each of which wires the blocks itself.
-     - Rows nf and gain on the extracted core at every corner
+       ``benches/steer_split.sp``, each of which wires the blocks itself. The
+       model bench (``lichen/fit.py``) fits gm, Cin and the drain noise from
+       currents at rfin, deg and load, reads gdo from a copy of M1 at the
+       gate voltage of the iref port, and probes no net inside lna_core.
+     - Rows nf, gain and model_nf on the extracted core at every corner
        (``signoff run signoff/lichen_rx.toml``).
    * - D7
      - One or two missing M3 fingers pass LVS, whose size tolerance is 1 %.

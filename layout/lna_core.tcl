@@ -417,14 +417,16 @@ for {set i 0} {$i < 8} {incr i} {
 set x_mb1 [expr {118.5 + [dict get $dev(m1) ringx] + 1.0 + $dummy_room + 0.365}]
 set x_mn3 [expr {$x_mb1 + 2 * ($dummy_room + 0.365) + 1.0}]
 foreach {name dx inner outer} [list mb1 $x_mb1 nmir nsrc mn3 $x_mn3 ncopy ncs] {
-    mos $name nfet $dx $y_m1 $m1_width 0.15 1 $dummy_room
-    straps $name [list $inner $outer] [dict create $inner {-4.3 -0.5} $outer {0.5 4.3}]
+    set width $m1_width
+    set reach [expr {$width / 2.0 - 0.2}]
+    mos $name nfet $dx $y_m1 $width 0.15 1 $dummy_room
+    straps $name [list $inner $outer] [dict create $inner [list -$reach -0.5] $outer [list 0.5 $reach]]
     gates $name {iref} {iref 6.0} 1
     rect m1 [expr {$dx - 0.145}] [expr {$y_m1 - [dict get $dev($name) pad] - 0.3}] \
         [expr {$dx + 0.145}] [expr {$y_m1 - [dict get $dev($name) pad] + 0.115}]
     dummy $name -1
     dummy $name 1
-    link [diff_x $name 0] [expr {$y_m1 - 2.4}] $low($inner)
+    link [diff_x $name 0] [expr {$y_m1 - ($reach + 0.5) / 2}] $low($inner)
 }
 set iref_line [expr {$y_m1 + 6.0}]
 rect m2 135.8 [expr {$iref_line - 0.25}] 203.5 [expr {$iref_line + 0.25}]

@@ -105,9 +105,7 @@ def preamble(title, header, netlist):
 """
 
 
-def core_circuit():
-    """The core and buffer with the input driven hard, deg grounded and load shorted."""
-    return """
+BLOCKS = """
 * supplies and reference
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
@@ -117,7 +115,12 @@ Vpin lowgain 0 0
 xcore rfin deg load lowgain iref vbuf vsink vdd 0 lna_core
 xbuffer load vbuf vsink out vdd 0 lna_buffer
 Cmix out 0 100f
+"""
 
+
+def core_circuit():
+    """The core and buffer with the input driven hard, deg grounded and load shorted."""
+    return BLOCKS + """
 * port drive and current senses
 Vrf rfin 0 dc 0 ac 1
 Vdeg deg 0 0
@@ -127,6 +130,16 @@ Cshort cap 0 1
 Hdeg sense_deg 0 Vdeg 1
 Hload sense_load 0 Vload 1
 """
+
+
+def printed(name, expression):
+    return f'let {name} = {expression}\necho "{name} = $&{name}"'
+
+
+def printed_complex(name, expression):
+    value = f"{name}_value"
+    return "\n".join([f"let {value} = {expression}", printed(f"{name}_re", f"real({value})"),
+                      printed(f"{name}_im", f"imag({value})")])
 
 
 def block_deck(header, netlist, cb_units):
@@ -141,64 +154,35 @@ Vcb cbtop 0 dc 0 ac 1
 set num_threads=1
 set sqrnoise
 op
-print v(iref)
-let vgate = v(iref)
-echo "gate_dc = $&vgate"
+{printed("gate_dc", "v(iref)")}
 
 * drive rfin
 ac lin 1 {model.F0} {model.F0}
-let i_in = -i(vrf)
-let i_deg = i(vdeg)
-let i_load = -i(vload)
-let i_cb = -i(vcb)
-let in_re = real(i_in)
-echo "in_re = $&in_re"
-let in_im = imag(i_in)
-echo "in_im = $&in_im"
-let deg_re = real(i_deg)
-echo "deg_re = $&deg_re"
-let deg_im = imag(i_deg)
-echo "deg_im = $&deg_im"
-let load_re = real(i_load)
-echo "load_re = $&load_re"
-let load_im = imag(i_load)
-echo "load_im = $&load_im"
-let cb_im = imag(i_cb)
-echo "cb_im = $&cb_im"
+{printed_complex("in", "-i(vrf)")}
+{printed_complex("deg", "i(vdeg)")}
+{printed_complex("load", "-i(vload)")}
+{printed("cb_im", "imag(-i(vcb))")}
 
 * drive load
 alter vrf ac = 0
 alter vtest ac = 1
 ac lin 1 {model.F0} {model.F0}
-let y_load = -i(vload)
-let buffer = v(out)
-let yload_re = real(y_load)
-echo "yload_re = $&yload_re"
-let yload_im = imag(y_load)
-echo "yload_im = $&yload_im"
-let buffer_re = real(buffer)
-echo "buffer_re = $&buffer_re"
-let buffer_im = imag(buffer)
-echo "buffer_im = $&buffer_im"
+{printed_complex("yload", "-i(vload)")}
+{printed_complex("buffer", "v(out)")}
 ac lin 1 {LOW_FREQUENCY} {LOW_FREQUENCY}
-let y_low = -i(vload)
-let yload_low = real(y_low)
-echo "yload_low = $&yload_low"
+{printed("yload_low", "real(-i(vload))")}
 
 * noise with rfin held and load shorted
 alter vtest ac = 0
 alter vrf ac = 1
 noise v(sense_deg) vrf lin 1 {model.F0} {model.F0}
-let s = onoise_spectrum
-echo "deg_noise = $&s"
+{printed("deg_noise", "onoise_spectrum")}
 destroy all
 noise v(sense_load) vrf lin 1 {model.F0} {model.F0}
-let s = onoise_spectrum
-echo "load_noise = $&s"
+{printed("load_noise", "onoise_spectrum")}
 destroy all
 noise v(out) vrf lin 1 {model.F0} {model.F0}
-let s = onoise_spectrum
-echo "out_noise = $&s"
+{printed("out_noise", "onoise_spectrum")}
 .endc
 .end
 """
@@ -216,12 +200,10 @@ XM1 drain gate 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=540 nf=60
 set num_threads=1
 alter vdrain dc = {step}
 op
-let plus = -i(vdrain)
-echo "plus = $&plus"
+{printed("plus", "-i(vdrain)")}
 alter vdrain dc = {-step}
 op
-let minus = -i(vdrain)
-echo "minus = $&minus"
+{printed("minus", "-i(vdrain)")}
 .endc
 .end
 """
@@ -236,8 +218,7 @@ XRFEED top 0 0 sky130_fd_pr__res_high_po w=0.69 l=52
 .control
 set num_threads=1
 op
-let r = 1/(-i(vtest))
-echo "rfeed = $&r"
+{printed("rfeed", "1/(-i(vtest))")}
 .endc
 .end
 """
@@ -245,14 +226,9 @@ echo "rfeed = $&r"
 
 def stage_deck(header, netlist):
     """The core between its coils and a 50 ohm port, load shorted."""
-    return preamble("lichen-rx model fit, stage gain", header, netlist) + f"""
+    return preamble("lichen-rx model fit, stage gain", header, netlist) + BLOCKS + f"""
+* port and coils
 .include {ROOT / 'benches/coils.spice'}
-Vdd vdd 0 {{vdd}}
-Iref vdd iref 100u
-Vpin lowgain 0 0
-xcore rfin deg load lowgain iref vbuf vsink vdd 0 lna_core
-xbuffer load vbuf vsink out vdd 0 lna_buffer
-Cmix out 0 100f
 Vsource source 0 dc 0 ac 1
 Rsource source port 50
 xlg port rfin coil l={{lg}}
@@ -262,8 +238,7 @@ Cshort short 0 1
 .control
 set num_threads=1
 ac lin 1 {model.F0} {model.F0}
-let gain = mag(i(vload))
-echo "stage_gain = $&gain"
+{printed("stage_gain", "mag(i(vload))")}
 .endc
 .end
 """
@@ -285,8 +260,7 @@ Rsource source port 50 noisy=0
 set num_threads=1
 set sqrnoise
 noise v(out) Vsource lin 1 {model.F0} {model.F0}
-let s = inoise_spectrum
-echo "input_noise = $&s"
+{printed("input_noise", "inoise_spectrum")}
 .endc
 .end
 """

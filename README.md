@@ -17,7 +17,7 @@ In the high-gain range M2 and M2B carry the whole signal current to the load. In
 
 ## Results
 
-The extracted column is from `signoff run signoff/lichen_rx.toml`, in which lna_core is its extracted layout (capacitance only) and lna_buffer its schematic (`runs/signoff_extracted.md`). The schematic column is from `make record VIEW=sch` (`runs/signoff_schematic.md`). Worst is over the six corners of `signoff/lichen_rx.toml`: the four locked ones (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V and -40 C), ff at 1.98 V and 85 C, and ss at 1.62 V and 85 C with high resistors. Mismatch rows are over 10 samples at tt.
+The extracted column is from `make record VIEW=pex`, in which lna_core is its extracted layout (capacitance only) and lna_buffer its schematic (`runs/signoff_extracted.md`). The schematic column is from `make record VIEW=sch` (`runs/signoff_schematic.md`). Worst is over the six corners of `signoff/lichen_rx.toml`: the four locked ones (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V and -40 C), ff at 1.98 V and 85 C, and ss at 1.62 V and 85 C with high resistors. Mismatch rows are over 10 samples at tt.
 
 | Figure | Schematic, tt | Extracted, tt | Extracted, worst | Limit |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ The extracted column is from `signoff run signoff/lichen_rx.toml`, in which lna_
 | Output level 20 ns after a range change | | | 1.01 mV (ss, high resistors) | at most 3 mV (own row) |
 | Gain 20 ns after a range change | | | 0.10 dB (ff) | at most 0.5 dB (own row) |
 | Supply current after a supply ramp from zero | | | 7.82 to 8.55 mA | 7 to 9.5 mA (own row) |
-| Model noise figure against .noise | | | | within 0.5 dB, not built yet |
+| Model noise figure against .noise, high range | 0.09 dB | 0.03 dB | 0.05 dB (ff) | within 0.5 dB |
 
 Over 60 mismatch samples at tt on the schematic, the supply current has a mean plus three sigma of 9.27 mA in the high range and 9.43 mA in the low range (`make mismatch`, `runs/mismatch_60.md`). The drawn core is 245 by 236 um (0.058 mm2) and passes DRC and LVS (`signoff run signoff/lna_core.toml`). Its layout and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
 
@@ -58,12 +58,25 @@ make bench MODE=high CORNER=tt
 make test
 ```
 
-`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted core. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws the core into `build/layout/lna_core.gds`, `make extract` writes its netlist to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`. The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the 60-sample spread, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure from 1.5 to 3.5 GHz at tt and ss, and the output level and gain of a tone through a range change at tt, on the extracted core (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`). `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It needs the model records `runs/model_<corner>.txt`, and `make model` is not built yet.
+`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted core. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws the core into `build/layout/lna_core.gds`, `make extract` writes its netlist to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`. The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the 60-sample spread, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure from 1.5 to 3.5 GHz at tt and ss, and the output level and gain of a tone through a range change at tt, on the extracted core (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`). `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It reads the model records `runs/model_<corner>.txt` too.
 
 ```
 make extract
 make bench VIEW=pex MODE=low CORNER=ss
 ```
+
+## Noise model
+
+`lichen/model.py` is a model of the amplifier's noise written as its equations: the loss of Lg and of Ls, M1's drain noise through the input network, and the cascode, the load, the follower and Rfeed, each referred to the port, with every thermal term scaled by T/290. Its figures are fitted at each corner by the model bench of `signoff/lichen_rx.toml` (`lichen/fit.py`) from block runs of lna_core and lna_buffer, and the bench compares the model with the whole amplifier's transistor .noise (row model_nf, within 0.5 dB). The kit's transistor models have no induced gate noise, so the two are compared without it, and you can add it to the model with `--chi` and `--correlation`. `doc/design_notes.rst` gives the equations and the fit.
+
+```
+make model
+python -m lichen.model nf --corner ff --q 3
+python -m lichen.model corners
+make datasheet
+```
+
+`make model` runs the fit on the extracted core at the six corners of the configuration and records each in `runs/model_<corner>.txt`. `python -m lichen.model nf` prints the noise factor and the noise-optimal Q of one corner's fit, at its own Q or, with `--q`, at another Q by the hand equation F = 1 + T/290 (Q/Qc + (A/Q)(1 - 2|c| chi_d + chi_d^2 (Q^2 + 1))) plus the fitted terms after M1. `python -m lichen.model corners` prints the model against .noise at every corner. Both stop with an error for an unknown corner or a missing, garbled or incomplete record. Run them with the project's `.venv/bin/python`, or activate `.venv` first. `make datasheet` then builds `doc/datasheet.md`.
 
 ## Layout of the repository
 
@@ -72,8 +85,8 @@ make bench VIEW=pex MODE=low CORNER=ss
 | design/ | one hand-written subcircuit a block, lna_core.spice that wires the drawn three, and the top cell lichen_rx.spice |
 | layout/ | the Magic script that draws lna_core, and the plot script |
 | benches/ | ngspice decks, the coil model and the shared bench fixture |
-| lichen/ | measurements (measure.py), the mismatch spread (spread.py), the input sizing sweep (input_sizing.py), the datasheet curves (curves.py) and the datasheet (datasheet.py) |
+| lichen/ | measurements (measure.py), the noise model (model.py) and its fit (fit.py), the mismatch spread (spread.py), the input sizing sweep (input_sizing.py), the datasheet curves (curves.py) and the datasheet (datasheet.py) |
 | signoff/ | configuration, the locked limits and the pending list |
 | tests/ | pytest, test inputs in cases/, planted faults in faults/ |
 | runs/ | recorded figures, each with the command that made it |
-| doc/ | design notes, layout notes and the review table |
+| doc/ | the datasheet (generated), design notes, layout notes and the review table |

@@ -19,7 +19,7 @@ Every figure below is marked as coming from the schematic, from the extracted co
 
 ## Specification
 
-The schematic columns are from `runs/signoff_schematic.md` (`make record VIEW=sch`), and the extracted columns from `runs/signoff_extracted.md` (`signoff run signoff/lichen_rx.toml`). The worst value is the one nearest a limit, and the place where it was taken is given beside it as the corner, the range (lowgain) or the mismatch sample. The typical value is the worst at tt over both ranges where a row covers both, and the mean of the samples for a mismatch row.
+The schematic columns are from `runs/signoff_schematic.md` (`make record VIEW=sch`), and the extracted columns from `runs/signoff_extracted.md` (`make record VIEW=pex`). The worst value is the one nearest a limit, and the place where it was taken is given beside it as the corner, the range (lowgain) or the mismatch sample. The typical value is the worst at tt over both ranges where a row covers both, and the mean of the samples for a mismatch row.
 
 Row model_nf is the model's noise figure less the transistors' (.noise), without induced gate noise, from the model records `runs/model_<corner>.txt` (make model, which runs signoff sim signoff/lichen_rx.toml model --corner tt,ss,ss_cold,ff,ff_hot,ss_hot_high (python -m lichen.fit) on the extracted core). The model was fitted to the extracted core, and its worst is the largest error either way. Rows vcas_dip, gate_switch and stack_headroom come from block benches that run on the block schematics in both columns.
 
