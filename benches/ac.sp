@@ -7,6 +7,8 @@ Lichen-RX gain at 2.45 GHz
 .include ../design/lna_buffer.spice
 .include ../design/lichen_rx.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 .include fixture.spice
 
 .param lowgain=0

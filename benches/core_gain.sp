@@ -4,16 +4,21 @@ Lichen-RX core gain at 2.45 GHz
 .include ../design/lna_steer.spice
 .include ../design/lna_bias.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 
 * supplies, reference and range
 Vdd vdd 0 {vdd}
-Iref vdd iref 100u
+Vdd_ref vdd_ref 0 {vdd}
+Ifeed feed 0 100u
+xref iref feed vdd vdd_ref reference
 Vlowgain lowgain 0 0
 
 * port through the gate coil, degeneration coil to ground
 Vsource source 0 dc 0 ac 1
 Rsource source port 50
-xlg port rfin coil l={lg}
+xlg port lgend coil l={lg}
+Rseries lgend rfin {rseries}
 xls deg 0 coil l={ls}
 xdut rfin deg load lowgain iref vbuf vsink vdd 0 lna_core
 

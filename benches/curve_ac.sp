@@ -7,6 +7,8 @@ Lichen-RX gain and noise figure from 1.5 to 3.5 GHz
 .include ../design/lna_buffer.spice
 .include ../design/lichen_rx.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 .include fixture.spice
 
 * noiseless source, as in noise.sp, so only the amplifier is referred to the input

@@ -4,19 +4,24 @@ Lichen-RX stack headroom at -20 dBm
 .include ../design/lna_bias.spice
 .include ../design/lna_buffer.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 
 * The blocks are wired here rather than through lna_core, because the devices
 * are probed by name and the extracted core is flat. This bench is schematic only.
 
 * supplies, reference and high-gain range
 Vdd vdd 0 {vdd}
-Iref vdd iref 100u
+Vdd_ref vdd_ref 0 {vdd}
+Ifeed feed 0 100u
+xref iref feed vdd vdd_ref reference
 Vlowgain lowgain 0 0
 
 * -20 dBm available from 50 ohm is 63.2 mV of EMF
 Vsource source 0 sin(0 63.246m 2.45g)
 Rsource source port 50
-xlg port rfin coil l={lg}
+xlg port lgend coil l={lg}
+Rseries lgend rfin {rseries}
 xls deg 0 coil l={ls}
 
 * amplifier from its blocks, mixer gate on out

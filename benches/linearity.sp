@@ -7,6 +7,8 @@ Lichen-RX input compression
 .include ../design/lna_buffer.spice
 .include ../design/lichen_rx.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 .include fixture.spice
 
 Vpin pin 0 0

@@ -7,6 +7,8 @@ Lichen-RX noise figure at 2.45 GHz
 .include ../design/lna_buffer.spice
 .include ../design/lichen_rx.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 .include fixture.spice
 
 * noiseless source, so only the amplifier is referred to the input

@@ -5,19 +5,24 @@ Lichen-RX gate feed noise at 2.45 GHz
 .include ../design/lna_bias.spice
 .include ../design/lna_buffer.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 
 * The blocks are wired here rather than through lna_core, because the feed resistor
 * is probed by name and the extracted core is flat. This bench is schematic only.
 
 * supplies, reference and high-gain range
 Vdd vdd 0 {vdd}
-Iref vdd iref 100u
+Vdd_ref vdd_ref 0 {vdd}
+Ifeed feed 0 100u
+xref iref feed vdd vdd_ref reference
 Vlowgain lowgain 0 0
 
 * noiseless source between the coils
 Vsource source 0 dc 0 ac 1
 Rsource source port 50 noisy=0
-xlg port rfin coil l={lg}
+xlg port lgend coil l={lg}
+Rseries lgend rfin {rseries}
 xls deg 0 coil l={ls}
 
 * amplifier from its blocks, mixer gate on out

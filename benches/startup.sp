@@ -7,19 +7,25 @@ Lichen-RX start-up from a supply ramp
 .include ../design/lna_buffer.spice
 .include ../design/lichen_rx.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 
-* supply and reference ramp up together from zero in 1 us
+* supply and reference ramp up together from zero in 1 us, and the reference's
+* pfet mirror holds iref below vdd throughout
 * The bias loop through vcas also has a zero-current state, so the run
 * starts from zero with uic instead of from an operating point.
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vdrive vdrive 0 pwl(0 0 1u {vdd})
-Iref vdd iref pwl(0 0 1u 100u)
+Vdd_ref vdd_ref 0 pwl(0 0 1u {vdd})
+Ifeed feed 0 pwl(0 0 1u 100u)
+xref iref feed vdd vdd_ref reference
 xpin pin 0 0 vdrive vdrive lowgain sky130_fd_sc_hd__buf_2
 Vpin pin 0 0
 
 * amplifier between its coils, no signal
 Rsource port 0 50
-xlg port rfin coil l={lg}
+xlg port lgend coil l={lg}
+Rseries lgend rfin {rseries}
 xls deg 0 coil l={ls}
 xdut rfin deg out lowgain iref vdd 0 lichen_rx
 Cmix out 0 100f
@@ -32,5 +38,11 @@ tran 1n 5u 0 5n uic
 meas tran idd_start avg i(vdd) from=4.5u to=5u
 let idd_ma = -1000*idd_start
 echo "idd_ma = $&idd_ma"
+
+* highest iref over the supply, which the mirror reference keeps negative
+let iref_over = v(iref) - v(vdd)
+meas tran iref_over_peak max iref_over
+let iref_over_vdd_mv = 1000*iref_over_peak
+echo "iref_over_vdd_mv = $&iref_over_vdd_mv"
 .endc
 .end

@@ -3,6 +3,8 @@ Lichen-RX steering split at 2.45 GHz, switch resistance and vcas at a range chan
 .include ../design/lna_steer.spice
 .include ../design/lna_bias.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 
 * lowgain selects the range of the operating point and the ac runs; hop=1 moves the pin
 * to the other range at 10 ns and back at 50 ns in the transient run
@@ -10,7 +12,9 @@ Lichen-RX steering split at 2.45 GHz, switch resistance and vcas at a range chan
 
 * supplies, reference and range
 Vdd vdd 0 {vdd}
-Iref vdd iref 100u
+Vdd_ref vdd_ref 0 {vdd}
+Ifeed feed 0 100u
+xref iref feed vdd vdd_ref reference
 Vlowgain lowgain 0 pwl(0 {lowgain*vdd} 10n {lowgain*vdd} 10.1n {abs(lowgain-hop)*vdd}
 + 50n {abs(lowgain-hop)*vdd} 50.1n {lowgain*vdd})
 
@@ -23,7 +27,8 @@ Vsense_steer vdd vdd_steer 0
 * input through the gate coil, and senses on the degeneration and the gate feed
 Vsource source 0 dc 0 ac 1
 Rsource source port 50
-xlg port rfin coil l={lg}
+xlg port lgend coil l={lg}
+Rseries lgend rfin {rseries}
 xls deg deg_sense coil l={ls}
 Vsense_deg deg_sense 0 0
 Vsense_feed feed gate 0

@@ -7,6 +7,8 @@ Lichen-RX supply current
 .include ../design/lna_buffer.spice
 .include ../design/lichen_rx.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 .include fixture.spice
 
 * no signal, high-gain range first, low-gain range from 20 ns

@@ -7,6 +7,8 @@ Lichen-RX tone through a range change
 .include ../design/lna_buffer.spice
 .include ../design/lichen_rx.spice
 .include coils.spice
+.include input_resistance.spice
+.include reference.spice
 .include fixture.spice
 
 * -40 dBm available from 50 ohm is 6.32 mV of EMF

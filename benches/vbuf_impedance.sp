@@ -1,9 +1,12 @@
 Lichen-RX vbuf source impedance
 .include ../design/lna_bias.spice
+.include reference.spice
 
 * supplies and reference
 Vdd vdd 0 {vdd}
-Iref vdd iref 100u
+Vdd_ref vdd_ref 0 {vdd}
+Ifeed feed 0 100u
+xref iref feed vdd vdd_ref reference
 
 * test current into vbuf, which otherwise feeds only Rb
 Itest 0 vbuf dc 0 ac 1

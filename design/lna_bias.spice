@@ -2,9 +2,11 @@
 .subckt lna_bias iref gate vcas vbuf vsink vdd vss
 
 * input mirror
-* one M1 finger at 100 uA, so M1 carries 60 x iref
-XMB1 nmir iref nsrc vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1
-+ ad={1*9*0.29} as={1*9*0.29} pd={2*(9+0.29)} ps={2*(9+0.29)}
+* four of M1's 2.25 um fingers at 100 uA, so M1 carries 60 x iref. The kit's width
+* bins give a narrow finger up to 45 % less current than a wide one, so MB1 copies
+* M1's finger and not its total width.
+XMB1 nmir iref nsrc vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=4
++ ad={2*2.25*0.29} as={3*2.25*0.29} pd={4*(2.25+0.29)} ps={6*(2.25+0.29)}
 * 20 uA/um like M2, so MB1 sees the same Vds as M1
 XMB2 iref vcas nmir vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
 + ad={1*5*0.29} as={1*5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}
@@ -12,9 +14,9 @@ XMB2 iref vcas nmir vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
 * mirror degeneration
 * Three 120 ohm strips give 40 ohm. This stands in for the coil's 1 ohm
 * under M1 and the offset of its 60-finger layout, trimmed to 6.0 mA at tt.
-XRS1 nsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-XRS2 nsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-XRS3 nsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRS1 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
+XRS2 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
+XRS3 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
 
 * gate feed
 * 3.2 pF, so the mirror's noise is shorted at 2.45 GHz
@@ -22,16 +24,16 @@ XRS3 nsrc vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
 XCG1 iref vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
 XCG2 iref vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
 * 25 kohm, far above the gate's RF impedance, so it adds under 0.02 dB of NF
-XRFEED iref gate vss sky130_fd_pr__res_high_po w=0.69 l=52
+XRFEED iref gate vss sky130_fd_pr__res_high_po_0p69 l=52
 
 * pfet reference
 * copy of MB1 with its degeneration, 100 uA
-XMN3 ncopy iref ncs vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=1
-+ ad={1*9*0.29} as={1*9*0.29} pd={2*(9+0.29)} ps={2*(9+0.29)}
+XMN3 ncopy iref ncs vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=4
++ ad={2*2.25*0.29} as={3*2.25*0.29} pd={4*(2.25+0.29)} ps={6*(2.25+0.29)}
 * 40 ohm like the mirror's
-XRS4 ncs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-XRS5 ncs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
-XRS6 ncs vss vss sky130_fd_pr__res_high_po w=5.73 l=0.83
+XRS4 ncs vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
+XRS5 ncs vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
+XRS6 ncs vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
 * copy of MB2, so MN3 sits at MB1's Vds
 XMN4 pref vcas ncopy vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
 + ad={1*5*0.29} as={1*5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}
@@ -61,7 +63,7 @@ XMC2 vcas vcas nrep vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.5 nf=1
 + ad={1*2.5*0.29} as={1*2.5*0.29} pd={2*(2.5+0.29)} ps={2*(2.5+0.29)}
 * 6.7 kohm at 50 uA puts casc near 0.32 V, which splits the stack's headroom
 * between M1 (tightest at ss, low resistors) and M2 (at ss with high resistors)
-XRC nrep vss vss sky130_fd_pr__res_high_po w=0.69 l=13.0
+XRC nrep vss vss sky130_fd_pr__res_high_po_0p69 l=13.0
 * 45.5 pF in 25 units of 30 x 30 um (40.2 pF with low MIM), the RF ground of
 * M2, M2B and M3. At each range change the cascode gate that turns on takes its
 * charge from here, and this generator restores vcas only over hundreds of ns,
@@ -116,7 +118,7 @@ XCS vsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMR vreplica vreplica nlevel vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
 + ad={1*2*0.29} as={1*2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 * sets out at 0.55 V at tt, the most that leaves vbuf headroom at ss_cold
-XRL nlevel vss vss sky130_fd_pr__res_high_po w=0.69 l=30
+XRL nlevel vss vss sky130_fd_pr__res_high_po_0p69 l=30
 
 * vbuf follower replica
 * One 40th of the vbuf follower, so vshift sits one follower Vsg below vreplica.
@@ -124,7 +126,7 @@ XRL nlevel vss vss sky130_fd_pr__res_high_po w=0.69 l=30
 XPR vshift vshift vreplica vreplica sky130_fd_pr__pfet_01v8 l=0.35 w=16 nf=4
 + ad={2*4*0.29} as={3*4*0.29} pd={4*(4+0.29)} ps={6*(4+0.29)}
 * about 85 kohm, 5 uA from vshift at tt
-XRSHIFT vshift vss vss sky130_fd_pr__res_high_po w=0.69 l=150
+XRSHIFT vshift vss vss sky130_fd_pr__res_high_po_0p69 l=150
 * three 30 x 30 um units, 5.4 pF, about seven times the follower's Cgs, so that
 * vshift holds while vbuf takes a range change
 XCSHIFT1 vshift vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30

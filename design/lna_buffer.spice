@@ -13,8 +13,8 @@ XCC fgate load sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * the time constant with Cc, the follower's gate and vbuf's source was 3.5 ns.
 * Every range change moves about 0.4 pC through Rb into vbuf, so out settles
 * within that time constant only if vbuf is driven from 300 ohm or less.
-XRB1 vbuf fgate vss sky130_fd_pr__res_high_po w=0.69 l=4.8
-XRB2 vbuf fgate vss sky130_fd_pr__res_high_po w=0.69 l=4.8
+XRB1 vbuf fgate vss sky130_fd_pr__res_high_po_0p69 l=4.8
+XRB2 vbuf fgate vss sky130_fd_pr__res_high_po_0p69 l=4.8
 
 * follower
 * 40 fingers of 2 um, each a copy of the bias replica finger

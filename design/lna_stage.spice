@@ -3,19 +3,27 @@
 
 * input DC block
 * 9.9 pF, 12 times Cin, so it shifts the match little
-* six units of 28.5 x 28.5 um
-XCB1 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-XCB2 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-XCB3 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-XCB4 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-XCB5 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-XCB6 rfin gate sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+* six units of 28.5 x 28.5 um, top plate on the gate so that the bottom
+* plate's substrate capacitance hangs on rfin, off the noise-critical node
+XCB1 gate rfin sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB2 gate rfin sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB3 gate rfin sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB4 gate rfin sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB5 gate rfin sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB6 gate rfin sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 
 * input device
-* 60 fingers of 9 um, each the size of MB1, so 100 uA of iref sets 6.0 mA.
-* 540 um puts Q = 1/(w0 Rs Cin) = 1.58 on its noise optimum with a coil Q of 10.
-XM1 casc gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=540 nf=60
-+ ad={30*9*0.29} as={31*9*0.29} pd={60*(9+0.29)} ps={62*(9+0.29)}
+* 240 fingers of 2.25 um in four rows of 60, each finger the size of one MB1
+* finger, so 100 uA of iref sets 6.0 mA. Narrow fingers keep the gate's poly
+* and contacts near 1.6 ohm, where 60 fingers of 9 um had 18.6 ohm.
+XM1A casc gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=135 nf=60
++ ad={30*2.25*0.29} as={31*2.25*0.29} pd={60*(2.25+0.29)} ps={62*(2.25+0.29)}
+XM1B casc gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=135 nf=60
++ ad={30*2.25*0.29} as={31*2.25*0.29} pd={60*(2.25+0.29)} ps={62*(2.25+0.29)}
+XM1C casc gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=135 nf=60
++ ad={30*2.25*0.29} as={31*2.25*0.29} pd={60*(2.25+0.29)} ps={62*(2.25+0.29)}
+XM1D casc gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=135 nf=60
++ ad={30*2.25*0.29} as={31*2.25*0.29} pd={60*(2.25+0.29)} ps={62*(2.25+0.29)}
 
 * main cascode, fixed part
 * 16 fingers of 5 um. With the switched part M2B of lna_steer (44 fingers) the main
@@ -29,8 +37,8 @@ XM2 load vcas casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16
 * four 400 ohm strips in parallel give 100 ohm, for 19 dB of gain
 * 120 ohm left M2 in triode at the peak of a -20 dBm tone at ss, 1.62 V, 85 C with
 * high resistors, where RL and Vdsat are both largest.
-XRL1 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=6.0
-XRL2 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=6.0
-XRL3 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=6.0
-XRL4 vdd load vss sky130_fd_pr__res_high_po w=5.73 l=6.0
+XRL1 vdd load vss sky130_fd_pr__res_high_po_5p73 l=6.0
+XRL2 vdd load vss sky130_fd_pr__res_high_po_5p73 l=6.0
+XRL3 vdd load vss sky130_fd_pr__res_high_po_5p73 l=6.0
+XRL4 vdd load vss sky130_fd_pr__res_high_po_5p73 l=6.0
 .ends lna_stage
