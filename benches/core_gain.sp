@@ -10,8 +10,8 @@ Lichen-RX core gain at 2.45 GHz
 * supplies, reference and range
 Vdd vdd 0 {vdd}
 Vdd_ref vdd_ref 0 {vdd}
-Ifeed feed 0 100u
-xref iref feed vdd vdd_ref reference
+Ifeed ref_feed 0 100u
+xref iref ref_feed vdd vdd_ref reference
 Vlowgain lowgain 0 0
 
 * port through the gate coil, degeneration coil to ground

@@ -6,8 +6,8 @@ Vdd_ref vdd_ref 0 {vdd}
 Vdrive vdrive 0 {vdd}
 
 * reference current from a pfet mirror fed with 100 uA
-Ifeed feed 0 100u
-xref iref feed vdd vdd_ref reference
+Ifeed ref_feed 0 100u
+xref iref ref_feed vdd vdd_ref reference
 
 * range pin from a kit buffer on its own supply
 xpin pin 0 0 vdrive vdrive lowgain sky130_fd_sc_hd__buf_2

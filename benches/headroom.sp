@@ -13,8 +13,8 @@ Lichen-RX stack headroom at -20 dBm
 * supplies, reference and high-gain range
 Vdd vdd 0 {vdd}
 Vdd_ref vdd_ref 0 {vdd}
-Ifeed feed 0 100u
-xref iref feed vdd vdd_ref reference
+Ifeed ref_feed 0 100u
+xref iref ref_feed vdd vdd_ref reference
 Vlowgain lowgain 0 0
 
 * -20 dBm available from 50 ohm is 63.2 mV of EMF
@@ -34,12 +34,12 @@ Cmix out 0 100f
 .control
 set num_threads=1
 save v(deg) v(casc) v(load)
-save @m.xstage.xm1.msky130_fd_pr__nfet_01v8[vdsat] @m.xstage.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xstage.xm1a.msky130_fd_pr__nfet_01v8[vdsat] @m.xstage.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xsteer.xm2b.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2p 8n 0 4p
 
-* least margin over the last four cycles
-let m1 = v(casc) - v(deg) - @m.xstage.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+* least margin over the last four cycles, on one of the four identical M1 rows
+let m1 = v(casc) - v(deg) - @m.xstage.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
 let m2 = v(load) - v(casc) - @m.xstage.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let m2b = v(load) - v(casc) - @m.xsteer.xm2b.msky130_fd_pr__nfet_01v8[vdsat]
 meas tran m1_least min m1 from=6.3n to=8n

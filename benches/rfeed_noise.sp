@@ -14,8 +14,8 @@ Lichen-RX gate feed noise at 2.45 GHz
 * supplies, reference and high-gain range
 Vdd vdd 0 {vdd}
 Vdd_ref vdd_ref 0 {vdd}
-Ifeed feed 0 100u
-xref iref feed vdd vdd_ref reference
+Ifeed ref_feed 0 100u
+xref iref ref_feed vdd vdd_ref reference
 Vlowgain lowgain 0 0
 
 * noiseless source between the coils

@@ -17,8 +17,8 @@ Lichen-RX start-up from a supply ramp
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vdrive vdrive 0 pwl(0 0 1u {vdd})
 Vdd_ref vdd_ref 0 pwl(0 0 1u {vdd})
-Ifeed feed 0 pwl(0 0 1u 100u)
-xref iref feed vdd vdd_ref reference
+Ifeed ref_feed 0 pwl(0 0 1u 100u)
+xref iref ref_feed vdd vdd_ref reference
 xpin pin 0 0 vdrive vdrive lowgain sky130_fd_sc_hd__buf_2
 Vpin pin 0 0
 
@@ -38,6 +38,11 @@ tran 1n 5u 0 5n uic
 meas tran idd_start avg i(vdd) from=4.5u to=5u
 let idd_ma = -1000*idd_start
 echo "idd_ma = $&idd_ma"
+
+* current 2 us after the ramp, which shows how fast the loop regenerates
+meas tran idd_early avg i(vdd) from=2.9u to=3u
+let idd_3us_ma = -1000*idd_early
+echo "idd_3us_ma = $&idd_3us_ma"
 
 * highest iref over the supply, which the mirror reference keeps negative
 let iref_over = v(iref) - v(vdd)

@@ -13,8 +13,8 @@ Lichen-RX steering split at 2.45 GHz, switch resistance and vcas at a range chan
 * supplies, reference and range
 Vdd vdd 0 {vdd}
 Vdd_ref vdd_ref 0 {vdd}
-Ifeed feed 0 100u
-xref iref feed vdd vdd_ref reference
+Ifeed ref_feed 0 100u
+xref iref ref_feed vdd vdd_ref reference
 Vlowgain lowgain 0 pwl(0 {lowgain*vdd} 10n {lowgain*vdd} 10.1n {abs(lowgain-hop)*vdd}
 + 50n {abs(lowgain-hop)*vdd} 50.1n {lowgain*vdd})
 

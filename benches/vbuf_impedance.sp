@@ -5,8 +5,8 @@ Lichen-RX vbuf source impedance
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vdd_ref vdd_ref 0 {vdd}
-Ifeed feed 0 100u
-xref iref feed vdd vdd_ref reference
+Ifeed ref_feed 0 100u
+xref iref ref_feed vdd vdd_ref reference
 
 * test current into vbuf, which otherwise feeds only Rb
 Itest 0 vbuf dc 0 ac 1
