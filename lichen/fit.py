@@ -10,6 +10,7 @@ from pathlib import Path
 from lichen import model
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 OMEGA0 = model.OMEGA0
 LOW_FREQUENCY = 1e6
 
@@ -32,14 +33,15 @@ def input_figures(current_in, current_deg, cb, omega=OMEGA0, drive=1.0):
     return {"gate": gate, "cin": cin, "gm": gm}
 
 
-def gate_parasitic(stage_gain, gm, cin, cb, cascode, omega=OMEGA0, steps=60):
+def gate_parasitic(stage_gain, network, gm, cin, cascode, omega=OMEGA0, steps=60):
     """Cp for which the model's port-to-load transconductance has the measured size.
 
     The kit's charge model sends part of the gate's current out through the drain, so
-    deg's current cannot split Cin. The stage's gain with its coils sets Cp instead.
+    deg's current cannot split Cin. The stage's gain with its coils and series
+    resistance sets Cp instead.
     """
     def size(cp):
-        return abs(cascode * model.transconductance(gm, cin, cp, cb, omega))
+        return abs(cascode * model.transconductance(network, gm, cin, cp, omega))
 
     target = abs(stage_gain)
     low, high = 0.0, 0.95 * cin
@@ -56,6 +58,20 @@ def gate_parasitic(stage_gain, gm, cin, cb, cascode, omega=OMEGA0, steps=60):
     return (low + high) / 2
 
 
+def coil_figures(impedance, omega=OMEGA0):
+    """Inductance and series resistance of a coil from its impedance at w0."""
+    if impedance.imag <= 0 or impedance.real < 0:
+        raise FitFailed(f"coil impedance {impedance:.4g} ohm is not a lossy inductor")
+    return impedance.imag / omega, impedance.real
+
+
+def series_resistance(impedance):
+    """The series resistor's value from its impedance, which must be real."""
+    if impedance.real < 0 or abs(impedance.imag) > 1e-6 * max(abs(impedance), 1.0):
+        raise FitFailed(f"series resistor impedance {impedance:.4g} ohm is not a resistance")
+    return impedance.real
+
+
 def cascode_gain(current_load, gm, gate):
     """Share of M1's signal current that reaches the load, as a complex ratio."""
     return current_load / (gm * gate)
@@ -64,6 +80,11 @@ def cascode_gain(current_load, gm, gate):
 def drain_conductance(current_plus, current_minus, step):
     """gdo = dId/dVds at Vds = 0, by a central difference."""
     return (current_plus - current_minus) / (2 * step)
+
+
+def spice_noise_factor(input_noise, source_ohm=model.SOURCE_OHM):
+    """F = 1 + the input-referred noise density over 4 k 290 K Rs."""
+    return 1 + input_noise / (4 * model.BOLTZMANN * model.T0 * source_ohm)
 
 
 def cascode_noise(load_noise, drain_noise, gain, load_conductance, temp_c):
@@ -85,6 +106,7 @@ def figures_of(text):
 
 
 def run(name, deck, folder, wanted):
+    folder = Path(folder).resolve()
     path = folder / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
@@ -105,10 +127,13 @@ def preamble(title, header, netlist):
 """
 
 
-BLOCKS = """
-* supplies and reference
-Vdd vdd 0 {vdd}
-Iref vdd iref 100u
+BLOCKS = f"""
+* supplies and the fixture's pfet mirror reference
+.include {BENCHES / 'reference.spice'}
+Vdd vdd 0 {{vdd}}
+Vdd_ref vdd_ref 0 {{vdd}}
+Ifeed feed 0 100u
+xref iref feed vdd vdd_ref reference
 Vpin lowgain 0 0
 
 * blocks
@@ -188,14 +213,20 @@ noise v(out) vrf lin 1 {model.F0} {model.F0}
 """
 
 
+M1_ROWS = 4
+
+
 def replica_deck(header, gate_volts, step):
-    """M1's own geometry at the core's gate voltage, drain swept through 0 V."""
+    """M1's own fingers at the core's gate voltage, drain swept through 0 V."""
+    rows = "\n".join(
+        f"XM1{index} drain gate 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=135 nf=60\n"
+        "+ ad={30*2.25*0.29} as={31*2.25*0.29} pd={60*(2.25+0.29)} ps={62*(2.25+0.29)}"
+        for index in range(1, M1_ROWS + 1))
     return f"""lichen-rx model fit, drain conductance
 .include {header}
 Vgate gate 0 {gate_volts}
 Vdrain drain 0 0
-XM1 drain gate 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=540 nf=60
-+ ad={{30*9*0.29}} as={{31*9*0.29}} pd={{60*(9+0.29)}} ps={{62*(9+0.29)}}
+{rows}
 .control
 set num_threads=1
 alter vdrain dc = {step}
@@ -214,7 +245,7 @@ def rfeed_deck(header):
     return f"""lichen-rx model fit, Rfeed
 .include {header}
 Vtest top 0 1
-XRFEED top 0 0 sky130_fd_pr__res_high_po w=0.69 l=52
+XRFEED top 0 0 sky130_fd_pr__res_high_po_0p69 l=52
 .control
 set num_threads=1
 op
@@ -224,14 +255,38 @@ op
 """
 
 
+def network_deck(coils=BENCHES / "coils.spice", resistance=BENCHES / "input_resistance.spice"):
+    """Lg, Ls and Rseries as the fixture instantiates them, each driven alone."""
+    return f"""lichen-rx model fit, input network
+.include {coils}
+.include {resistance}
+Vlg lg 0 dc 0 ac 1
+xlg lg 0 coil l={{lg}}
+Vls ls 0 dc 0 ac 1
+xls ls 0 coil l={{ls}}
+Vseries series 0 dc 0 ac 1
+Rseries series 0 {{rseries}}
+.control
+set num_threads=1
+ac lin 1 {model.F0} {model.F0}
+{printed_complex("lg", "-1/i(vlg)")}
+{printed_complex("ls", "-1/i(vls)")}
+{printed_complex("series", "-1/i(vseries)")}
+.endc
+.end
+"""
+
+
 def stage_deck(header, netlist):
     """The core between its coils and a 50 ohm port, load shorted."""
     return preamble("lichen-rx model fit, stage gain", header, netlist) + BLOCKS + f"""
-* port and coils
-.include {ROOT / 'benches/coils.spice'}
+* port, coils and the input loop's series resistance
+.include {BENCHES / 'coils.spice'}
+.include {BENCHES / 'input_resistance.spice'}
 Vsource source 0 dc 0 ac 1
 Rsource source port 50
-xlg port rfin coil l={{lg}}
+xlg port lgend coil l={{lg}}
+Rseries lgend rfin {{rseries}}
 xls deg 0 coil l={{ls}}
 Vload load short 0
 Cshort short 0 1
@@ -250,8 +305,10 @@ def amplifier_deck(header, netlist):
     return preamble("lichen-rx model fit, whole amplifier", header, netlist) + f"""
 .include {kit}
 .include {ROOT / 'design/lichen_rx.spice'}
-.include {ROOT / 'benches/coils.spice'}
-.include {ROOT / 'benches/fixture.spice'}
+.include {BENCHES / 'coils.spice'}
+.include {BENCHES / 'input_resistance.spice'}
+.include {BENCHES / 'reference.spice'}
+.include {BENCHES / 'fixture.spice'}
 .param lowgain=0
 Vpin pin 0 {{lowgain*vdd}}
 Vsource source 0 dc 0 ac 1
@@ -269,7 +326,19 @@ noise v(out) Vsource lin 1 {model.F0} {model.F0}
 CB_UNITS = [(28.5, 28.5)] * 6
 
 
+def input_network(folder, coils=BENCHES / "coils.spice",
+                  resistance=BENCHES / "input_resistance.spice"):
+    """The fit's coils and series resistor, read from the bench files by ngspice."""
+    found = run("network", network_deck(coils, resistance), folder,
+                ["lg_re", "lg_im", "ls_re", "ls_im", "series_re", "series_im"])
+    lg_h, lg_ohm = coil_figures(complex(found["lg_re"], found["lg_im"]))
+    ls_h, ls_ohm = coil_figures(complex(found["ls_re"], found["ls_im"]))
+    rseries = series_resistance(complex(found["series_re"], found["series_im"]))
+    return {"lg_h": lg_h, "lg_ohm": lg_ohm, "ls_h": ls_h, "ls_ohm": ls_ohm, "rseries_ohm": rseries}
+
+
 def fit_corner(header, netlist, folder, temp_c):
+    network = input_network(folder)
     block = run("block", block_deck(header, netlist, CB_UNITS), folder,
                 ["gate_dc", "in_re", "in_im", "deg_re", "deg_im", "load_re", "load_im", "cb_im",
                  "yload_re", "yload_im", "buffer_re", "buffer_im", "yload_low",
@@ -281,6 +350,7 @@ def fit_corner(header, netlist, folder, temp_c):
     whole = run("amplifier", amplifier_deck(header, netlist), folder, ["input_noise"])
 
     cb = block["cb_im"] / OMEGA0
+    network["cb_f"] = cb
     found = input_figures(complex(block["in_re"], block["in_im"]),
                           complex(block["deg_re"], block["deg_im"]), cb)
     gain = cascode_gain(complex(block["load_re"], block["load_im"]), found["gm"], found["gate"])
@@ -292,7 +362,7 @@ def fit_corner(header, netlist, folder, temp_c):
         "gm_s": found["gm"],
         "gdo_s": drain_conductance(replica["plus"], replica["minus"], step),
         "cin_f": found["cin"],
-        "cp_f": gate_parasitic(stage["stage_gain"], found["gm"], found["cin"], cb, gain),
+        "cp_f": gate_parasitic(stage["stage_gain"], network, found["gm"], found["cin"], gain),
         "cb_f": cb,
         "drain_noise_a2_hz": block["deg_noise"],
         "cascode_gain_re": gain.real,
@@ -304,8 +374,13 @@ def fit_corner(header, netlist, folder, temp_c):
         "load_im_ohm": load_impedance.imag,
         "follower_noise_v2_hz": block["out_noise"] / abs(buffer_gain) ** 2,
         "rfeed_ohm": rfeed["rfeed"],
+        "lg_h": network["lg_h"],
+        "lg_ohm": network["lg_ohm"],
+        "ls_h": network["ls_h"],
+        "ls_ohm": network["ls_ohm"],
+        "rseries_ohm": network["rseries_ohm"],
     }
-    spice_factor = 1 + whole["input_noise"] / (4 * model.BOLTZMANN * model.T0 * model.SOURCE_OHM)
+    spice_factor = spice_noise_factor(whole["input_noise"])
     return fit, spice_factor
 
 

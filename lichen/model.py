@@ -13,9 +13,7 @@ SOURCE_OHM = 50.0
 F0 = 2.45e9
 OMEGA0 = 2 * math.pi * F0
 
-# coils of the application, as benches/coils.spice
-GATE_COIL = 5.2e-9
-SOURCE_COIL = 0.5e-9
+# coil Q of the sizing study; fits carry their coils as simulated
 COIL_Q = 10.0
 
 CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "ss_hot_high")
@@ -25,7 +23,7 @@ FIT_KEYS = (
     "temp_c", "gm_s", "gdo_s", "cin_f", "cp_f", "cb_f", "drain_noise_a2_hz",
     "cascode_gain_re", "cascode_gain_im", "load_conductance_s",
     "cascode_noise_a2_hz", "load_re_ohm", "load_im_ohm", "follower_noise_v2_hz",
-    "rfeed_ohm",
+    "rfeed_ohm", "lg_h", "lg_ohm", "ls_h", "ls_ohm", "rseries_ohm",
 )
 
 
@@ -60,16 +58,13 @@ def gate_noise_chi(fit, delta_over_gamma=2.0):
     return fit["gm_s"] / fit["gdo_s"] * math.sqrt(delta_over_gamma / 5)
 
 
-def coil_resistance(inductance, coil_q=COIL_Q, omega=OMEGA0):
-    return omega * inductance / coil_q
-
-
-def hand_noise_factor(q, a, coil_q=COIL_Q, chi=0.0, correlation=0.0, scale=1.0):
-    """F = 1 + T/290 (Q/Qc + (A/Q)(1 - 2|c| chi_d + chi_d^2 (Q^2 + 1))).
+def hand_noise_factor(q, a, coil_q=COIL_Q, chi=0.0, correlation=0.0, scale=1.0, series=0.0):
+    """F = 1 + T/290 (Q/Qc + (Rg + Rsrc)/Rs + (A/Q)(1 - 2|c| chi_d + chi_d^2 (Q^2 + 1))).
 
     Q/Qc is the loss of Lg, whose series resistance w0 Lg/Qc is about Q Rs/Qc.
+    series is (Rg + Rsrc)/Rs, the input loop's series resistance over the source's.
     """
-    return 1 + scale * (q / coil_q + a / q * drain_shape(q, chi, correlation))
+    return 1 + scale * (q / coil_q + series + a / q * drain_shape(q, chi, correlation))
 
 
 def optimum_q(a=None, coil_q=None, chi=0.0, correlation=0.0):
@@ -88,33 +83,38 @@ def optimum_q(a=None, coil_q=None, chi=0.0, correlation=0.0):
 
 # Whole amplifier
 
-def source_impedance(cb, omega=OMEGA0, source_ohm=SOURCE_OHM, lg=GATE_COIL, coil_q=COIL_Q):
-    """Zg = Rs + R_Lg + j w Lg + 1/(j w Cb), the gate's path back to the port."""
-    return source_ohm + coil_resistance(lg, coil_q, omega) + 1j * omega * lg + 1 / (1j * omega * cb)
+def source_impedance(network, omega=OMEGA0, source_ohm=SOURCE_OHM):
+    """Zg = Rs + R_Lg + (Rg + Rsrc) + j w Lg + 1/(j w Cb), the gate's path back to the port.
+
+    network holds cb_f, lg_h, lg_ohm, ls_h, ls_ohm and rseries_ohm, as a fit record
+    does. The benches carry Rsrc with Rg beside Lg, so it sits in Zg and not in Zs.
+    """
+    return (source_ohm + network["lg_ohm"] + network["rseries_ohm"]
+            + 1j * omega * network["lg_h"] + 1 / (1j * omega * network["cb_f"]))
 
 
-def degeneration(omega=OMEGA0, ls=SOURCE_COIL, coil_q=COIL_Q):
+def degeneration(network, omega=OMEGA0):
     """Zs = R_Ls + j w Ls."""
-    return coil_resistance(ls, coil_q, omega) + 1j * omega * ls
+    return network["ls_ohm"] + 1j * omega * network["ls_h"]
 
 
-def input_loop(cin, cp, cb, omega=OMEGA0, source_ohm=SOURCE_OHM):
+def input_loop(network, cin, cp, omega=OMEGA0, source_ohm=SOURCE_OHM):
     """(1 + j w Cp Zg)(1 + j w Cgs Zs) + j w Cgs Zg, with Cgs = Cin - Cp.
 
-    Cgs returns the gate's current through Ls, and Cp (the gate's wiring and Cb's
-    bottom plate) returns it to ground. With Cp = 0 this is 1 + j w Cin (Zg + Zs).
+    Cgs returns the gate's current through Ls, and Cp (the gate's wiring and M1's
+    drain feed-through) returns it to ground. With Cp = 0 this is 1 + j w Cin (Zg + Zs).
     """
-    zg = source_impedance(cb, omega, source_ohm)
-    zs = degeneration(omega)
+    zg = source_impedance(network, omega, source_ohm)
+    zs = degeneration(network, omega)
     cgs = cin - cp
     return (1 + 1j * omega * cp * zg) * (1 + 1j * omega * cgs * zs) + 1j * omega * cgs * zg
 
 
-def transconductance(gm, cin, cp, cb, omega=OMEGA0, source_ohm=SOURCE_OHM):
+def transconductance(network, gm, cin, cp, omega=OMEGA0, source_ohm=SOURCE_OHM):
     """Gm = gm / (loop + gm Zs (1 + j w Cp Zg)), port EMF to M1's drain current."""
-    zg = source_impedance(cb, omega, source_ohm)
-    zs = degeneration(omega)
-    return gm / (input_loop(cin, cp, cb, omega, source_ohm)
+    zg = source_impedance(network, omega, source_ohm)
+    zs = degeneration(network, omega)
+    return gm / (input_loop(network, cin, cp, omega, source_ohm)
                  + gm * zs * (1 + 1j * omega * cp * zg))
 
 
@@ -126,17 +126,17 @@ def terms(fit, chi=0.0, correlation=0.0, omega=OMEGA0, source_ohm=SOURCE_OHM):
     """
     scale = thermal_scale(fit["temp_c"])
     kt0 = 4 * BOLTZMANN * T0 * source_ohm
-    gm, cin, cb = fit["gm_s"], fit["cin_f"], fit["cb_f"]
+    gm, cin, cp = fit["gm_s"], fit["cin_f"], fit["cp_f"]
     q = quality_factor(cin, source_ohm, omega)
-    cp = fit["cp_f"]
-    loop = input_loop(cin, cp, cb, omega, source_ohm)
-    stage = transconductance(gm, cin, cp, cb, omega, source_ohm)
+    loop = input_loop(fit, cin, cp, omega, source_ohm)
+    stage = transconductance(fit, gm, cin, cp, omega, source_ohm)
     to_load = stage * complex(fit["cascode_gain_re"], fit["cascode_gain_im"])
     load_impedance = complex(fit["load_re_ohm"], fit["load_im_ohm"])
 
     # input network
-    lg_loss = scale * coil_resistance(GATE_COIL, omega=omega) / source_ohm
-    ls_loss = scale * coil_resistance(SOURCE_COIL, omega=omega) / source_ohm
+    lg_loss = scale * fit["lg_ohm"] / source_ohm
+    ls_loss = scale * fit["ls_ohm"] / source_ohm
+    series = scale * fit["rseries_ohm"] / source_ohm
 
     # M1 drain noise, i_d loop/gm at the port
     drain = (fit["drain_noise_a2_hz"] * abs(loop) ** 2 / gm**2 / kt0
@@ -147,10 +147,10 @@ def terms(fit, chi=0.0, correlation=0.0, omega=OMEGA0, source_ohm=SOURCE_OHM):
     cascode = fit["cascode_noise_a2_hz"] / abs(to_load) ** 2 / kt0
     load = load_noise / abs(to_load) ** 2 / kt0
     follower = fit["follower_noise_v2_hz"] / abs(to_load * load_impedance) ** 2 / kt0
-    rfeed = scale * abs(source_impedance(cb, omega, source_ohm)) ** 2 / (fit["rfeed_ohm"] * source_ohm)
+    rfeed = scale * abs(source_impedance(fit, omega, source_ohm)) ** 2 / (fit["rfeed_ohm"] * source_ohm)
 
-    return {"lg_loss": lg_loss, "ls_loss": ls_loss, "drain": drain, "cascode": cascode,
-            "load": load, "follower": follower, "rfeed": rfeed}
+    return {"lg_loss": lg_loss, "ls_loss": ls_loss, "series": series, "drain": drain,
+            "cascode": cascode, "load": load, "follower": follower, "rfeed": rfeed}
 
 
 def noise_factor(fit, chi=0.0, correlation=0.0):
@@ -172,8 +172,15 @@ def noise_figure_db(fit, chi=0.0, correlation=0.0, q=None):
 def noise_factor_at_q(fit, q, chi=0.0, correlation=0.0):
     found = terms(fit)
     a = drain_coefficient(fit["gm_s"], fit["cin_f"], gamma_gdo(fit))
+    series = fit["rseries_ohm"] / SOURCE_OHM
     rest = found["ls_loss"] + found["cascode"] + found["load"] + found["follower"] + found["rfeed"]
-    return hand_noise_factor(q, a, COIL_Q, chi, correlation, thermal_scale(fit["temp_c"])) + rest
+    return hand_noise_factor(q, a, coil_quality(fit), chi, correlation, thermal_scale(fit["temp_c"]),
+                             series) + rest
+
+
+def coil_quality(fit, omega=OMEGA0):
+    """Qc = w0 Lg / R_Lg."""
+    return omega * fit["lg_h"] / fit["lg_ohm"]
 
 
 def gamma_gdo(fit):
@@ -216,9 +223,13 @@ def read_fit(corner, runs="runs"):
         raise FitError(f"{path}: missing {', '.join(missing)}")
     if fit.get("corner") != corner:
         raise FitError(f"{path}: recorded for corner {fit.get('corner')!r}, not {corner!r}")
-    for key in ("gm_s", "gdo_s", "cin_f", "cb_f", "drain_noise_a2_hz", "rfeed_ohm"):
+    for key in ("gm_s", "gdo_s", "cin_f", "cb_f", "drain_noise_a2_hz", "rfeed_ohm",
+                "lg_h", "lg_ohm", "ls_h"):
         if fit[key] <= 0:
             raise FitError(f"{path}: {key} must be positive, not {fit[key]}")
+    for key in ("ls_ohm", "rseries_ohm"):
+        if fit[key] < 0:
+            raise FitError(f"{path}: {key} must not be negative, not {fit[key]}")
     if not 0 <= fit["cp_f"] < fit["cin_f"]:
         raise FitError(f"{path}: cp_f must lie from 0 up to cin_f, not {fit['cp_f']}")
     return fit
@@ -279,10 +290,12 @@ def main(argv=None):
         factor = noise_factor(fit, args.chi, args.correlation)
     else:
         factor = noise_factor_at_q(fit, q, args.chi, args.correlation)
-    best = optimum_q(a, COIL_Q, args.chi, args.correlation)
+    best = optimum_q(a, coil_quality(fit), args.chi, args.correlation)
     print(f"corner {args.corner}, {fit['temp_c']:g} C, fit from {fit_path(args.corner, args.runs)}")
     print(f"gm = {fit['gm_s'] * 1e3:.2f} mS, gdo = {fit['gdo_s'] * 1e3:.2f} mS, "
           f"Cin = {fit['cin_f'] * 1e12:.3f} pF, gamma = {gamma_gdo(fit) / fit['gdo_s']:.3f}, A = {a:.3f}")
+    print(f"Lg = {fit['lg_h'] * 1e9:.3g} nH, Ls = {fit['ls_h'] * 1e9:.3g} nH, Qc = {coil_quality(fit):.3g}, "
+          f"Rg + Rsrc = {fit['rseries_ohm']:.3g} ohm")
     print(f"Q = {q:.3f} (fitted {fitted_q:.3f}), chi_d = {args.chi:g}, |c| = {args.correlation:g}")
     print(f"noise factor = {factor:.4f}")
     print(f"noise figure = {10 * math.log10(factor):.3f} dB")

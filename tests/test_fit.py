@@ -1,10 +1,16 @@
 # Model fit tests
 
+import re
+from pathlib import Path
+
 import pytest
 
 from lichen import fit, model
 
 OMEGA = model.OMEGA0
+ROOT = Path(__file__).resolve().parent.parent
+NETWORK = {"cb_f": 9.85e-12, "lg_h": 5.2e-9, "lg_ohm": 8.0, "ls_h": 0.5e-9, "ls_ohm": 0.77,
+           "rseries_ohm": 2.5}
 
 
 def linear_device(gm, cin, cgs, cb, drive=1.0):
@@ -40,16 +46,131 @@ def test_cascode_gain_is_the_current_ratio():
 
 
 def test_gate_parasitic_recovers_a_known_value():
-    gm, cin, cb, cascode = 0.075, 0.94e-12, 9.85e-12, 0.97 - 0.19j
+    gm, cin, cascode = 0.075, 0.94e-12, 0.97 - 0.19j
     for cp in (0.05e-12, 0.22e-12, 0.4e-12):
-        gain = cascode * model.transconductance(gm, cin, cp, cb)
-        assert fit.gate_parasitic(gain, gm, cin, cb, cascode) == pytest.approx(cp, rel=1e-4, abs=0)
+        gain = cascode * model.transconductance(NETWORK, gm, cin, cp)
+        assert fit.gate_parasitic(gain, NETWORK, gm, cin, cascode) == pytest.approx(cp, rel=1e-4, abs=0)
+
+
+def test_gate_parasitic_uses_the_series_resistance():
+    # a gain taken with 2.5 ohm, read as if there were none, gives another Cp
+    gm, cin, cp, cascode = 0.075, 0.94e-12, 0.22e-12, 0.97 - 0.19j
+    gain = cascode * model.transconductance(NETWORK, gm, cin, cp)
+    plain = {**NETWORK, "rseries_ohm": 0.0}
+    assert fit.gate_parasitic(gain, plain, gm, cin, cascode) != pytest.approx(cp, rel=0.05, abs=0)
 
 
 def test_gate_parasitic_out_of_reach_fails():
-    gm, cin, cb = 0.075, 0.94e-12, 9.85e-12
+    gm, cin = 0.075, 0.94e-12
     with pytest.raises(fit.FitFailed):
-        fit.gate_parasitic(10.0, gm, cin, cb, 1.0)
+        fit.gate_parasitic(10.0, NETWORK, gm, cin, 1.0)
+
+
+# Input network
+
+def test_coil_figures_known_values():
+    inductance, resistance = fit.coil_figures(complex(8.0, OMEGA * 5.2e-9))
+    assert inductance == pytest.approx(5.2e-9, rel=1e-12)
+    assert resistance == pytest.approx(8.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("impedance", [complex(8.0, -80.0), complex(-8.0, 80.0), complex(8.0, 0.0)])
+def test_coil_figures_reject_what_is_no_coil(impedance):
+    with pytest.raises(fit.FitFailed, match="not a lossy inductor"):
+        fit.coil_figures(impedance)
+
+
+def test_series_resistance_known_value():
+    assert fit.series_resistance(complex(2.78278, -0.0)) == pytest.approx(2.78278, rel=1e-12)
+    for impedance in (complex(-2.5, 0), complex(2.5, 0.1)):
+        with pytest.raises(fit.FitFailed, match="not a resistance"):
+            fit.series_resistance(impedance)
+
+
+def network_files(folder, lg="3n", ls="1n", rseries="2.5"):
+    coils = (ROOT / "benches/coils.spice").read_text()
+    coils = re.sub(r"^\.param lg=.*$", f".param lg={lg} ls={ls}", coils, flags=re.M)
+    (folder / "coils.spice").write_text(coils)
+    (folder / "resistance.spice").write_text(f"* series resistance\n.param rseries={rseries}\n")
+    return folder / "coils.spice", folder / "resistance.spice"
+
+
+def test_input_network_reads_the_bench_files(tmp_path):
+    # coils of Q 10 at 2.45 GHz, as the bench's coil model
+    coils, resistance = network_files(tmp_path)
+    found = fit.input_network(tmp_path, coils, resistance)
+    assert found["lg_h"] == pytest.approx(3e-9, rel=1e-5)
+    assert found["lg_ohm"] == pytest.approx(OMEGA * 3e-9 / 10, rel=1e-5)
+    assert found["ls_h"] == pytest.approx(1e-9, rel=1e-5)
+    assert found["ls_ohm"] == pytest.approx(OMEGA * 1e-9 / 10, rel=1e-5)
+    assert found["rseries_ohm"] == pytest.approx(2.5, rel=1e-5)
+
+
+def test_input_network_of_the_project_is_read(tmp_path):
+    found = fit.input_network(tmp_path)
+    assert found["lg_h"] > 0 and found["ls_h"] > 0 and found["rseries_ohm"] > 0
+
+
+def test_input_network_without_its_file_fails(tmp_path):
+    coils, _ = network_files(tmp_path)
+    with pytest.raises(fit.FitFailed):
+        fit.input_network(tmp_path, coils, tmp_path / "absent.spice")
+
+
+def test_input_network_without_rseries_fails(tmp_path):
+    coils, resistance = network_files(tmp_path)
+    resistance.write_text("* series resistance\n.param other=2.5\n")
+    with pytest.raises(fit.FitFailed):
+        fit.input_network(tmp_path, coils, resistance)
+
+
+# Decks against the design and the fixture
+
+def instances(text, prefix):
+    """Width, fingers and model of each instance whose name starts with prefix."""
+    found = []
+    for match in re.finditer(rf"^{prefix}\w* .*?(sky130_fd_pr__\w+)(.*)$", text, re.M | re.I):
+        values = dict(re.findall(r"(\w+)=([\d.]+)", match.group(2)))
+        found.append((match.group(1), values))
+    return found
+
+
+def test_replica_has_the_fingers_of_m1():
+    drawn = instances((ROOT / "design/lna_stage.spice").read_text(), "XM1")
+    replica = instances(fit.replica_deck("header.spice", 0.8, 0.005), "XM1")
+    assert len(drawn) == 4
+    assert sorted(str(item) for item in replica) == sorted(str(item) for item in drawn)
+
+
+def test_rfeed_copy_is_the_drawn_resistor():
+    drawn = instances((ROOT / "design/lna_bias.spice").read_text(), "XRFEED")
+    copy = instances(fit.rfeed_deck("header.spice"), "XRFEED")
+    assert copy == drawn and drawn[0][0] == "sky130_fd_pr__res_high_po_0p69"
+
+
+def fixture_line(name):
+    text = (ROOT / "benches/fixture.spice").read_text()
+    return re.search(rf"^{name} .*$", text, re.M).group(0)
+
+
+def test_block_runs_take_the_fixture_reference():
+    assert fixture_line("xref") in fit.BLOCKS
+    assert fixture_line("Ifeed") in fit.BLOCKS
+    assert not re.search(r"^I\w* vdd iref", fit.BLOCKS, re.M | re.I)
+
+
+def test_stage_run_carries_the_series_resistor():
+    deck = fit.stage_deck("header.spice", "netlist.spice")
+    assert fixture_line("Rseries") in deck
+    assert fixture_line("xlg") in deck and fixture_line("xls") in deck
+    assert "input_resistance.spice" in deck
+
+
+def test_spice_noise_factor_known_value():
+    # an input density equal to the source's is 3.01 dB
+    source = 4 * model.BOLTZMANN * model.T0 * model.SOURCE_OHM
+    assert fit.spice_noise_factor(source) == pytest.approx(2.0, rel=1e-12)
+    assert fit.spice_noise_factor(0.5 * source) == pytest.approx(1.5, rel=1e-12)
 
 
 def test_cascode_noise_removes_m1_and_rl():

@@ -35,6 +35,9 @@ def test_hand_factor_known_values():
     assert model.hand_noise_factor(2.0, 0.4, 10.0) == pytest.approx(1.4)
     # T/290 scales the whole bracket
     assert model.hand_noise_factor(2.0, 0.4, 10.0, scale=2.0) == pytest.approx(1.8)
+    # 2.5 ohm of Rg + Rsrc adds 0.05, scaled with the rest
+    assert model.hand_noise_factor(2.0, 0.4, 10.0, series=0.05) == pytest.approx(1.45)
+    assert model.hand_noise_factor(2.0, 0.4, 10.0, scale=2.0, series=0.05) == pytest.approx(1.9)
     assert model.thermal_scale(290 - model.KELVIN) == pytest.approx(1.0)
     assert model.thermal_scale(27) == pytest.approx(300.15 / 290)
 
@@ -71,10 +74,35 @@ def test_gate_noise_chi_from_fit():
 
 # Whole amplifier
 
+def test_source_impedance_and_degeneration_known_values():
+    network = fit_case()
+    omega = model.OMEGA0
+    reactance = omega * 5.2e-9 - 1 / (omega * 9.85e-12)
+    # Rs 50, R_Lg 8.0 and Rg + Rsrc 2.5
+    assert model.source_impedance(network) == pytest.approx(complex(60.5, reactance), rel=1e-12)
+    assert model.degeneration(network) == pytest.approx(complex(0.77, omega * 0.5e-9), rel=1e-12)
+
+
+def test_series_resistance_sits_in_the_gate_loop():
+    with_series = model.source_impedance(fit_case())
+    without = model.source_impedance(fit_case(rseries_ohm=0.0))
+    assert with_series - without == pytest.approx(2.5, rel=1e-9)
+    assert model.degeneration(fit_case()) == model.degeneration(fit_case(rseries_ohm=0.0))
+
+
 def test_loop_reduces_to_the_series_form_with_no_parasitic():
-    cin, cb = 0.9e-12, 9.8e-12
-    series = (model.source_impedance(cb) + model.degeneration())
-    assert model.input_loop(cin, 0.0, cb) == pytest.approx(1 + 1j * model.OMEGA0 * cin * series)
+    network = fit_case()
+    cin = 0.9e-12
+    series = model.source_impedance(network) + model.degeneration(network)
+    assert model.input_loop(network, cin, 0.0) == pytest.approx(1 + 1j * model.OMEGA0 * cin * series)
+
+
+def test_transconductance_falls_with_series_resistance():
+    # about 2 % of the current gain for 2.5 ohm near resonance
+    gm, cin, cp = 0.0749, 9.38e-13, 2.19e-13
+    with_series = abs(model.transconductance(fit_case(), gm, cin, cp))
+    without = abs(model.transconductance(fit_case(rseries_ohm=0.0), gm, cin, cp))
+    assert 0.95 < with_series / without < 0.99
 
 
 def test_drain_term_at_match_is_a_over_q():
@@ -95,17 +123,28 @@ def test_drain_term_at_match_is_a_over_q():
 def test_thermal_terms_scale_with_temperature():
     cold = model.terms(fit_case(temp_c=290 - model.KELVIN))
     hot = model.terms(fit_case(temp_c=580 - model.KELVIN))
-    for name in ("lg_loss", "ls_loss", "load", "rfeed"):
+    for name in ("lg_loss", "ls_loss", "series", "load", "rfeed"):
         assert hot[name] == pytest.approx(2 * cold[name])
     # measured densities already hold their temperature
     for name in ("drain", "cascode", "follower"):
         assert hot[name] == pytest.approx(cold[name])
 
 
-def test_coil_loss_terms_known_values():
+def test_input_network_terms_known_values():
     found = model.terms(fit_case(temp_c=290 - model.KELVIN))
-    assert found["lg_loss"] == pytest.approx(model.OMEGA0 * 5.2e-9 / 10 / 50)
-    assert found["ls_loss"] == pytest.approx(model.OMEGA0 * 0.5e-9 / 10 / 50)
+    assert found["lg_loss"] == pytest.approx(8.0 / 50)
+    assert found["ls_loss"] == pytest.approx(0.77 / 50)
+    assert found["series"] == pytest.approx(2.5 / 50)
+    hot = model.terms(fit_case())
+    assert hot["series"] == pytest.approx(300.15 / 290 * 2.5 / 50)
+
+
+def test_terms_follow_the_recorded_coils():
+    base = model.terms(fit_case(temp_c=290 - model.KELVIN))
+    lossier = model.terms(fit_case(temp_c=290 - model.KELVIN, lg_ohm=16.0, ls_ohm=1.54))
+    assert lossier["lg_loss"] == pytest.approx(2 * base["lg_loss"])
+    assert lossier["ls_loss"] == pytest.approx(2 * base["ls_loss"])
+    assert model.coil_quality(fit_case()) == pytest.approx(model.OMEGA0 * 5.2e-9 / 8.0)
 
 
 def test_more_drain_noise_raises_the_figure():
@@ -118,8 +157,29 @@ def test_more_drain_noise_raises_the_figure():
 
 
 def test_figure_of_the_typed_case():
-    # the typed record is rounded from the tt fit, whose model read 2.37 dB
-    assert model.noise_figure_db(fit_case()) == pytest.approx(2.37, abs=0.05)
+    # without Rseries and with the coils of Q 10, the model before the series term read 2.333 dB
+    assert model.noise_figure_db(fit_case()) == pytest.approx(2.555, abs=0.002)
+    old = fit_case(rseries_ohm=0.0, lg_ohm=8.00478, ls_ohm=0.76969)
+    assert model.noise_figure_db(old) == pytest.approx(2.333, abs=0.002)
+
+
+def test_series_resistance_costs_about_a_tenth_of_a_db_an_ohm():
+    # its own term and the gain it takes from every term after M1
+    cost = (model.noise_figure_db(fit_case()) - model.noise_figure_db(fit_case(rseries_ohm=0.0))) / 2.5
+    assert cost == pytest.approx(0.089, abs=0.003)
+
+
+def test_hand_figure_carries_the_series_term():
+    # the terms after M1 also move with the gain, so take them out first
+    def after_m1(fit):
+        found = model.terms(fit)
+        return sum(found[name] for name in ("ls_loss", "cascode", "load", "follower", "rfeed"))
+
+    fit, plain = fit_case(), fit_case(rseries_ohm=0.0)
+    q = model.quality_factor(fit["cin_f"])
+    step = model.noise_factor_at_q(fit, q) - model.noise_factor_at_q(plain, q)
+    step -= after_m1(fit) - after_m1(plain)
+    assert step == pytest.approx(model.thermal_scale(27) * 2.5 / 50, rel=1e-9)
 
 
 # Worst corner
@@ -154,6 +214,40 @@ def test_missing_parameter_fails():
         model.read_fit("tt", CASES / "model_incomplete")
 
 
+def write_case(folder, change):
+    text = (CASES / "model_fit" / "model_tt.txt").read_text()
+    (folder / "model_tt.txt").write_text(change(text))
+
+
+@pytest.mark.parametrize("key", ["lg_h", "lg_ohm", "ls_h", "ls_ohm", "rseries_ohm"])
+def test_missing_network_figure_fails(tmp_path, key):
+    write_case(tmp_path, lambda text: "".join(line for line in text.splitlines(True)
+                                              if not line.startswith(f"{key} =")))
+    with pytest.raises(model.FitError, match=f"missing {key}"):
+        model.read_fit("tt", tmp_path)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("rseries_ohm = -2.5", "rseries_ohm must not be negative"),
+    ("rseries_ohm = 2.5.0", "rseries_ohm is not a number"),
+    ("rseries_ohm = nan", "rseries_ohm is not finite"),
+    ("rseries_ohm =", "not a 'name = value' line"),
+])
+def test_garbled_series_resistance_fails(tmp_path, line, message):
+    write_case(tmp_path, lambda text: text.replace("rseries_ohm = 2.5", line))
+    with pytest.raises(model.FitError, match=message):
+        model.read_fit("tt", tmp_path)
+
+
+@pytest.mark.parametrize("line", ["lg_h = 0", "lg_ohm = -8.0", "ls_h = -5.0e-10"])
+def test_coil_figures_must_be_positive(tmp_path, line):
+    key = line.split()[0]
+    write_case(tmp_path, lambda text: "".join(line + "\n" if old.startswith(f"{key} =") else old
+                                              for old in text.splitlines(True)))
+    with pytest.raises(model.FitError, match=f"{key} must be positive"):
+        model.read_fit("tt", tmp_path)
+
+
 def test_unknown_corner_fails():
     with pytest.raises(model.FitError, match="unknown corner"):
         model.read_fit("nokit", CASES / "model_fit")
@@ -163,6 +257,7 @@ def test_command_line(capsys):
     assert model.main(["nf", "--corner", "tt", "--q", "3", "--runs", str(CASES / "model_fit")]) == 0
     out = capsys.readouterr().out
     assert "Q = 3.000" in out and "noise-optimal Q" in out
+    assert "Lg = 5.2 nH" in out and "Rg + Rsrc = 2.5 ohm" in out
 
 
 @pytest.mark.parametrize("runs, corner", [
