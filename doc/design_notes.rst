@@ -270,8 +270,9 @@ thermal term carries T/290. The terms are:
 =========  ==============================================================
 Term       Equation
 =========  ==============================================================
-lg_loss    (T/290) R_Lg / Rs, with R_Lg = w0 Lg / Qc
-ls_loss    (T/290) R_Ls / Rs, with R_Ls = w0 Ls / Qc
+lg_loss    (T/290) R_Lg / Rs, with R_Lg the series loss of Lg at w0
+ls_loss    (T/290) R_Ls / Rs, with R_Ls the series loss of Ls at w0
+series     (T/290) (Rg + Rsrc) / Rs
 drain      S_id abs(L)^2 / (gm^2 4 k T0 Rs), times 1 - 2|c| chi_d + chi_d^2 (Q^2 + 1)
 cascode    S_cascode / (abs(alpha Gm)^2 4 k T0 Rs)
 load       4 k T G_L / (abs(alpha Gm)^2 4 k T0 Rs)
@@ -279,22 +280,35 @@ follower   S_follower / (abs(alpha Gm Z_load)^2 4 k T0 Rs)
 rfeed      (T/290) abs(Zg)^2 / (Rfeed Rs)
 =========  ==============================================================
 
-Zg = Rs + R_Lg + j w0 Lg + 1/(j w0 Cb) is the gate's path back to the port
-and Zs = R_Ls + j w0 Ls the degeneration. Of the input capacitance Cin, the
-part Cgs = Cin - Cp returns through Ls and the part Cp returns to ground, so
+Rg + Rsrc is the input loop's series resistance, M1's gate and source
+resistance, which the benches carry as the resistor Rseries beside Lg. It
+therefore sits in the gate's path back to the port,
+Zg = Rs + R_Lg + (Rg + Rsrc) + j w0 Lg + 1/(j w0 Cb), and Zs = R_Ls + j w0 Ls
+is the degeneration. Of the input capacitance Cin, the part Cgs = Cin - Cp
+returns through Ls and the part Cp returns to ground, so
 L = (1 + j w0 Cp Zg)(1 + j w0 Cgs Zs) + j w0 Cgs Zg and the port-to-drain
 transconductance is Gm = gm / (L + gm Zs (1 + j w0 Cp Zg)). With Cp = 0 and a
 lossless, matched and resonant input, the drain term is Perrott's
 (w0/wT) gamma (gdo/gm) / Q with Q = 1/(w0 Rs Cin), which the tests check.
 alpha is the share of M1's signal current that reaches the load, and Z_load
-the impedance at the load node. The hand equation of the sizing above,
-F = 1 + T/290 (Q/Qc + (A/Q)(1 - 2|c| chi_d + chi_d^2 (Q^2 + 1))), and its
-optimum Q are in the same file, and ``lichen/input_sizing.py`` uses them.
+the impedance at the load node. The series resistance costs its own term and
+also lowers Gm, which raises every term after M1, so each ohm costs 0.07 to
+0.10 dB. The hand equation of the sizing above gains the same term,
+F = 1 + T/290 (Q/Qc + (Rg + Rsrc)/Rs + (A/Q)(1 - 2|c| chi_d + chi_d^2 (Q^2 + 1))),
+and it and its optimum Q are in the same file, which
+``lichen/input_sizing.py`` uses.
 
 The model bench (``lichen/fit.py``, bench model of
 ``signoff/lichen_rx.toml``) fits the figures at each corner from block runs
-of lna_core and lna_buffer, and names only nets at lna_core's ports:
+of lna_core and lna_buffer, and names only nets at lna_core's ports. Every
+run takes iref from the fixture's pfet mirror fed with 100 uA
+(``benches/reference.spice``).
 
+* Lg, Ls and Rseries from ``benches/coils.spice`` and
+  ``benches/input_resistance.spice``, each instantiated as the fixture does
+  and driven alone at 2.45 GHz. The record states them as lg_h, lg_ohm,
+  ls_h, ls_ohm and rseries_ohm, so a retuned coil or a new resistance
+  estimate reaches the model with no edit.
 * rfin driven at 2.45 GHz with deg grounded and load shorted by 1 F. Cb is a
   copy of its six MIM units at the same corner, so the gate voltage is the
   drive less the drop across Cb. Cin is the imaginary part of rfin's current
@@ -304,37 +318,39 @@ of lna_core and lna_buffer, and names only nets at lna_core's ports:
   The load's short-circuit noise less alpha^2 S_id and less 4 k T G_L is
   the cascode's, with G_L the load node's conductance at 1 MHz. The noise at
   out over the buffer's gain squared is the follower's.
-* gdo from a copy of M1 (540 um, 60 fingers) at the gate voltage of the iref
-  port with its drain moved 5 mV either side of zero. Rfeed from a copy of
-  its drawn resistor.
-* Cp from the core between its coils and a 50 ohm port, with load shorted:
-  Cp is set so that abs(alpha Gm) equals the measured port-to-load
-  transconductance.
+* gdo from a copy of M1 (four rows of 60 fingers of 2.25 um) at the gate
+  voltage of the iref port with its drain moved 5 mV either side of zero.
+  Rfeed from a copy of its drawn res_high_po_0p69.
+* Cp from the core between its coils and Rseries and a 50 ohm port, with
+  load shorted: Cp is set so that abs(alpha Gm) equals the measured
+  port-to-load transconductance.
 
 The same bench then runs the whole amplifier's .noise, as the noise bench
 does, and prints nf_model_db, nf_spice_db and nf_error_db. ``make model``
 runs it at the six corners on the extracted core and records each fit in
 ``runs/model_<corner>.txt``, which ``python -m lichen.model`` and the
-datasheet read. These are the figures of that run:
+datasheet read. The figures below are from the schematic
+(``signoff sim signoff/lichen_rx.toml model --corner tt,ss,ss_cold,ff,ff_hot,ss_hot_high --schematic``),
+with M1 drawn as 240 fingers of 2.25 um and Rseries at 2.78 ohm. The extracted
+core has not been run with this M1, and the records in ``runs/`` are of the
+earlier core until ``make model`` is run again.
 
 ===========  ======  ======  ======  ======  =====  =========  =========  =========
 Corner       gm      gdo     Cin     Cp      Q      Model      .noise     Error
              (mS)    (mS)    (pF)    (pF)           (dB)       (dB)       (dB)
 ===========  ======  ======  ======  ======  =====  =========  =========  =========
-tt           74.9    81.1    0.938   0.219   1.38   2.370      2.336      0.034
-ss           67.4    76.3    0.920   0.201   1.41   3.250      3.240      0.010
-ss_cold      86.4    95.9    0.950   0.207   1.37   1.762      1.722      0.039
-ff           101.1   80.8    0.966   0.237   1.34   1.470      1.423      0.047
-ff_hot       67.3    64.5    0.932   0.235   1.39   2.801      2.758      0.043
-ss_hot_high  69.4    74.1    0.916   0.203   1.42   2.860      2.827      0.032
+tt           75.5    80.1    0.784   0.104   1.66   2.284      2.323      0.038
+ss           65.7    74.3    0.768   0.086   1.69   3.161      3.232      0.071
+ss_cold      83.5    93.4    0.793   0.094   1.64   1.736      1.765      0.029
+ff           88.9    84.8    0.790   0.136   1.64   1.535      1.553      0.018
+ff_hot       71.4    70.0    0.784   0.120   1.66   2.606      2.646      0.040
+ss_hot_high  67.7    71.7    0.765   0.089   1.70   2.761      2.825      0.064
 ===========  ======  ======  ======  ======  =====  =========  =========  =========
 
-At ss, where the noise figure is worst, F - 1 = 1.11 splits into the drain
-term 0.40, the follower 0.34, the loss of Lg 0.20, the load 0.10, the
-cascode 0.05, the loss of Ls 0.02 and Rfeed 0.01. The same bench on the
-schematic (``signoff sim signoff/lichen_rx.toml model --schematic``) reads
-0.06 to 0.12 dB under .noise, with Cp of 0.07 to 0.11 pF. The extracted core
-adds about 0.13 pF of gate wiring and Cb's bottom plate to Cp.
+At ss, where the noise figure is worst, F - 1 = 1.07 splits into the drain
+term 0.33, the follower 0.32, the loss of Lg 0.20, the load 0.09, the series
+resistance 0.07, the cascode 0.03, the loss of Ls 0.02 and Rfeed 0.01. The
+model reads 0.02 to 0.07 dB under .noise at every corner.
 
 Under the planted MB1 fault (``tests/faults/mb1_half_width.patch``) the
 model bench at tt on the extracted core fits gm at 115.6 mS (74.9 mS
