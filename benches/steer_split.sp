@@ -31,11 +31,11 @@ xlg port lgend coil l={lg}
 Rseries lgend rfin {rseries}
 xls deg deg_sense coil l={ls}
 Vsense_deg deg_sense 0 0
-Vsense_feed feed gate 0
+Vsense_feed gate_feed gate 0
 
 xstage rfin gate deg casc vcas load vdd_load 0 lna_stage
 xsteer casc vcas load lowgain vdd_steer 0 lna_steer
-xbias iref feed vcas vbuf vsink vdd 0 lna_bias
+xbias iref gate_feed vcas vbuf vsink vdd 0 lna_bias
 
 .control
 set num_threads=1
