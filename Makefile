@@ -175,3 +175,28 @@ datasheet: venv
 
 clean:
 	rm -rf build
+
+# Cascode gate poly in series with M2, M2B and M3, on the schematic at ss_cold and ff, outside CI
+# signoff replaces a deck's include of a listed cell with its own copy, so the resistors go
+# into the block files of a scratch copy of the project, never into a second included file.
+CASCODE_COPY := build/cascode_gates
+CASCODE_RUN := --corner ss_cold,ff --schematic --samples 0 -j 2
+CASCODE_BENCHES := ac steer_split sp
+
+.PHONY: cascode-gates
+cascode-gates: venv
+	rm -rf $(CASCODE_COPY) build/cascode_gates_without build/cascode_gates_*.log
+	mkdir -p $(CASCODE_COPY)
+	tar --exclude=./build --exclude=./.venv --exclude=./.git -cf - . | tar -xf - -C $(CASCODE_COPY)
+	ln -s $(CURDIR)/$(VENV) $(CASCODE_COPY)/$(VENV)
+	$(PYTHON) -m lichen.cascode_gates apply $(CASCODE_COPY)
+	without=0; signoff sim $(CONFIG) $(CASCODE_BENCHES) $(CASCODE_RUN) --out build/cascode_gates_without \
+	  > build/cascode_gates_without.log 2>&1 || without=$$?; \
+	with=0; (cd $(CASCODE_COPY) && signoff sim $(CONFIG) $(CASCODE_BENCHES) $(CASCODE_RUN) --out build/with) \
+	  > build/cascode_gates_with.log 2>&1 || with=$$?; \
+	$(PYTHON) -m lichen.cascode_gates report $(CASCODE_COPY) build/cascode_gates_without.log build/cascode_gates_with.log \
+	  --run "signoff sim $(CONFIG) $(CASCODE_BENCHES) $(CASCODE_RUN), in the project and in $(CASCODE_COPY)" \
+	  --status "$$without without the resistors and $$with with them" > runs/cascode_gates.md.tmp \
+	  || { rm -f runs/cascode_gates.md.tmp; tail -20 build/cascode_gates_without.log build/cascode_gates_with.log; exit 1; }
+	mv runs/cascode_gates.md.tmp runs/cascode_gates.md
+	@cat runs/cascode_gates.md
