@@ -382,13 +382,28 @@ Switch resistance at the kit's sf corners
    are +0.027 V for the nfet and +0.037 V for the pfet), so vcas is lowest
    and the pfet weakest at sf. The switch read 17.7 ohm at ss_cold, 8.7 ohm
    at fs_hot, 14.5 ohm at sf_hot and 55.9 ohm at sf_cold when the split was
-   made (15.3, 8.2, 13.2 and 41.7 ohm now)
-   (``runs/steer_split_ss_cold.txt``, ``runs/steer_split_skew.txt``). At
-   sf_cold both switches' nfets are off and the pfets have about 0.3 V of
-   overdrive. With 220 um cascodes the step holds there (ac 10.96 dB, tran
-   10.67 dB, noise figure 1.64 dB); 20 ohm at sf_cold would take about three
-   times the pfet width, and its channel charge would take the vcas move past
-   40 mV.
+   made (``runs/steer_split_ss_cold.txt``, ``runs/steer_split_skew.txt``).
+   At sf_cold vcas sits at 1.09 V, so the nfets see 0.53 V of gate drive
+   against a threshold raised by 1.09 V of body bias and are off, and the
+   pfets have about 0.3 V of overdrive. Three attempts to reach 20 ohm there
+   were run on the steering block bench (``signoff sim benches/crossings.toml
+   steer_split --schematic``), from 44.2 ohm:
+
+   * The nfet halves as nfet_01v8_lvt read 44.1 ohm. The lower threshold
+     does not overcome the body bias.
+   * The pfets at twice their width (1280 um) read 22.1 ohm, and their
+     channel charge took the vcas move to 42.0 mV at sf_cold, past the row
+     vcas_dip (at most 40 mV). Three times the width read 14.7 ohm with a
+     54.5 mV move. More vcas capacitance would need about 12 more MIM units,
+     which the core's 0.065 mm2 does not hold.
+   * vcas raised by about 60 mV (RC of 16 um instead of 13 um) read 26.9 ohm,
+     and M2's headroom at ss, 1.62 V, 85 C with high resistors fell to
+     28.6 mV against the row stack_headroom (at least 50 mV).
+
+   vcas is bounded by M2's headroom at the hot slow corner, the pfet width by
+   the vcas move, and the nfet by vdd less vcas, so the switch stays as it
+   is. The step holds at sf_cold, and the row gate_switch_sf_cold stays on
+   ``signoff/pending`` with its figure from ``runs/crossings.md``.
 
 Small drain switch gave a small step
    With MS at 20 to 40 um the step was 5.8 dB at tt and 6.8 dB at ss_cold.
@@ -540,3 +555,35 @@ Model took all of Cin through Ls
    through the drain, and that split overstated the stage's gain by 25 %.
    The fit now sets Cp from the stage's measured port-to-load gain, which
    brings every corner within 0.05 dB.
+
+Gate resistance of wide M1 fingers
+   M1 was drawn as 60 fingers of 9 um at L 0.15 with one poly contact a
+   finger. That is 964 ohm of poly and 152 ohm of contact a finger, 18.6 ohm
+   for the device and about 22 ohm with its gate lines. No bench saw it,
+   because the kit's MOS models have no gate resistance and extraction is
+   capacitance only. With 18.5 ohm in series with the gate coil the extracted
+   noise figure was 3.80 dB at tt and 4.86 dB at ss. M1 is now 240 fingers of
+   2.25 um in four rows with m3 gate straps, MB1 and MN3 take its finger,
+   and every bench carries the drawn estimate in series with Lg
+   (``benches/input_resistance.spice``, ``doc/layout_notes.rst``).
+
+Slow start with a mirror reference
+   With iref fed by a pfet mirror, iref stops at vdd during the supply ramp
+   instead of rising to 2.3 V, so the start-up device (then 1 um wide) had
+   little drive and vcas crawled up its 45.5 pF. At fs, 1.62 V, -40 C the
+   loop turned on only at 4 us and the startup bench read 14.0 mA at 5 us,
+   and at ss_cold it read 7.28 mA against 7.79 mA settled. MSU is now 10 um,
+   which starts the loop by 2 us at every corner and crossing
+   (``signoff sim signoff/lichen_rx.toml startup``, idd_3us_ma).
+
+Reference feed shorted to the gate feed
+   The steering block bench named the reference mirror's diode node feed,
+   which was already the bias block's gate output there. The short put the
+   operating point in the loop's zero-current state at ss_cold, where the
+   bench read a step of -3.7 dB and 49.8 ohm for the switch. The reference's
+   node is now ref_feed in every bench and the gate output is gate_feed.
+
+Headroom bench lost M1
+   When M1 became four instances, the headroom bench still probed xm1, and
+   the row stack_headroom was reported as not measured at every corner. It
+   now probes XM1A, one of the four identical rows.
