@@ -132,8 +132,8 @@ BLOCKS = f"""
 .include {BENCHES / 'reference.spice'}
 Vdd vdd 0 {{vdd}}
 Vdd_ref vdd_ref 0 {{vdd}}
-Ifeed feed 0 100u
-xref iref feed vdd vdd_ref reference
+Ifeed ref_feed 0 100u
+xref iref ref_feed vdd vdd_ref reference
 Vpin lowgain 0 0
 
 * blocks
