@@ -9,6 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 PACKAGES := numpy scipy scikit-rf matplotlib pytest
+LEAVES := lna_core lna_buffer
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 LOWGAIN_high := 0
@@ -29,7 +30,7 @@ VIEW_TITLE_sch := schematic
 VIEW_TITLE_pex := extracted core
 VIEW_TITLE := $(VIEW_TITLE_$(VIEW))
 VIEW_ARG := $(if $(VIEW_FLAG), $(VIEW_FLAG))
-# the extracted core needs the layout built first
+# the extracted view needs both leaves built first
 VIEW_NEEDS := $(if $(filter pex,$(VIEW)),layout)
 
 comma := ,
@@ -112,21 +113,25 @@ mismatch: venv
 	} > runs/mismatch_60.md
 	@cat runs/mismatch_60.md
 
-# Core layout from the kit's device generators; magic does not fail on a Tcl error,
-# so the GDS is removed first and checked afterwards
+# Leaf layouts from the kit's device generators; magic does not fail on a Tcl error,
+# so each GDS is removed first and checked afterwards
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/lna_core.gds
+	@rm -f $(LEAVES:%=build/layout/%.gds)
 	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1
 	@test -s build/layout/lna_core.gds || { tail -20 build/layout/lna_core.log; exit 1; }
+	$(MAGIC) layout/lna_buffer.tcl > build/layout/lna_buffer.log 2>&1
+	@test -s build/layout/lna_buffer.gds || { tail -20 build/layout/lna_buffer.log; exit 1; }
 
-# Flat netlist of the core with its wiring capacitance, in build/extracted/
+# Flat netlists of the leaves with their wiring capacitance, in build/extracted/
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/lna_buffer.toml lna_buffer
 
-# Picture of the core for the documents
+# Pictures of the leaves for the documents
 plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/lna_buffer.gds -rd png=doc/lna_buffer_layout.png
 
 # Noise model fit on the extracted core at every corner, outside CI
 model: venv layout

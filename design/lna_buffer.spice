@@ -2,7 +2,7 @@
 .subckt lna_buffer load vbuf vsink out vdd vss
 
 * coupling capacitor
-* 22 x 22 um of MIM is 0.98 pF, about 20 times the follower's gate load
+* one 22 x 22 um MIM unit, 0.98 pF, about 20 times the follower's gate load
 * The top plate comes first, so the bottom plate and its substrate
 * capacitance sit on load, the low-impedance side.
 XCC fgate load sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -17,21 +17,15 @@ XRB1 vbuf fgate vss sky130_fd_pr__res_high_po_0p69 l=4.8
 XRB2 vbuf fgate vss sky130_fd_pr__res_high_po_0p69 l=4.8
 
 * follower
-* 40 fingers of 2 um, each a copy of the bias replica finger
+* 40 fingers of 2 um, each a copy of the bias replica finger MR. The 21 outer
+* and even strips are drains on vdd, so out has only the 20 inner strips.
 XM5 vdd fgate out vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40
-+ ad={20*2*0.29} as={21*2*0.29} pd={40*(2+0.29)} ps={42*(2+0.29)}
++ ad={21*2*0.29} as={20*2*0.29} pd={42*(2+0.29)} ps={40*(2+0.29)}
 
 * current sink
 * 40 fingers of 2 um mirror the 2.67 um bias device to 1.5 mA, at a low density so
-* that M6 stays saturated with out near 0.46 V at ss
+* that M6 stays saturated with out near 0.46 V at ss. The drains on out are the
+* 20 inner strips, and the end fingers drawn beside them are dummies on vss.
 XM6 out vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=80 nf=40
 + ad={20*2*0.29} as={21*2*0.29} pd={40*(2+0.29)} ps={42*(2+0.29)}
-
-* wire load estimates
-CWLOAD load vss 10f
-CWFGATE fgate vss 5f
-CWVBUF vbuf vss 5f
-CWVSINK vsink vss 5f
-CWOUT out vss 15f
-CWVDD vdd vss 10f
 .ends lna_buffer

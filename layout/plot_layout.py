@@ -3,8 +3,8 @@
 import os
 import pya
 
-gds = globals().get("gds", "build/layout/lna_core.gds")
-png = globals().get("png", "doc/lna_core_layout.png")
+gds = globals()["gds"]
+png = globals().get("png", f"doc/{os.path.splitext(os.path.basename(gds))[0]}_layout.png")
 width = int(globals().get("width", "900"))
 
 # metals, MIM and the device layers, bottom first
