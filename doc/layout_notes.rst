@@ -4,7 +4,8 @@ Lichen-RX core layout
 The core lna_core holds the input stage, the gain steering and the bias as one
 drawn leaf cell. It is drawn by ``layout/lna_core.tcl`` in Magic from the kit's
 device generators (the ``sky130::*_draw`` procedures), and every wire is a box
-painted by that script. The buffer lna_buffer stays a schematic.
+painted by that script. The buffer lna_buffer is the second drawn leaf and is
+described at the end.
 
 .. image:: lna_core_layout.png
    :width: 600
@@ -59,12 +60,13 @@ vss      met2   right edge, channel track
 Building and checking
 ---------------------
 
-``make layout`` writes ``build/layout/lna_core.gds``. Magic does not stop on an
-error in a script given on its command line, so the target deletes the GDS
-first and fails when none is written. The log is ``build/layout/lna_core.log``.
-``make extract`` runs ``signoff extract signoff/lna_core.toml lna_core`` and
-leaves the flat netlist in ``build/extracted/lna_core.spice``. ``make plot``
-redraws the picture above. ``signoff run signoff/lna_core.toml`` runs DRC (the
+``make layout`` writes ``build/layout/lna_core.gds`` and
+``build/layout/lna_buffer.gds``. Magic does not stop on an error in a script
+given on its command line, so the target deletes both GDS files first and fails
+when one is not written. The logs are next to them in ``build/layout/``.
+``make extract`` runs ``signoff extract`` on each leaf and leaves the flat
+netlists in ``build/extracted/``. ``make plot`` redraws the pictures of both
+leaves. ``signoff run signoff/lna_core.toml`` runs DRC (the
 kit's KLayout deck on one thread and Magic's full rules), LVS, extraction, the
 core_gain row at the four locked corners and the planted fault.
 
@@ -105,9 +107,9 @@ hand.
 
 Every MIM in the schematic is written as the units the generator draws
 (at most 30 um by 30 um), repeated, so that LVS compares like with like. The
-wire-load estimates of the three blocks are gone from their files, because the
-extraction replaces them, and only those between the core, the buffer and the
-pins remain in ``design/lichen_rx.spice``.
+wire-load estimates of the three blocks and of the buffer are gone from their
+files, because the extraction replaces them, and only those between the core,
+the buffer and the pins remain in ``design/lichen_rx.spice``.
 
 Failures met and their fixes
 ----------------------------
@@ -183,3 +185,79 @@ Resistor models
    schematic's ``res_high_po``, but the extracted netlist then simulates with
    those width-specific models. The 150 um shift resistor is drawn as three
    segments in series, which adds two end resistances of 390 ohm, about 1 %.
+
+lna_buffer
+----------
+
+The buffer is drawn by ``layout/lna_buffer.tcl`` with the same generators and
+wiring procedures as the core. The picture below is made by ``make plot`` from
+``build/layout/lna_buffer.gds``.
+
+.. image:: lna_buffer_layout.png
+   :width: 600
+
+The sink M6 and the follower M5 stand in one row, each in its own guard ring,
+and the two rings are joined in m1. They are not put on one diffusion, because
+the generator draws one gate length a device and M6 has L 0.5 um where M5 has
+0.15 um. M6 is 42 fingers of 2 um whose two end fingers are tied to the outer
+vss strips as dummies, so 40 fingers remain, as in the schematic. M5 is 40
+fingers of 2 um with its drains on the 21 outer and even strips, so out has
+only the 20 inner strips, and an nfet dummy on its own diffusion stands at
+each end inside the ring. Both devices copy the bias replica fingers of the
+core (MS and MR) in width and length. Cc is one 22 um MIM unit above the
+follower, its bottom plate on load and its top plate taken down to the fgate
+line, and the two Rb strips (0.69 um by 4.8 um) stand between the fgate line
+and the vbuf line. Out and vdd leave on m2 at the right edge, 0.6 um apart, to
+keep their coupling low.
+
+=======  =====  ==============================================
+Pin      Metal  Place
+=======  =====  ==============================================
+load     met3   top edge of Cc's bottom plate
+vbuf     met2   left edge, the line over Rb's top ends
+vsink    met2   left edge, M6's lower gate line
+vss      met2   left edge, M6's source bus
+out      met2   right edge, the bus over both devices
+vdd      met2   right edge, M5's drain bus
+=======  =====  ==============================================
+
+The cell is 60.96 um by 31.14 um, 1,898 um2 or 0.0019 mm2, which is 38 % of
+the 0.005 mm2 budget.
+
+M5's gate length is under 0.26 um, so each finger has one poly contact, at
+alternating ends. With the sheet resistance R_sh of 48.2 ohm/sq and 150 ohm a
+contact, the gate resistance over the n = 40 fingers of W = 2 um and
+L = 0.15 um is
+
+.. math::
+
+   R_g = \frac{1}{n}\left(\frac{R_{sh} W}{3 L} + R_c\right)
+       = \frac{214.2 + 150}{40}\ \Omega = 9.1\ \Omega
+
+The m2 gate lines and their vias are not counted. Neither view carries this
+resistance, because the kit's models have rgatemod = 0. A schematic trial with
+9.1 ohm in series with M5's gate moved the buffer_gain figure by less than
+0.01 dB at tt and ss. Its noise was not simulated.
+
+``signoff run signoff/lna_buffer.toml`` runs DRC, LVS, extraction, the
+buffer_gain row at the four locked corners and the planted fault. The bench
+``benches/buffer_gain.sp`` drives load at 1.6 V with the AC source, loads out
+with 100 fF, biases vsink from a copy of MS at 50 uA and takes vbuf from one M5
+finger at the finger's current of 37.5 uA with its source held at 0.55 V. The
+fault ``tests/faults/layout_m5_fingers.patch`` leaves three of M5's 40 fingers
+out (7.5 %).
+
+=====================  ==========================================
+Figure                 Value
+=====================  ==========================================
+DRC                    no violation in either deck
+LVS                    the cell and its 6 ports match
+Wiring capacitance     142 fF in all, fgate 65 fF (44 fF of it to
+                       load, beside Cc), load 55 fF, out 39 fF
+buffer_gain,           -2.08 dB tt, -2.37 dB ss, -2.11 dB
+extracted              ss_cold, -1.74 dB ff (at least -3 dB)
+buffer_gain,           -1.88 dB tt, -2.14 dB ss, -1.92 dB
+schematic              ss_cold, -1.58 dB ff
+out at DC, bench       0.571 V tt, 0.563 V ss, 0.559 V ss_cold,
+                       0.580 V ff (extracted)
+=====================  ==========================================
