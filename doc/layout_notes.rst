@@ -244,8 +244,9 @@ buffer_gain row at the four locked corners and the planted fault. The bench
 ``benches/buffer_gain.sp`` drives load at 1.6 V with the AC source, loads out
 with 100 fF, biases vsink from a copy of MS at 50 uA and takes vbuf from one M5
 finger at the finger's current of 37.5 uA with its source held at 0.55 V. The
-fault ``tests/faults/layout_m5_fingers.patch`` leaves three of M5's 40 fingers
-out (7.5 %).
+fault ``tests/faults/layout_m5_fingers.patch`` leaves four of M5's 40 fingers
+out, so LVS finds M5 10 % narrower (72 um against 80 um). An even count keeps
+the drains outermost, so only the width changes.
 
 =====================  ==========================================
 Figure                 Value

@@ -50,13 +50,13 @@ proc riser {x y} {
 }
 
 # place a generated device as its own cell, origin at x y
-proc cell {name generator params x y {angle 0}} {
+proc cell {name generator params x y} {
     load ${::top}_$name
     box values 0 0 0 0
     sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
     load $::top
     box values 0 0 0 0
-    getcell ${::top}_$name $angle child 0 0 parent [g $x]um [g $y]um
+    getcell ${::top}_$name child 0 0 parent [g $x]um [g $y]um
 }
 
 # pitch, pads and ring of a MOS with a guard ring
@@ -226,7 +226,7 @@ proc pin {name layer x1 y1 x2 y2} {
 
 load $top
 
-# device row: the sink on the left, the follower on the right, rings 1 um apart
+# device row, the sink left of the follower, rings 1 um apart
 set y_row 4.0
 set m6_nf [expr {$m6_fingers + 2}]
 set m6_ring [dict get [shape nfet $finger_width $m6_length $m6_nf 0.425] ringx]
@@ -237,7 +237,7 @@ set right [expr {$x5 + $m5_ring + 2.0}]
 set gate_line [expr {$finger_width / 2.0 + 0.275 + 0.51 + 0.7}]
 set y_fgate [expr {$y_row + 4.0}]
 
-# sink: end fingers are dummies on the vss strips at both ends
+# sink between dummy end fingers on vss
 mos m6 nfet $x6 $y_row $finger_width $m6_length $m6_nf
 set nets {}
 for {set k 0} {$k <= $m6_nf} {incr k} {
@@ -257,10 +257,10 @@ foreach s {1 -1} {
 link $gx [expr {$y_row - $gate_line}] [expr {$y_row + $gate_line}]
 
 # sink sources into the ring
-ring_tap m6 -1 -0.9 -0.1 2
+ring_tap m6 -1 -0.9 -0.3 2
 rect m2 [expr {$x6 - $m6_ring}] [expr {$y_row - 0.9}] [diff_x m6 0] [expr {$y_row - 0.3}]
 
-# follower: drains on vdd at both ends, dummies on their own diffusion
+# follower between dummies on their own diffusion, drains outermost
 mos m5 nfet $x5 $y_row $finger_width $m5_length $m5_fingers $dummy_room
 set nets {}
 for {set k 0} {$k <= $m5_fingers} {incr k} {lappend nets [expr {$k % 2 ? "out" : "vdd"}]}
@@ -294,11 +294,12 @@ set rb_end [expr {$rb_x + ($rb_count - 1) * $rb_pitch}]
 rect m2 [expr {$rb_x - 0.3}] [expr {$y_fgate - 0.25}] [expr {$fx + 0.25}] [expr {$y_fgate + 0.25}]
 
 # coupling capacitor over the follower, top plate down to the fgate line
+set cc_x 46.0
 set cc_y [expr {$y_fgate + 1.5 + ($cc_size + 1.6) / 2 - 0.6}]
-mim cc $cc_size 46.0 $cc_y
+mim cc $cc_size $cc_x $cc_y
 mim_top cc -1 $y_fgate
-riser [expr {46.0 - 0.73}] $y_fgate
-lassign [mim_plate cc] cx1 cy1 cx2 cy2
+riser [expr {$cc_x - 0.73}] $y_fgate
+set cc_top [lindex [mim_plate cc] 3]
 
 # pins
 pin vss m2 0 [expr {$y_row - 0.9}] [expr {$x6 - $m6_ring}] [expr {$y_row - 0.3}]
@@ -306,7 +307,7 @@ pin vsink m2 0 [expr {$y_row - $gate_line - 0.25}] [expr {$gx + 0.2}] [expr {$y_
 pin vbuf m2 0 [expr {$y_vbuf - 0.25}] [expr {$rb_end + 0.15}] [expr {$y_vbuf + 0.25}]
 pin out m2 [expr {$right - 1.0}] [expr {$y_row + 0.3}] $right [expr {$y_row + 0.9}]
 pin vdd m2 [expr {$right - 1.0}] [expr {$y_row - 0.9}] $right [expr {$y_row - 0.3}]
-pin load m3 [expr {46.0 - 1.0}] [expr {$cy2 - 0.5}] [expr {46.0 + 1.0}] [expr {$cy2 + 0.5}]
+pin load m3 [expr {$cc_x - 1.0}] [expr {$cc_top - 0.5}] [expr {$cc_x + 1.0}] [expr {$cc_top + 0.5}]
 
 # save
 gds write build/layout/lna_buffer.gds
