@@ -97,7 +97,8 @@ XCV25 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * start-up
 * The reference loop through vcas has a zero-current state. If vcas is
 * low, iref rises and this device pulls vcas up, and it is off otherwise.
-* minimum-size, long L for low leakage
+* 10 um, because iref stops at vdd during a ramp and a 1 um device started
+* the loop only after 4 us at fs, 1.62 V, -40 C. Long L for low leakage.
 XMSU vdd iref vcas vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=1
 + ad={1*10*0.29} as={1*10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 * Clamp iref about a threshold above vdd. Without it the operating point at ff,

@@ -26,12 +26,14 @@ XM1D casc gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=135 nf=60
 + ad={30*2.25*0.29} as={31*2.25*0.29} pd={60*(2.25+0.29)} ps={62*(2.25+0.29)}
 
 * main cascode, fixed part
-* 16 fingers of 5 um. With the switched part M2B of lna_steer (44 fingers) the main
-* cascode is 60 fingers, 20 uA/um like MB2, in the high-gain range. In the low-gain
-* range M2B is off and M3 (also 44 fingers) takes its place, so casc sees the same
-* width in both ranges and the load keeps 16/60 of the signal current.
-XM2 load vcas casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=16
-+ ad={8*5*0.29} as={9*5*0.29} pd={16*(5+0.29)} ps={18*(5+0.29)}
+* 80 um in 32 fingers of 2.5 um. With the switched part M2B of lna_steer (220 um)
+* the main cascode is 300 um, 20 uA/um like MB2, in the high-gain range. In the
+* low-gain range M2B is off and M3 (also 220 um) takes its place, so casc sees the
+* same width in both ranges and the load keeps 80/300 of the signal current.
+* Fingers of 5 um put 43 ohm of gate poly behind vcas and moved K by 0.7 to
+* 1.9 dB (runs/cascode_gates.md); at 2.5 um it is 13 ohm.
+XM2 load vcas casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=32
++ ad={16*2.5*0.29} as={17*2.5*0.29} pd={32*(2.5+0.29)} ps={34*(2.5+0.29)}
 
 * load
 * four 400 ohm strips in parallel give 100 ohm, for 19 dB of gain

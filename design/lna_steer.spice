@@ -2,24 +2,25 @@
 .subckt lna_steer casc vcas load lowgain vdd vss
 
 * switched part of the main cascode, high range
-* 44 fingers of 5 um beside the fixed 16 of M2 in lna_stage, so the main cascode is
-* 60 fingers in the high-gain range. Its gate is on vcas in the high-gain range and
+* 220 um in 88 fingers of 2.5 um beside the fixed 80 um of M2 in lna_stage, so the
+* main cascode is 300 um in the high-gain range. Narrow fingers keep its gate poly
+* at 4.8 ohm, below the switch's. Its gate is on vcas in the high-gain range and
 * on vss in the low-gain range, where M3 takes its place.
-XM2B load m2bgate casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=220 nf=44
-+ ad={22*5*0.29} as={23*5*0.29} pd={44*(5+0.29)} ps={46*(5+0.29)}
+XM2B load m2bgate casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=220 nf=88
++ ad={44*2.5*0.29} as={45*2.5*0.29} pd={88*(2.5+0.29)} ps={90*(2.5+0.29)}
 
 * dump cascode, low range
-* 44 fingers of 5 um, the width of M2B, so casc sees the same cascode width, sits
+* 88 fingers of 2.5 um, the width of M2B, so casc sees the same cascode width, sits
 * within 30 mV of its high-range level and holds M1's current within 2 % in both
-* ranges. The load keeps 16/60 of M1's signal current, 11.5 dB by width; M3's drain
+* ranges. The load keeps 80/300 of M1's signal current, 11.5 dB by width; M3's drain
 * on vdd takes a little more current than M2B's on load, and the ac step at out is
 * 11.1 to 11.4 dB at the locked corners.
 * The drain sits on vdd and only the gate is switched, so the idle M3 is off and
 * hangs just its overlap and source junction on casc. Its gate and its switch's
 * channel take about 0.6 pC from vcas when they turn on, a dip of 14 mV on vcas's
 * 45 pF, and M2B's as much on the way back.
-XM3 vdd m3gate casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=220 nf=44
-+ ad={22*5*0.29} as={23*5*0.29} pd={44*(5+0.29)} ps={46*(5+0.29)}
+XM3 vdd m3gate casc vss sky130_fd_pr__nfet_01v8 l=0.15 w=220 nf=88
++ ad={44*2.5*0.29} as={45*2.5*0.29} pd={88*(2.5+0.29)} ps={90*(2.5+0.29)}
 
 * gate switches to vcas
 * Each switch and vcas's MIM are the RF ground of its cascode's gate. The pfet carries
