@@ -1,8 +1,11 @@
 # Lichen-RX core layout
 
-# input stage
+# input stage: M1 in rows of fingers, MB1 and MN3 on M1's finger
+set m1_rows 4
 set m1_fingers 60
-set m1_width 9
+set m1_width 2.25
+set mb1_fingers 4
+set mn3_fingers 4
 set cb_units 6
 set cb_size 28.5
 set rfeed_length 52
@@ -334,7 +337,7 @@ proc pin {name layer x1 y1 x2 y2} {
 load lna_core
 
 # rows, the right edge and the vss riser beside it
-set y_m1 9.5
+set y_bias 9.5
 set y_cascode 22.5
 set y_switch 34.5
 set y_mirror 61.7
@@ -365,83 +368,163 @@ rect m3 [expr {$riser - 0.4}] 2.7 [expr {$riser + 0.4}] [expr {$track(vss) + 0.7
 via_at via2 $riser $low(vss)
 via_at via2 $riser $track(vss)
 
-# input DC block, three columns by the rfin pin
+# input DC block, three columns by the rfin pin; bottom plates joined in m3 on rfin
 set cb_columns 3
 set cb_pitch [expr {$cb_size + 3.06}]
 for {set i 0} {$i < $cb_columns} {incr i} {
     mim cb$i $cb_size [expr {$cb_units / $cb_columns}] [expr {15.7 + $i * $cb_pitch}] 32.2
-    mim_top cb$i -1 0.4
 }
 lassign [mim_plate cb0] cbx1 cby1
 lassign [mim_plate cb[expr {$cb_columns - 1}]] - - cbx2 cby2
 rect m3 $cbx1 $cby1 $cbx2 $cby2
-rect m4 0.3 0.4 [expr {15.7 + ($cb_columns - 1) * $cb_pitch}] 1.6
 
-# gate feed from iref, beside the DC block
+# top plates run down past the bottom plates and up through via4 to the m5 feed
+# to M1's spine; a via4 can't sit on the plate, which is all via3
+set feed_bottom -8.6
+set feed_top -2.6
+for {set i 0} {$i < $cb_columns} {incr i} {
+    set cx [expr {15.7 + $i * $cb_pitch}]
+    rect m4 [expr {$cx - 14.785}] $feed_bottom [expr {$cx + 13.325}] 2.5
+    via via4 [expr {$cx - 14.6}] [expr {$feed_bottom + 0.2}] [expr {$cx + 13.1}] [expr {$feed_top - 0.2}]
+}
+
+# input device: rows on one pitch, each row's gate lines shared with its neighbours
+set x_m1 118.5
+set row_pitch 4.82
+set y_rows {}
+set gate_lines {}
+for {set i 0} {$i < $m1_rows} {incr i} {
+    lappend y_rows [expr {-1.5 + $i * $row_pitch}]
+    lappend gate_lines [expr {-1.5 + ($i - 0.5) * $row_pitch}]
+}
+lappend gate_lines [expr {-1.5 + ($m1_rows - 0.5) * $row_pitch}]
+set bands {deg {-1.06 -0.1} casc {0.1 1.06}}
+set nets {}
+for {set k 0} {$k <= $m1_fingers} {incr k} {lappend nets [expr {$k % 2 ? "casc" : "deg"}]}
+set i 0
+foreach y $y_rows {
+    set row m1[lindex {a b c d e f} $i]
+    lappend m1_names $row
+    mos $row nfet $x_m1 $y $m1_width 0.15 $m1_fingers $dummy_room
+    straps $row $nets $bands
+    gates $row [lrepeat $m1_fingers gate] {gate 1.6}
+    dummy $row -1
+    dummy $row 1
+    incr i
+}
+set m1_ring [dict get $dev(m1a) ringx]
+
+# gate lines 2 um wide in m2, strapped in m3 through via2 along their length
+set line_x1 [expr {[finger_x m1a 0] - 0.25}]
+set line_x2 [expr {[finger_x m1a [expr {$m1_fingers - 1}]] + 0.25}]
+foreach ly $gate_lines {
+    rect m2 $line_x1 [expr {$ly - 1.0}] $line_x2 [expr {$ly + 1.0}]
+    rect m3 $line_x1 [expr {$ly - 1.0}] $line_x2 [expr {$ly + 1.0}]
+    via via2 $line_x1 [expr {$ly - 0.45}] $line_x2 [expr {$ly + 0.45}]
+}
+
+# spine in m4 at the middle, via3 into every strap and via4 from the m5 feed between them
+set spine 1.95
+rect m4 [expr {$x_m1 - $spine}] [expr {[lindex $gate_lines 0] - 0.92}] \
+    [expr {$x_m1 + $spine}] [expr {[lindex $gate_lines end] + 0.92}]
+foreach ly $gate_lines {
+    via via3 [expr {$x_m1 - $spine + 0.05}] [expr {$ly - 0.9}] [expr {$x_m1 + $spine - 0.05}] [expr {$ly + 0.9}]
+}
+foreach y $y_rows {
+    via via4 [expr {$x_m1 - $spine}] [expr {$y - 1.4}] [expr {$x_m1 + $spine}] [expr {$y + 1.4}]
+}
+rect m5 [expr {$cbx1 + 0.4}] $feed_bottom [expr {$x_m1 + $spine + 0.12}] $feed_top
+rect m5 [expr {$x_m1 - $spine - 0.12}] $feed_bottom [expr {$x_m1 + $spine + 0.12}] [expr {[lindex $y_rows end] + 1.52}]
+
+# source and drain columns in m4, alternating outward from the spine, each tapped
+# on every row through via2 and via3 on its bus
+set deg_bars {}
+set casc_bars {}
+for {set j 1} {$j <= 8} {incr j} {
+    foreach side {-1 1} {
+        set bx [expr {$x_m1 + $side * ($spine + 1.0 + ($j - 1) * 1.5)}]
+        if {$j % 2} {lappend deg_bars $bx} else {lappend casc_bars $bx}
+    }
+}
+foreach y $y_rows {
+    foreach net {deg casc} {
+        lassign [dict get $bands $net] b1 b2
+        foreach bx [set ${net}_bars] {
+            via via2 [expr {$bx - 0.45}] [expr {$y + $b1 + 0.06}] [expr {$bx + 0.45}] [expr {$y + $b2 - 0.06}]
+            via via3 [expr {$bx - 0.45}] [expr {$y + $b1 + 0.06}] [expr {$bx + 0.45}] [expr {$y + $b2 - 0.06}]
+        }
+    }
+}
+
+# sources down to the deg collector, short and wide
+set collector {-8.2 -5.3}
+set y_low [lindex $y_rows 0]
+set y_high [lindex $y_rows end]
+foreach bx $deg_bars {
+    rect m4 [expr {$bx - 0.5}] [lindex $collector 0] [expr {$bx + 0.5}] [expr {$y_high - 0.09}]
+}
+rect m4 [expr {[tcl::mathfunc::min {*}$deg_bars] - 0.5}] [lindex $collector 0] \
+    [expr {[tcl::mathfunc::max {*}$deg_bars] + 0.5}] [lindex $collector 1]
+
+# gate feed from iref, beside the DC block, into the bottom strap
 resistor rfeed 0.69 $rfeed_length 96.5 32.0
 res_tap rfeed -1 3
 res_tap rfeed 1 2
 lassign [res_end rfeed 1] fx fy
 rect m2 $fx [expr {$fy - 0.3}] 101.4 [expr {$fy + 0.3}]
 link 101.2 $fy $track(iref)
+lassign [res_end rfeed -1] fx fy
+set ly [lindex $gate_lines 0]
+rect m3 [expr {$fx - 0.3}] [expr {$ly - 1.0}] [expr {$fx + 0.3}] $fy
+rect m3 [expr {$fx - 0.3}] [expr {$ly - 1.0}] $line_x1 [expr {$ly + 1.0}]
 
-# input device between dummies, gate lines above and below
-mos m1 nfet 118.5 $y_m1 $m1_width 0.15 $m1_fingers $dummy_room
-set nets {}
-for {set k 0} {$k <= $m1_fingers} {incr k} {lappend nets [expr {$k % 2 ? "casc" : "deg"}]}
-straps m1 $nets {deg {-4.3 -0.5} casc {0.5 4.3}}
-gates m1 [lrepeat $m1_fingers gate] {gate 6.0}
-dummy m1 -1
-dummy m1 1
-
-# gate spine to the DC block and the feed
-set spine 99.2
-rect m2 $spine [expr {$y_m1 - 6.25}] 118.5 [expr {$y_m1 - 5.75}]
-rect m2 $spine [expr {$y_m1 + 5.75}] 118.5 [expr {$y_m1 + 6.25}]
-via_at via2 [expr {$spine + 0.5}] [expr {$y_m1 - 6.0}]
-via_at via2 [expr {$spine + 0.5}] [expr {$y_m1 + 6.0}]
-rect m3 $spine [expr {$y_m1 - 6.3}] [expr {$spine + 1.0}] [expr {$y_m1 + 6.3}]
-rect m3 $cbx2 4.0 [expr {$spine + 1.0}] 14.0
-
-# source down to the deg pin
-set x1 [diff_x m1 2]
-set x2 [diff_x m1 [expr {$m1_fingers - 2}]]
-rect m3 $x1 0 $x2 1.6
-for {set i 0} {$i < 8} {incr i} {
-    set sx [expr {$x1 + $i * ($x2 - $x1 - 1.0) / 7}]
-    via via2 $sx [expr {$y_m1 - 4.2}] [expr {$sx + 1.0}] [expr {$y_m1 - 0.6}]
-    rect m3 $sx 0 [expr {$sx + 1.0}] [expr {$y_m1 - 4.2}]
-}
-
-# bias mirror device and its copy beside the input device, each between dummies
-set x_mb1 [expr {118.5 + [dict get $dev(m1) ringx] + 1.0 + $dummy_room + 0.365}]
-set x_mn3 [expr {$x_mb1 + 2 * ($dummy_room + 0.365) + 1.0}]
-foreach {name dx inner outer} [list mb1 $x_mb1 nmir nsrc mn3 $x_mn3 ncopy ncs] {
-    set width $m1_width
-    set reach [expr {$width / 2.0 - 0.2}]
-    mos $name nfet $dx $y_m1 $width 0.15 1 $dummy_room
-    straps $name [list $inner $outer] [dict create $inner [list -$reach -0.5] $outer [list 0.5 $reach]]
-    gates $name {iref} {iref 6.0} 1
-    rect m1 [expr {$dx - 0.145}] [expr {$y_m1 - [dict get $dev($name) pad] - 0.3}] \
-        [expr {$dx + 0.145}] [expr {$y_m1 - [dict get $dev($name) pad] + 0.115}]
+# bias mirror device in row c and its copy in row d, each between dummies beside M1
+set iref_line [lindex $gate_lines end]
+set iref_ys {}
+foreach {name row fingers drain source} [list mb1 2 $mb1_fingers nmir nsrc mn3 3 $mn3_fingers ncopy ncs] {
+    set y [lindex $y_rows $row]
+    set x [expr {$x_m1 + $m1_ring + 1.0 + $fingers * 0.24 + 0.145 + $dummy_room}]
+    mos $name nfet $x $y $m1_width 0.15 $fingers $dummy_room
+    set ref_nets {}
+    for {set k 0} {$k <= $fingers} {incr k} {lappend ref_nets [expr {$k % 2 ? $drain : $source}]}
+    straps $name $ref_nets [dict create $drain [dict get $bands deg] $source [dict get $bands casc]]
+    gates $name [lrepeat $fingers iref] {iref 1.6}
     dummy $name -1
     dummy $name 1
-    link [diff_x $name 0] [expr {$y_m1 - ($reach + 0.5) / 2}] $low($inner)
+    foreach s {-1 1} {
+        set ly [expr {$y + $s * 1.6}]
+        rect m2 134.65 [expr {$ly - 0.25}] [finger_x $name 1] [expr {$ly + 0.25}]
+        lappend iref_ys $ly
+    }
+    # sources out on the right in m2
+    rect m2 [diff_x $name $fingers] [expr {$y + 0.1}] [expr {$name eq "mb1" ? 141.35 : 142.5}] [expr {$y + 1.06}]
 }
-set iref_line [expr {$y_m1 + 6.0}]
-rect m2 135.8 [expr {$iref_line - 0.25}] 203.5 [expr {$iref_line + 0.25}]
+rect m2 134.65 [expr {$iref_line - 0.25}] 203.5 [expr {$iref_line + 0.25}]
+link 134.9 {*}$iref_ys $iref_line
 
-# rings of the input row joined, and down to vss
-set r [dict get $dev(mb1) ringx]
-rect m1 [expr {118.5 + [dict get $dev(m1) ringx]}] [expr {$y_m1 - 3}] [expr {$x_mb1 - $r}] [expr {$y_m1 + 3}]
-rect m1 [expr {$x_mb1 + $r}] [expr {$y_m1 - 3}] [expr {$x_mn3 - $r}] [expr {$y_m1 + 3}]
-ring_tap mn3 1 -0.3 0.3 3
-link [expr {$x_mn3 + $r}] $y_m1 $low(vss)
+# drains down to their tracks, sources over to the degeneration strips
+set yc [lindex $y_rows 2]
+set yd [lindex $y_rows 3]
+link [diff_x mb1 [expr {$mb1_fingers - 1}]] [expr {$yc - 0.58}] $low(nmir)
+rect m2 135.7 [expr {$yd - 1.06}] [diff_x mn3 1] [expr {$yd - 0.1}]
+link 135.9 [expr {$yd - 0.58}] $low(ncopy)
+
+# rings joined on m1: M1's rows at their sides, each reference device to M1 in its
+# row, the cascodes' ring to the input's; vss comes in on MB1's right side
+foreach x [list [expr {$x_m1 - $m1_ring}] [expr {$x_m1 + $m1_ring}]] {
+    rect m1 [expr {$x - 0.115}] [expr {$y_low - 1.885}] [expr {$x + 0.115}] [expr {$y_high + 1.885}]
+}
+foreach {name y} [list mb1 $yc mn3 $yd] {
+    set left [expr {[dict get $dev($name) x] - [dict get $dev($name) ringx]}]
+    rect m1 [expr {$x_m1 + $m1_ring}] [expr {$y - 0.3}] $left [expr {$y + 0.3}]
+}
+ring_tap mb1 1 -0.9 -0.3 3
+link [expr {[dict get $dev(mb1) x] + [dict get $dev(mb1) ringx]}] [expr {$yc - 0.6}] $low(vss)
 
 # mirror degeneration, three strips each
 for {set i 0} {$i < 2 * $rs_count} {incr i} {
     set rx [expr {$i < $rs_count ? 148.0 + $i * 6.3 : 167.5 + ($i - $rs_count) * 6.3}]
-    resistor rs$i 5.73 $rs_length $rx $y_m1
+    resistor rs$i 5.73 $rs_length $rx $y_bias
     res_tap rs$i 1 2
     res_tap rs$i -1 2
 }
@@ -450,8 +533,10 @@ set rs_bottom [lindex [res_end rs0 -1] 1]
 rect m2 145.1 [expr {$rs_top - 0.6}] 163.5 [expr {$rs_top + 1.4}]
 rect m2 164.5 [expr {$rs_top - 0.6}] 182.6 [expr {$rs_top + 2.8}]
 rect m2 145.1 [expr {$rs_bottom - 0.6}] 182.6 [expr {$rs_bottom + 0.6}]
-jog [expr {$rs_top + 1.0}] [diff_x mb1 1] 145.6
-jog [expr {$rs_top + 2.4}] [diff_x mn3 1] 165.0
+link 141.1 [expr {$yc + 0.58}] [expr {$rs_top + 1.0}]
+rect m3 140.9 [expr {$rs_top + 0.8}] 145.8 [expr {$rs_top + 1.2}]
+via_at via2 145.6 [expr {$rs_top + 1.0}]
+jog [expr {$rs_top + 2.4}] 142.2 165.0
 link 151.15 $rs_bottom $low(vss)
 link 177.0 $rs_bottom $low(vss)
 
@@ -502,15 +587,15 @@ foreach {net d} {vcas 4.0 m2bgate 4.8 m3gate 5.6} {
 
 # cascode ring to the input device's ring on m1
 set cl [expr {$c_x - $c_ring}]
-rect m1 [expr {$cl - 0.1}] [expr {$y_m1 - 0.3}] [expr {118.5 - [dict get $dev(m1) ringx]}] [expr {$y_m1 + 0.3}]
-rect m1 [expr {$cl - 0.1}] [expr {$y_m1 - 0.3}] [expr {$cl + 0.1}] $y_cascode
+rect m1 [expr {$cl - 0.1}] [expr {$yc - 0.3}] [expr {$x_m1 - $m1_ring}] [expr {$yc + 0.3}]
+rect m1 [expr {$cl - 0.1}] [expr {$yc - 0.3}] [expr {$cl + 0.1}] $y_cascode
 
-# M1's drain up to the cascodes' sources
-for {set i 0} {$i < 8} {incr i} {
-    set sx [expr {$x1 + $i * ($x2 - $x1 - 1.0) / 7}]
-    via via2 $sx [expr {$y_m1 + 0.6}] [expr {$sx + 1.0}] [expr {$y_m1 + 4.2}]
-    via via2 $sx [expr {$y_cascode - 2.2}] [expr {$sx + 1.0}] [expr {$y_cascode - 1.1}]
-    rect m3 $sx [expr {$y_m1 + 4.2}] [expr {$sx + 1.0}] [expr {$y_cascode - 2.2}]
+# M1's drain columns up to the cascodes' sources
+set casc_bus [expr {$y_cascode - 1.65}]
+foreach bx $casc_bars {
+    rect m4 [expr {$bx - 0.5}] [expr {$y_low + 0.09}] [expr {$bx + 0.5}] [expr {$casc_bus + 0.6}]
+    via via2 [expr {$bx - 0.45}] [expr {$casc_bus - 0.59}] [expr {$bx + 0.45}] [expr {$casc_bus + 0.59}]
+    via via3 [expr {$bx - 0.45}] [expr {$casc_bus - 0.59}] [expr {$bx + 0.45}] [expr {$casc_bus + 0.59}]
 }
 
 # vdd rail in m4 over the cascodes' vdd bus, down at the left to the channel
@@ -522,22 +607,22 @@ riser 102.2 $track(vdd)
 for {set x 105.0} {$x < $c_x + $c_ring - 1.0} {set x [expr {$x + 6.0}]} {riser $x $vdd_bus}
 
 # vcas along the top of the bias row, up to the nfet switches
-set vcas_low [expr {$y_m1 + 4.9}]
+set vcas_low [expr {$y_bias + 4.9}]
 rect m2 182.9 [expr {$vcas_low - 0.25}] 199.0 [expr {$vcas_low + 0.25}]
 
 # bias cascodes, start-up device and clamp, taken to the lines around them
-small mb2 nfet 185.0 $y_m1 5 0.15 1 $vcas_low $iref_line $low(nmir) $low(vss) 0
-small mn4 nfet 189.0 $y_m1 5 0.15 1 $vcas_low $track(pref) $low(ncopy) $low(vss) 0
-small mc2 nfet 193.0 $y_m1 2.5 0.15 1 $vcas_low $vcas_low "" $low(vss) 0
-small msu nfet 197.2 $y_m1 1 0.5 1 $iref_line $vdd_rail $vcas_low $low(vss) 0
-small mcl nfet 201.4 $y_m1 1 0.5 1 $iref_line $iref_line $vdd_rail $low(vss) 0
+small mb2 nfet 185.0 $y_bias 5 0.15 1 $vcas_low $iref_line $low(nmir) $low(vss) 0
+small mn4 nfet 189.0 $y_bias 5 0.15 1 $vcas_low $track(pref) $low(ncopy) $low(vss) 0
+small mc2 nfet 193.0 $y_bias 2.5 0.15 1 $vcas_low $vcas_low "" $low(vss) 0
+small msu nfet 197.2 $y_bias 1 0.5 1 $iref_line $vdd_rail $vcas_low $low(vss) 0
+small mcl nfet 201.4 $y_bias 1 0.5 1 $iref_line $iref_line $vdd_rail $low(vss) 0
 
 # replica resistor under the bias row, from MC2's source to vss
 set rc_term [expr {($rc_length - 0.16) / 2 + 1.08}]
 resistor rc 0.69 $rc_length [expr {193.0 + 1.29 + $rc_term}] 4.5 1
 res_tap rc -1 2
 res_tap rc 1 2
-link [expr {193.0 + 1.29}] [expr {$y_m1 - 0.535}] 4.5
+link [expr {193.0 + 1.29}] [expr {$y_bias - 0.535}] 4.5
 lassign [res_end rc 1] rx ry
 rect m2 [expr {$rx - 0.3}] $low(vss) [expr {$rx + 0.3}] $ry
 
@@ -606,14 +691,14 @@ ring_tap swn 1 -0.3 0.3 3
 link [expr {206.8 + $r}] $y_cascode $low(vss)
 
 # gate clamps to vss, in the bias row under the nfet switches
-small moff nfet 205.5 $y_m1 $clamp_width 0.15 1 $track(switch_low) $bus(m3gate) - $low(vss)
-small moff2 nfet 209.0 $y_m1 $clamp_width 0.15 1 $track(switch_high) $bus(m2bgate) - $low(vss)
+small moff nfet 205.5 $y_bias $clamp_width 0.15 1 $track(switch_low) $bus(m3gate) - $low(vss)
+small moff2 nfet 209.0 $y_bias $clamp_width 0.15 1 $track(switch_high) $bus(m2bgate) - $low(vss)
 
 # range logic: nfets at the end of the bias row, pfets at the end of the follower row
-small mn1 nfet 229.5 $y_m1 0.65 0.15 1 $track(lowgain) $track(lowgain_inverted) - $low(vss)
-small mn2 nfet 233.5 $y_m1 2 0.15 1 $track(lowgain_inverted) $track(lowgain_buffered) - $low(vss)
-small mn3s nfet 237.7 $y_m1 4 0.15 2 $track(lowgain_buffered) $track(switch_low) - $low(vss)
-small mn4s nfet 241.9 $y_m1 4 0.15 2 $track(switch_low) $track(switch_high) - $low(vss)
+small mn1 nfet 229.5 $y_bias 0.65 0.15 1 $track(lowgain) $track(lowgain_inverted) - $low(vss)
+small mn2 nfet 233.5 $y_bias 2 0.15 1 $track(lowgain_inverted) $track(lowgain_buffered) - $low(vss)
+small mn3s nfet 237.7 $y_bias 4 0.15 2 $track(lowgain_buffered) $track(switch_low) - $low(vss)
+small mn4s nfet 241.9 $y_bias 4 0.15 2 $track(switch_low) $track(switch_high) - $low(vss)
 small mp1 pfet 211.5 $y_follower 1 0.15 1 $track(lowgain) $track(lowgain_inverted) - $track(vdd)
 small mp2 pfet 215.5 $y_follower 4 0.15 1 $track(lowgain_inverted) $track(lowgain_buffered) - $track(vdd)
 small mp3s pfet 220.5 $y_follower 4 0.15 4 $track(lowgain_buffered) $track(switch_low) - $track(vdd)
@@ -755,8 +840,8 @@ rect m3 [expr {$right - 6.0}] [expr {$track(vss) - 0.6}] [expr {$right - 5.0}] [
 via via2 [expr {$right - 5.9}] [expr {$track(vss) - 0.6}] [expr {$right - 5.1}] [expr {$track(vss) + 0.6}]
 
 # pins
-pin rfin m4 0.3 0.4 1.3 1.6
-pin deg m3 [expr {($x1 + $x2) / 2 - 0.5}] 0 [expr {($x1 + $x2) / 2 + 0.5}] 1.0
+pin rfin m3 [expr {$cbx1 + 0.1}] [expr {$cby1 + 0.1}] [expr {$cbx1 + 1.1}] [expr {$cby1 + 1.1}]
+pin deg m4 [expr {$x_m1 - 0.5}] [lindex $collector 0] [expr {$x_m1 + 0.5}] [expr {[lindex $collector 0] + 1.0}]
 foreach net {load vdd lowgain iref vsink vbuf vss} {
     pin $net m2 [expr {$right - 1.0}] [expr {$track($net) - 0.25}] $right [expr {$track($net) + 0.25}]
 }
