@@ -382,6 +382,7 @@ rect m3 $cbx1 $cby1 $cbx2 $cby2
 # to M1's spine; a via4 can't sit on the plate, which is all via3
 set feed_bottom -8.6
 set feed_top -2.6
+set feed_height 12.6
 for {set i 0} {$i < $cb_columns} {incr i} {
     set cx [expr {15.7 + $i * $cb_pitch}]
     rect m4 [expr {$cx - 14.785}] $feed_bottom [expr {$cx + 13.325}] 2.5
@@ -433,7 +434,7 @@ foreach ly $gate_lines {
 foreach y $y_rows {
     via via4 [expr {$x_m1 - $spine}] [expr {$y - 1.4}] [expr {$x_m1 + $spine}] [expr {$y + 1.4}]
 }
-rect m5 [expr {$cbx1 + 0.4}] $feed_bottom [expr {$x_m1 + $spine + 0.12}] $feed_top
+rect m5 [expr {$cbx1 + 0.4}] $feed_bottom [expr {$x_m1 + $spine + 0.12}] [expr {$feed_bottom + $feed_height}]
 rect m5 [expr {$x_m1 - $spine - 0.12}] $feed_bottom [expr {$x_m1 + $spine + 0.12}] [expr {[lindex $y_rows end] + 1.52}]
 
 # source and drain columns in m4, alternating outward from the spine, each tapped
