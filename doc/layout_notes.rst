@@ -13,15 +13,18 @@ Floorplan
 ---------
 
 The DC block Cb sits at the bottom left by the rfin pin, with the gate feed
-resistor standing beside it. The devices fill the band to its right in five
-rows, and the decoupling MIMs fill the field above both.
+resistor standing beside it. The input device M1 fills the bottom of the band
+to its right, and the other devices fill that band in rows above it. The
+decoupling MIMs fill the field above both.
 
 ============  ==============================================================
 Row           Contents
 ============  ==============================================================
-bias row      M1 between dummies, MB1 and MN3 each between dummies, the
-              mirror degeneration strips, MB2, MN4, MC2, MSU, MCL, RC, the two
-              gate clamps and the nfets of the range logic
+input rows    M1 in four rows of 60 fingers, each row between dummies; MB1
+              in the third row and MN3 in the fourth, each between dummies
+              beside M1
+bias row      the mirror degeneration strips, MB2, MN4, MC2, MSU, MCL, RC,
+              the two gate clamps and the nfets of the range logic
 cascode row   M2, M2B and M3 interleaved by drain pair on one diffusion whose
               sources are casc, the load strips, the nfet gate switches
 switch row    the pfet gate switches of M3 and M2B on one n-well on vcas
@@ -37,6 +40,79 @@ Wires run in m2 along x and in m3 along y. The vdd rail over the cascodes is
 m4, and the two MIM cells stacked above another cell in a column reach the
 channel in m5. The bottom plates of the field are all on vss.
 
+Input device
+------------
+
+M1's rows sit 4.82 um apart, and each row has its own guard ring, 1 um from
+the next one and joined to it in m1 at both sides. Every finger has one gate
+contact, at alternate ends, and a row shares the gate line above it with the
+row above and the line below it with the row below, so five lines serve the
+four rows. Each line is 2 um of m2 under 2 um of m3, stitched by a via2 array
+along its whole length. An m4 spine at the middle of the rows takes via3 into
+every line and via4 from the m5 feed. The feed runs from Cb's top plates,
+which are extended in m4 below the bottom plates, because a via4 cannot sit on
+a plate that is all via3.
+
+Sources and drains leave each row on m2 buses over the diffusion, the sources
+on its lower half and the drains on its upper half. Sixteen m4 columns,
+alternately on deg and casc, cross all four rows and tap each bus through via2
+and via3. The deg columns end in an m4 collector under the rows, which carries
+the deg pin. The casc columns rise to the cascodes' casc bus.
+
+MB1 and MN3 each have four fingers of 2.25 um at L 0.15, the finger of M1, in
+the same orientation. Their gates are on short iref lines at the ring's edge,
+joined in m3 on their left.
+
+RF resistances
+--------------
+
+The kit's MOS models have no gate resistance and the extraction is capacitance
+only, so neither view carries the resistance of a gate or of the source route.
+Each one that matters at RF is computed here from the drawn geometry, with
+every contact and via cut counted as drawn, and the sheet and contact values
+of Magic's sky130A extraction rules. The benches carry M1's share, Rg plus
+Rsrc, as the resistor ``rseries`` in series with Lg, and
+``benches/input_resistance.spice`` writes it as the same equations. A finger
+under L 0.26 um has one gate contact, so its poly counts as R_sh W/(3 L), and
+the 0.11 um of poly between the diffusion and the contact pad adds
+R_sh 0.11/L.
+
+=====================  ==========================================  ===========================  ==========
+Resistance             Equation                                    Drawn geometry               Value
+=====================  ==========================================  ===========================  ==========
+M1 gate fingers        (R_sh W/(3 L) + R_sh 0.11/L + R_pc          240 fingers of 2.25 um at    1.843 ohm
+                       + R_mcon + R_via1 + m1 pad)/240             L 0.15, one licon, mcon and
+                                                                   via1 cut each
+M1 gate lines          (3/16 + 2/64) (R_m3 L/(12 W) + R_via2/144   five lines 28.82 um long,    0.038 ohm
+                       + R_via3/36)                                2 um of m3 over 2 um of m2,
+                                                                   fed at the middle
+M1 spine               m4 spine, its via4 and the m5 over it       3.9 um m4, 4 via4 cuts a     0.037 ohm
+                                                                   row, 4.14 um m5
+M1 feed from Cb        R_m5 (31.56/9 + 4 x 31.56/9 + 40.43)/12.6   12.6 um m5 from the three    0.152 ohm
+                       plus each column's plate, extension and     columns, 51 via4 cuts a
+                       via4, the three in parallel                 column
+M1 gate, Rg            sum of the four above                                                    2.069 ohm
+M1 source strips       (R_diff/6 + R_li 0.1/0.17/6 + R_mcon/6      six licon and mcon a strip,  0.302 ohm
+                       + R_m1 (W/4)/0.23 + R_via1/2)/120           two via1 cuts, two fingers
+                                                                   a strip
+M1 source route        m2 bus, taps, m4 columns and collector      8 taps a row of 4 via2 and   0.145 ohm
+                                                                   4 via3 cuts, eight 1 um m4
+                                                                   columns, 2.9 um collector
+M1 source, Rsrc        sum of the two above                                                     0.447 ohm
+Rg + Rsrc              fixture's ``rseries``                       budget at most 3 ohm         2.516 ohm
+M2 gate                (R_sh 5/(3 x 0.15) + R_sh 0.11/0.15 + R_pc  16 fingers of 5 um,          46.1 ohm
+                       + R_mcon + R_via1 + m1 stub)/16             737 ohm a finger
+M2B gate               the same over 44 fingers                    44 fingers of 5 um,          16.8 ohm
+                                                                   738 ohm a finger
+M3 gate                the same over 44 fingers                    44 fingers of 5 um,          16.8 ohm
+                                                                   738 ohm a finger
+M5 gate                drawn by ``layout/lna_buffer.tcl``          drawn by the buffer script
+=====================  ==========================================  ===========================  ==========
+
+The fixture uses 2.52 ohm for Rg + Rsrc in every bench and both views. It
+carries no cascode gate resistance, which sits in series with each cascode
+gate's switch and vcas's MIM.
+
 Pins
 ----
 
@@ -45,8 +121,8 @@ Every pin is a label on metal in the top cell.
 =======  =====  ==============================================
 Pin      Metal  Place
 =======  =====  ==============================================
-rfin     met4   bottom left, the bar joining Cb's top plates
-deg      met3   bottom edge, under M1
+rfin     met3   bottom left, the plate joining Cb's bottom plates
+deg      met4   bottom edge, the middle of M1's source collector
 load     met2   right edge, channel track
 vdd      met2   right edge, channel track
 lowgain  met2   right edge, channel track
@@ -70,26 +146,29 @@ core_gain row at the four locked corners and the planted fault.
 
 The fault ``tests/faults/layout_m3_fingers.patch`` leaves three of M3's fingers
 out. LVS merges parallel fingers and accepts 1 %, so the fault has to change M3
-by more than that, and three of 44 fingers is 7 %.
+by more than that, and three of 44 fingers is 7 %. The fault
+``tests/faults/mb1_half_width.patch`` of ``signoff/lichen_rx.toml`` draws and
+netlists MB1 with two of its four fingers, and it passes DRC and LVS, so the
+supply current row is what catches it.
 
 Results
 -------
 
-These are from the last passing run of ``signoff run signoff/lna_core.toml``.
+These are from ``signoff run signoff/lna_core.toml`` on the extracted core.
 
 ===========================  ==========================================
 Figure                       Value
 ===========================  ==========================================
 DRC                          no violation in either deck
-LVS                          87 devices and 9 ports match
-Area                         58,020 um2 (245.4 um by 236.4 um)
-Wiring capacitance           5.7 pF in all, gate 570 fF (445 fF of it
-                             to rfin, beside Cb), casc 240 fF,
-                             load 117 fF, vcas 2.7 pF, vbuf 560 fF
-core_gain, extracted         21.9 dB tt, 20.8 dB ss, 22.8 dB ss_cold,
-                             23.1 dB ff (at least 15 dB)
-core_gain, schematic         21.2 dB tt, 19.8 dB ss, 22.1 dB ss_cold,
-                             22.6 dB ff
+LVS                          90 devices and 9 ports match
+Area                         60,130 um2 (245.4 um by 245.0 um), against
+                             the 65,000 um2 budget
+Wiring capacitance           5.9 pF in all, gate 636 fF (450 fF of it
+                             to rfin, beside Cb, 59 fF to deg and 47 fF
+                             to casc), casc 310 fF, deg 205 fF,
+                             load 117 fF, vcas 2.7 pF, vbuf 559 fF
+core_gain, extracted         20.4 dB tt, 19.3 dB ss, 21.4 dB ss_cold,
+                             21.7 dB ff (at least 15 dB)
 ===========================  ==========================================
 
 Changing the design
@@ -168,6 +247,11 @@ Turned resistor heads
    A resistor turned along x keeps its 2.16 um contact head beyond the
    terminal's centre, which put rlevel's head on MR's ring. Leave 1.9 um from
    the terminal's centre to the next device.
+
+Wide m4 spacing
+   An m4 shape wider than 3 um needs 0.4 um to the next one (m4.5ab and
+   met4.5b), not 0.3 um. The 3.9 um spine of M1 ended 0.32 um above the deg
+   collector. The collector now ends 0.47 um below it.
 
 Rings too close
    Two guard rings 0.3 um apart broke the tap spacing and li spacing rules.
