@@ -38,14 +38,16 @@
 * four via4 cuts a row, each row's group carrying a quarter of the current
 .param spine_via4=4
 .param rg_via4={via4/spine_via4/m1_rows}
-* 4.14 um of m5 over the spine from the top of the feed to rows c (half) and d (a quarter)
-.param rg_spine_m5={m5_sheet/4.14*(4.14/4 + 4.82/16)}
+* 4.14 um of m5 over the spine from the top of the feed up past rows a, b, c and d,
+* each taking a quarter of the current
+.param rg_spine_m5={m5_sheet/4.14*(1.1 + 4.82*(9/16 + 1/4 + 1/16))}
 
 * feed from Cb
-* m5 12.6 um tall from each column's via4 to the spine; a third, two thirds and all
-* of the current over 31.56, 31.56 and 40.43 um
-.param feed_height=12.6
-.param rg_feed={m5_sheet/feed_height*(31.56/9 + 4*31.56/9 + 40.43)}
+* m5 12.6 um tall from each column's via4 to the edge of M1's rows, then 6 um tall
+* under the rows to the spine; a third, two thirds and all of the current over
+* 31.56, 31.56 and 23.93 + 16.5 um
+.param feed_height=12.6 feed_narrow=6.0
+.param rg_feed={m5_sheet*((31.56/9 + 4*31.56/9 + 23.93)/feed_height + 16.5/feed_narrow)}
 * each column: 51 via4 cuts, 58.6 um of plate fed down its 28.1 um width, the 8.5 um
 * extension below it and 9800 top-plate contacts; three columns in parallel
 .param cb_column={via4/51 + m4_sheet*58.6/(3*28.1) + m4_sheet*8.5/28.1 + mim_contact/9800}

@@ -49,15 +49,18 @@ contact, at alternate ends, and a row shares the gate line above it with the
 row above and the line below it with the row below, so five lines serve the
 four rows. Each line is 2 um of m2 under 2 um of m3, stitched by a via2 array
 along its whole length. An m4 spine at the middle of the rows takes via3 into
-every line and via4 from the m5 feed. The feed runs from Cb's top plates,
-which are extended in m4 below the bottom plates, because a via4 cannot sit on
-a plate that is all via3.
+every line and via4 from the m5 feed. The feed is 12.6 um tall up to the
+rows and 6 um tall under them, clear of the casc columns. It runs from Cb's
+top plates, which are extended in m4 below the bottom plates, because a via4
+cannot sit on a plate that is all via3.
 
 Sources and drains leave each row on m2 buses over the diffusion, the sources
 on its lower half and the drains on its upper half. Sixteen m4 columns,
 alternately on deg and casc, cross all four rows and tap each bus through via2
-and via3. The deg columns end in an m4 collector under the rows, which carries
-the deg pin. The casc columns rise to the cascodes' casc bus.
+and via3. The deg columns are 1 um wide and end in an m4 collector under the
+rows, which carries the deg pin. The casc columns are 0.4 um wide, because
+their resistance does not matter and their overlap with the gate straps adds
+to M1's gate-drain capacitance, and they rise to the cascodes' casc bus.
 
 MB1 and MN3 each have four fingers of 2.25 um at L 0.15, the finger of M1, in
 the same orientation. Their gates are on short iref lines at the ring's edge,
@@ -86,12 +89,12 @@ M1 gate fingers        (R_sh W/(3 L) + R_sh 0.11/L + R_pc          240 fingers o
 M1 gate lines          (3/16 + 2/64) (R_m3 L/(12 W) + R_via2/144   five lines 28.82 um long,    0.038 ohm
                        + R_via3/36)                                2 um of m3 over 2 um of m2,
                                                                    fed at the middle
-M1 spine               m4 spine, its via4 and the m5 over it       3.9 um m4, 4 via4 cuts a     0.037 ohm
+M1 spine               m4 spine, its via4 and the m5 over it       3.9 um m4, 4 via4 cuts a     0.065 ohm
                                                                    row, 4.14 um m5
-M1 feed from Cb        R_m5 (31.56/9 + 4 x 31.56/9 + 40.43)/12.6   12.6 um m5 from the three    0.152 ohm
-                       plus each column's plate, extension and     columns, 51 via4 cuts a
-                       via4, the three in parallel                 column
-M1 gate, Rg            sum of the four above                                                    2.069 ohm
+M1 feed from Cb        R_m5 ((31.56/9 + 4 x 31.56/9 + 23.93)/12.6  12.6 um m5 from the three    0.194 ohm
+                       + 16.5/6) plus each column's plate,         columns, 6 um under the
+                       extension and via4, the three in parallel   rows, 51 via4 cuts a column
+M1 gate, Rg            sum of the four above                                                    2.139 ohm
 M1 source strips       (R_diff/6 + R_li 0.1/0.17/6 + R_mcon/6      six licon and mcon a strip,  0.302 ohm
                        + R_m1 (W/4)/0.23 + R_via1/2)/120           two via1 cuts, two fingers
                                                                    a strip
@@ -99,7 +102,7 @@ M1 source route        m2 bus, taps, m4 columns and collector      8 taps a row 
                                                                    4 via3 cuts, eight 1 um m4
                                                                    columns, 2.9 um collector
 M1 source, Rsrc        sum of the two above                                                     0.447 ohm
-Rg + Rsrc              fixture's ``rseries``                       budget at most 3 ohm         2.516 ohm
+Rg + Rsrc              fixture's ``rseries``                       budget at most 3 ohm         2.586 ohm
 M2 gate                (R_sh 5/(3 x 0.15) + R_sh 0.11/0.15 + R_pc  16 fingers of 5 um,          46.1 ohm
                        + R_mcon + R_via1 + m1 stub)/16             737 ohm a finger
 M2B gate               the same over 44 fingers                    44 fingers of 5 um,          16.8 ohm
@@ -109,7 +112,7 @@ M3 gate                the same over 44 fingers                    44 fingers of
 M5 gate                drawn by ``layout/lna_buffer.tcl``          drawn by the buffer script
 =====================  ==========================================  ===========================  ==========
 
-The fixture uses 2.52 ohm for Rg + Rsrc in every bench and both views. It
+The fixture uses 2.59 ohm for Rg + Rsrc in every bench and both views. It
 carries no cascode gate resistance, which sits in series with each cascode
 gate's switch and vcas's MIM.
 

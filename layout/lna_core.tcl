@@ -424,7 +424,8 @@ foreach ly $gate_lines {
     via via2 $line_x1 [expr {$ly - 0.45}] $line_x2 [expr {$ly + 0.45}]
 }
 
-# spine in m4 at the middle, via3 into every strap and via4 from the m5 feed between them
+# spine in m4 at the middle, via3 into every strap and via4 from the m5 feed between them;
+# the feed narrows under the rows, where it would couple the gate to the drain columns
 set spine 1.95
 rect m4 [expr {$x_m1 - $spine}] [expr {[lindex $gate_lines 0] - 0.92}] \
     [expr {$x_m1 + $spine}] [expr {[lindex $gate_lines end] + 0.92}]
@@ -434,11 +435,13 @@ foreach ly $gate_lines {
 foreach y $y_rows {
     via via4 [expr {$x_m1 - $spine}] [expr {$y - 1.4}] [expr {$x_m1 + $spine}] [expr {$y + 1.4}]
 }
-rect m5 [expr {$cbx1 + 0.4}] $feed_bottom [expr {$x_m1 + $spine + 0.12}] [expr {$feed_bottom + $feed_height}]
+rect m5 [expr {$cbx1 + 0.4}] $feed_bottom 102.0 [expr {$feed_bottom + $feed_height}]
+rect m5 102.0 $feed_bottom [expr {$x_m1 + $spine + 0.12}] $feed_top
 rect m5 [expr {$x_m1 - $spine - 0.12}] $feed_bottom [expr {$x_m1 + $spine + 0.12}] [expr {[lindex $y_rows end] + 1.52}]
 
 # source and drain columns in m4, alternating outward from the spine, each tapped
-# on every row through via2 and via3 on its bus
+# on every row through via2 and via3 on its bus; the drain columns are narrow to
+# keep their overlap with the gate straps small
 set deg_bars {}
 set casc_bars {}
 for {set j 1} {$j <= 8} {incr j} {
@@ -450,9 +453,10 @@ for {set j 1} {$j <= 8} {incr j} {
 foreach y $y_rows {
     foreach net {deg casc} {
         lassign [dict get $bands $net] b1 b2
+        set h [expr {$net eq "deg" ? 0.45 : 0.16}]
         foreach bx [set ${net}_bars] {
-            via via2 [expr {$bx - 0.45}] [expr {$y + $b1 + 0.06}] [expr {$bx + 0.45}] [expr {$y + $b2 - 0.06}]
-            via via3 [expr {$bx - 0.45}] [expr {$y + $b1 + 0.06}] [expr {$bx + 0.45}] [expr {$y + $b2 - 0.06}]
+            via via2 [expr {$bx - $h}] [expr {$y + $b1 + 0.06}] [expr {$bx + $h}] [expr {$y + $b2 - 0.06}]
+            via via3 [expr {$bx - $h}] [expr {$y + $b1 + 0.06}] [expr {$bx + $h}] [expr {$y + $b2 - 0.06}]
         }
     }
 }
@@ -594,7 +598,7 @@ rect m1 [expr {$cl - 0.1}] [expr {$yc - 0.3}] [expr {$cl + 0.1}] $y_cascode
 # M1's drain columns up to the cascodes' sources
 set casc_bus [expr {$y_cascode - 1.65}]
 foreach bx $casc_bars {
-    rect m4 [expr {$bx - 0.5}] [expr {$y_low + 0.09}] [expr {$bx + 0.5}] [expr {$casc_bus + 0.6}]
+    rect m4 [expr {$bx - 0.2}] [expr {$y_low + 0.09}] [expr {$bx + 0.2}] [expr {$casc_bus + 0.6}]
     via via2 [expr {$bx - 0.45}] [expr {$casc_bus - 0.59}] [expr {$bx + 0.45}] [expr {$casc_bus + 0.59}]
     via via3 [expr {$bx - 0.45}] [expr {$casc_bus - 0.59}] [expr {$bx + 0.45}] [expr {$casc_bus + 0.59}]
 }
