@@ -166,13 +166,25 @@ DRC                          no violation in either deck
 LVS                          90 devices and 9 ports match
 Area                         60,130 um2 (245.4 um by 245.0 um), against
                              the 65,000 um2 budget
-Wiring capacitance           5.9 pF in all, gate 636 fF (450 fF of it
-                             to rfin, beside Cb, 59 fF to deg and 47 fF
-                             to casc), casc 310 fF, deg 205 fF,
+Wiring capacitance           5.9 pF in all, gate 626 fF (450 fF of it
+                             to rfin, beside Cb, 57 fF to deg and 39 fF
+                             to casc), casc 296 fF, deg 198 fF,
                              load 117 fF, vcas 2.7 pF, vbuf 559 fF
-core_gain, extracted         20.4 dB tt, 19.3 dB ss, 21.4 dB ss_cold,
-                             21.7 dB ff (at least 15 dB)
+core_gain, extracted         20.6 dB tt, 19.4 dB ss, 21.5 dB ss_cold,
+                             21.9 dB ff (at least 15 dB)
 ===========================  ==========================================
+
+The wiring of the input costs noise figure. With the fixture's 2.59 ohm in
+place, ``signoff sim signoff/lichen_rx.toml noise --corner tt,ss`` gives
+2.92 dB at tt and 4.05 dB at ss on the extracted core, against 2.31 dB and
+3.21 dB from the same bench with ``--schematic``. Taking single wiring
+capacitors out of a copy of the tt deck, on the first drawing of these rows,
+showed that the gate's capacitance to deg (59 fF), to casc (47 fF) and to vss
+(76 fF) and rfin's to vss (82 fF, mostly Cb's bottom plate, which the schematic
+puts on rfin) cost 0.16 to 0.23 dB each, and all wiring together 0.68 dB.
+Narrowing the casc columns and the feed under the rows then took about 10 fF
+off the first two and 0.05 dB off the noise figure. Where the rest of the
+coupling sits was not traced.
 
 Changing the design
 -------------------

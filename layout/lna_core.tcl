@@ -405,7 +405,6 @@ for {set k 0} {$k <= $m1_fingers} {incr k} {lappend nets [expr {$k % 2 ? "casc" 
 set i 0
 foreach y $y_rows {
     set row m1[lindex {a b c d e f} $i]
-    lappend m1_names $row
     mos $row nfet $x_m1 $y $m1_width 0.15 $m1_fingers $dummy_room
     straps $row $nets $bands
     gates $row [lrepeat $m1_fingers gate] {gate 1.6}
@@ -515,7 +514,7 @@ rect m2 135.7 [expr {$yd - 1.06}] [diff_x mn3 1] [expr {$yd - 0.1}]
 link 135.9 [expr {$yd - 0.58}] $low(ncopy)
 
 # rings joined on m1: M1's rows at their sides, each reference device to M1 in its
-# row, the cascodes' ring to the input's; vss comes in on MB1's right side
+# row; vss comes in on MB1's right side
 foreach x [list [expr {$x_m1 - $m1_ring}] [expr {$x_m1 + $m1_ring}]] {
     rect m1 [expr {$x - 0.115}] [expr {$y_low - 1.885}] [expr {$x + 0.115}] [expr {$y_high + 1.885}]
 }
