@@ -27,7 +27,7 @@ VIEW_NAME_pex := extracted
 VIEW_FLAG := $(VIEW_FLAG_$(VIEW))
 VIEW_NAME := $(VIEW_NAME_$(VIEW))
 VIEW_TITLE_sch := schematic
-VIEW_TITLE_pex := extracted core
+VIEW_TITLE_pex := extracted leaves
 VIEW_TITLE := $(VIEW_TITLE_$(VIEW))
 VIEW_ARG := $(if $(VIEW_FLAG), $(VIEW_FLAG))
 # the extracted view needs both leaves built first

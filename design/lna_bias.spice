@@ -13,7 +13,8 @@ XMB2 iref vcas nmir vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
 
 * mirror degeneration
 * Three 120 ohm strips give 40 ohm. This stands in for the coil's 1 ohm
-* under M1 and the offset of its 60-finger layout, trimmed to 6.0 mA at tt.
+* under M1 and the offset of its layout. M1 reads 6.00 mA at tt on the
+* extracted four-row core, so the trim held when MB1 took M1's finger.
 XRS1 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
 XRS2 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
 XRS3 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
