@@ -99,8 +99,9 @@ XCV25 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * low, iref rises and this device pulls vcas up, and it is off otherwise.
 * 10 um, because iref stops at vdd during a ramp and a 1 um device started
 * the loop only after 4 us at fs, 1.62 V, -40 C. Long L for low leakage.
-XMSU vdd iref vcas vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=1
-+ ad={1*10*0.29} as={1*10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
+* Two fingers of 5 um, so it fits the bias row beside MB2 and MN4.
+XMSU vdd iref vcas vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2
++ ad={1*5*0.29} as={2*5*0.29} pd={2*(5+0.29)} ps={4*(5+0.29)}
 * Clamp iref about a threshold above vdd. Without it the operating point at ff,
 * 1.98 V, 85 C settled in the dead state with iref at kilovolts, where the
 * models give MSU no current. It is off while iref sits near 0.75 V.

@@ -10,17 +10,18 @@ set cb_units 6
 set cb_size 28.5
 set rfeed_length 52
 
-# cascodes on one diffusion, fingers of 5 um: M2 and M2B to load, M3 to vdd
-set m2_fingers 16
-set m2b_fingers 44
-set m3_fingers 44
-set cascode_width 5
+# cascodes on one diffusion, fingers of 2.5 um: M2 and M2B to load, M3 to vdd
+set m2_fingers 32
+set m2b_fingers 88
+set m3_fingers 88
+set cascode_width 2.5
 set rl_count 4
 set rl_length 6.0
 
 # gate switches, both pairs in one nfet and one pfet diffusion, fingers of 5 um
 set switch_n_fingers 40
 set switch_p_fingers 128
+set switch_width 5
 set clamp_width 1
 
 # bias
@@ -343,7 +344,7 @@ set y_switch 34.5
 set y_mirror 61.7
 set y_follower 71.6
 set y_field 79.0
-set right 245.5
+set right 254.0
 set riser [expr {$right - 1.0}]
 
 # routing channel above the switch row
@@ -571,22 +572,21 @@ set gnets {}
 for {set f 0} {$f < $c_nf} {incr f} {
     lappend gnets [dict get {m2 vcas m2b m2bgate m3 m3gate} [lindex $owners [expr {$f / 2}]]]
 }
-straps cascode $nets {casc {-2.3 -1.0} load {-0.65 0.65} vdd {1.0 2.3}}
-gates cascode $gnets {vcas 4.0 m2bgate 4.8 m3gate 5.6}
+straps cascode $nets {casc {-1.2 -0.45} load {-0.27 0.27} vdd {0.45 1.2}}
+gates cascode $gnets {vcas 2.75 m2bgate 3.55 m3gate 4.35}
 dummy cascode -1
 dummy cascode 1
 set c_ring [dict get $dev(cascode) ringx]
 
-# cascode gate lines full length, each net's pair joined at the right end
-set jx [expr {$c_x + $c_ring + 0.9}]
-foreach {net d} {vcas 4.0 m2bgate 4.8 m3gate 5.6} {
+# cascode gate lines full length, each net's pair joined at the right end, the
+# joins placed between the clamps' columns that rise past them
+foreach {net d jx} {vcas 2.75 204.6 m2bgate 3.55 206.45 m3gate 4.35 208.2} {
     foreach s {1 -1} {
         set ly [expr {$y_cascode + $s * $d}]
         rect m2 [expr {$c_x - $c_ring + 0.3}] [expr {$ly - 0.25}] [expr {$jx + 0.25}] [expr {$ly + 0.25}]
     }
     link $jx [expr {$y_cascode - $d}] [expr {$y_cascode + $d}]
     set line($net) [expr {$y_cascode + $d}]
-    set jx [expr {$jx + 1.2}]
 }
 
 # cascode ring to the input device's ring on m1
@@ -595,31 +595,35 @@ rect m1 [expr {$cl - 0.1}] [expr {$yc - 0.3}] [expr {$x_m1 - $m1_ring}] [expr {$
 rect m1 [expr {$cl - 0.1}] [expr {$yc - 0.3}] [expr {$cl + 0.1}] $y_cascode
 
 # M1's drain columns up to the cascodes' sources
-set casc_bus [expr {$y_cascode - 1.65}]
+set casc_bus [expr {$y_cascode - 0.825}]
 foreach bx $casc_bars {
     rect m4 [expr {$bx - 0.2}] [expr {$y_low + 0.09}] [expr {$bx + 0.2}] [expr {$casc_bus + 0.6}]
-    via via2 [expr {$bx - 0.45}] [expr {$casc_bus - 0.59}] [expr {$bx + 0.45}] [expr {$casc_bus + 0.59}]
-    via via3 [expr {$bx - 0.45}] [expr {$casc_bus - 0.59}] [expr {$bx + 0.45}] [expr {$casc_bus + 0.59}]
+    via via2 [expr {$bx - 0.45}] [expr {$casc_bus - 0.25}] [expr {$bx + 0.45}] [expr {$casc_bus + 0.25}]
+    via via3 [expr {$bx - 0.45}] [expr {$casc_bus - 0.25}] [expr {$bx + 0.45}] [expr {$casc_bus + 0.25}]
 }
 
-# vdd rail in m4 over the cascodes' vdd bus, down at the left to the channel
-set vdd_bus [expr {$y_cascode + 1.65}]
+# vdd rail in m4 over the cascodes' vdd bus, down at the left to the channel; the
+# rail is shifted up to clear the tops of M1's drain columns
+set vdd_bus [expr {$y_cascode + 0.825}]
 set vdd_rail [list m4 $vdd_bus]
-rect m4 101.2 [expr {$vdd_bus - 0.85}] [expr {$right - 2.0}] [expr {$vdd_bus + 0.85}]
-rect m4 101.2 [expr {$vdd_bus - 0.85}] 103.2 [expr {$track(vdd) + 0.75}]
+rect m4 101.2 [expr {$vdd_bus - 0.5}] [expr {$right - 2.0}] [expr {$vdd_bus + 1.2}]
+rect m4 101.2 [expr {$vdd_bus - 0.5}] 103.2 [expr {$track(vdd) + 0.75}]
 riser 102.2 $track(vdd)
-for {set x 105.0} {$x < $c_x + $c_ring - 1.0} {set x [expr {$x + 6.0}]} {riser $x $vdd_bus}
+for {set x 105.0} {$x < $c_x + $c_ring - 1.0} {set x [expr {$x + 5.0}]} {riser $x $vdd_bus}
 
 # vcas along the top of the bias row, up to the nfet switches
 set vcas_low [expr {$y_bias + 4.9}]
-rect m2 182.9 [expr {$vcas_low - 0.25}] 199.0 [expr {$vcas_low + 0.25}]
+rect m2 182.9 [expr {$vcas_low - 0.25}] 220.1 [expr {$vcas_low + 0.25}]
 
 # bias cascodes, start-up device and clamp, taken to the lines around them
 small mb2 nfet 185.0 $y_bias 5 0.15 1 $vcas_low $iref_line $low(nmir) $low(vss) 0
 small mn4 nfet 189.0 $y_bias 5 0.15 1 $vcas_low $track(pref) $low(ncopy) $low(vss) 0
 small mc2 nfet 193.0 $y_bias 2.5 0.15 1 $vcas_low $vcas_low "" $low(vss) 0
-small msu nfet 197.2 $y_bias 1 0.5 1 $iref_line $vdd_rail $vcas_low $low(vss) 0
 small mcl nfet 201.4 $y_bias 1 0.5 1 $iref_line $iref_line $vdd_rail $low(vss) 0
+
+# start-up device in two fingers past the clamps, iref carried out to it
+rect m2 203.0 [expr {$iref_line - 0.25}] 215.9 [expr {$iref_line + 0.25}]
+small msu nfet 218.0 $y_bias 5 0.5 2 $iref_line $vdd_rail $vcas_low $low(vss) 0
 
 # replica resistor under the bias row, from MC2's source to vss
 set rc_term [expr {($rc_length - 0.16) / 2 + 1.08}]
@@ -630,29 +634,29 @@ link [expr {193.0 + 1.29}] [expr {$y_bias - 0.535}] 4.5
 lassign [res_end rc 1] rx ry
 rect m2 [expr {$rx - 0.3}] $low(vss) [expr {$rx + 0.3}] $ry
 
-# load strips beside the cascodes, their bus carried out to them
+# load strips right of the pfet switches, tops straight up into the vdd rail;
+# bottoms on an m2 bar between the cascode and switch rows, dropped to the load bus.
+# The strips sit 0.45 um above the bar because their contact heads reach 1 um past
+# the tap, down to the nfet switches' gate pads.
+set load_bar [expr {$y_cascode + 5.975}]
+set rl_x 229.5
 for {set i 0} {$i < $rl_count} {incr i} {
-    set rx [expr {161.5 + $i * 6.3}]
-    resistor rl$i 5.73 $rl_length $rx [expr {$y_cascode + 1.2}]
+    set rx [expr {$rl_x + $i * 6.3}]
+    resistor rl$i 5.73 $rl_length $rx [expr {$load_bar + 0.45 + ($rl_length - 0.16) / 2 + 1.08}]
     res_tap rl$i -1 2
     res_tap rl$i 1 2
-    link $rx [lindex [res_end rl$i -1] 1] $y_cascode
+    rect m2 [expr {$rx - 2.465}] [lindex [res_end rl$i 1] 1] [expr {$rx + 2.465}] 40.5
 }
-set rl_end [expr {161.5 + ($rl_count - 1) * 6.3 + 2.9}]
-set rl_bottom [lindex [res_end rl0 -1] 1]
-set rl_top [lindex [res_end rl0 1] 1]
-rect m2 [expr {$c_x - $c_ring + 0.3}] [expr {$y_cascode - 0.65}] $rl_end [expr {$y_cascode + 0.65}]
-rect m2 158.6 [expr {$rl_bottom - 0.6}] $rl_end [expr {$rl_bottom + 0.6}]
-rect m2 158.6 [expr {$rl_top - 0.6}] $rl_end [expr {$rl_top + 0.6}]
-link 158.1 $y_cascode $track(load)
+rect m2 107.5 [expr {$load_bar - 0.725}] [expr {$rx + 2.465}] [expr {$load_bar + 0.725}]
+foreach x {108.0 132.0 178.0 194.0} {link $x $y_cascode $load_bar}
+link 158.1 $y_cascode $load_bar $track(load)
 link 136.7 $iref_line $track(iref)
-link 164.65 $rl_top $track(vdd)
-link 177.25 $rl_top $track(vdd)
 
 # gate switches of M3 and M2B to vcas: nfets in the cascode row, pfets above on an
-# n-well of their own on vcas; sources alternate between the two gates
-proc switches {name kind x y nf nearer farther} {
-    mos $name $kind $x $y $::cascode_width 0.15 $nf
+# n-well of their own on vcas; sources alternate between the two gates; a switch
+# without tracks gets its gate lines from the other one
+proc switches {name kind x y nf nearer farther {tracks 1}} {
+    mos $name $kind $x $y $::switch_width 0.15 $nf
     set nets {}
     for {set d 0} {$d <= $nf} {incr d} {
         lappend nets [expr {$d % 2 == 0 ? "vcas" : (($d - 1) / 2 % 2 ? "m2bgate" : "m3gate")}]
@@ -669,20 +673,35 @@ proc switches {name kind x y nf nearer farther} {
         foreach s {1 -1} {
             rect m2 [expr {$gx - 0.25}] [expr {$y + $s * $gd - 0.25}] [finger_x $name [expr {$nf - 1}]] [expr {$y + $s * $gd + 0.25}]
         }
-        link $gx [expr {$y - $gd}] [expr {$y + $gd}] $::track($net)
+        set ys [list [expr {$y - $gd}] [expr {$y + $gd}]]
+        if {$tracks} {lappend ys $::track($net)}
+        link $gx {*}$ys
     }
 }
 array set bus [list m3gate [expr {$y_cascode - 1.825}] m2bgate [expr {$y_cascode - 0.575}] vcas [expr {$y_cascode + 1.3}]]
 array set top_bus [list m3gate [expr {$y_switch - 1.825}] m2bgate [expr {$y_switch - 0.575}] vcas [expr {$y_switch + 1.3}]]
-switches swn nfet 206.8 $y_cascode [expr {2 * $switch_n_fingers}] switch_high switch_low
+set swn_x 231.72
+switches swn nfet $swn_x $y_cascode [expr {2 * $switch_n_fingers}] switch_high switch_low 0
 switches swp pfet 163.5 $y_switch [expr {2 * $switch_p_fingers}] switch_low switch_high
+
+# tie the nfets' gate lines up to the pfets'; the range logic's columns come down
+# from the follower row left of the nfets, so they can't run to the channel there
+set dn [expr {[dict get $dev(swn) ringy] + 0.7}]
+set dp [expr {[dict get $dev(swp) ringy] + 0.7}]
+link 216.7 [expr {$y_cascode + $dn + 0.8}] [expr {$y_switch - $dp}]
+link 218.5 [expr {$y_cascode + $dn}] [expr {$y_switch - $dp - 0.8}]
 foreach {net xs} {m3gate {106.0 118.0 130.0 142.0} m2bgate {110.0 122.0 134.0 146.0} vcas {114.0 126.0 138.0 150.0}} {
     foreach x $xs {link $x $top_bus($net) $line($net)}
 }
-foreach {net xs} {m3gate {194.5 223.0} m2bgate {205.5 217.5} vcas {220.0}} {
+foreach {net xs} {m3gate {213.5 222.0} m2bgate {215.0 223.5} vcas {220.5}} {
     foreach x $xs {link $x $bus($net) $top_bus($net)}
 }
-link 191.0 $vcas_low $bus(vcas) $top_bus(vcas)
+link 191.0 $vcas_low $top_bus(vcas)
+
+# the nfets' gate buses carried left over the cascode joins to the clamps' drains
+set sl [expr {$swn_x - [dict get $dev(swn) ringx]}]
+rect m2 205.3 [expr {$bus(m3gate) - 0.475}] [expr {$sl + 2.5}] [expr {$bus(m3gate) + 0.475}]
+rect m2 208.8 [expr {$bus(m2bgate) - 0.475}] [expr {$sl + 2.5}] [expr {$bus(m2bgate) + 0.475}]
 link 135.0 $top_bus(vcas) $track(vcas)
 
 # the pfets' ring on vcas, the nfets' ring to vss
@@ -692,7 +711,7 @@ ring_tap swp 1 0.3 2.3 2
 rect m2 [expr {163.5 - $r}] [expr {$y_switch + 0.3}] [expr {163.5 + $r}] [expr {$y_switch + 2.3}]
 set r [dict get $dev(swn) ringx]
 ring_tap swn 1 -0.3 0.3 3
-link [expr {206.8 + $r}] $y_cascode $low(vss)
+link [expr {$swn_x + $r}] $y_cascode $low(vss)
 
 # gate clamps to vss, in the bias row under the nfet switches
 small moff nfet 205.5 $y_bias $clamp_width 0.15 1 $track(switch_low) $bus(m3gate) - $low(vss)
