@@ -43,11 +43,11 @@
 .param rg_spine_m5={m5_sheet/4.14*(1.1 + 4.82*(9/16 + 1/4 + 1/16))}
 
 * feed from Cb
-* m5 12.6 um tall from each column's via4 to the edge of M1's rows, then 6 um tall
-* under the rows to the spine; a third, two thirds and all of the current over
-* 31.56, 31.56 and 23.93 + 16.5 um
+* m5 12.6 um tall from each column's via4 to the step before the left deg column,
+* then 6 um tall to the spine; a third, two thirds and all of the current over
+* 31.56, 31.56 and 21.53 + 18.9 um
 .param feed_height=12.6 feed_narrow=6.0
-.param rg_feed={m5_sheet*((31.56/9 + 4*31.56/9 + 23.93)/feed_height + 16.5/feed_narrow)}
+.param rg_feed={m5_sheet*((31.56/9 + 4*31.56/9 + 21.53)/feed_height + 18.9/feed_narrow)}
 * each column: 51 via4 cuts, 58.6 um of plate fed down its 28.1 um width, the 8.5 um
 * extension below it and 9800 top-plate contacts; three columns in parallel
 .param cb_column={via4/51 + m4_sheet*58.6/(3*28.1) + m4_sheet*8.5/28.1 + mim_contact/9800}
@@ -61,16 +61,24 @@
 .param strip_contacts=6 strip_via1=2
 .param source_strip={(diff_contact + li_sheet*0.1/0.17 + mcon)/strip_contacts + m1_sheet*(m1_finger/4)/0.23 + via1/strip_via1}
 .param rsrc_strips={source_strip/(m1_fingers/2)}
-* 0.96 um m2 bus, cut by the taps into spans of at most 5.9 um along a 29.06 um row
-.param rsrc_bus={m2_sheet/0.96*5.9*5.9/(12*29.06)/m1_rows}
-* eight taps a row, four via2 and four via3 cuts each
-.param rsrc_taps={(via2/4 + via3/4)/8/m1_rows}
-* eight 1 um m4 columns, picking up a quarter of their current at each row going down
-.param rsrc_columns={m4_sheet*(4.82*(1/16 + 1/4 + 9/16) + 3.22)/8}
-* 2.9 um m4 collector from the columns at 2.95, 5.95, 8.95 and 11.95 um either side
-* of the deg pin at its middle
-.param rsrc_collector={m4_sheet/2.9*2*(3*(1 + 4 + 9)/64 + 2.95*16/64)}
-.param rsrc={rsrc_strips + rsrc_bus + rsrc_taps + rsrc_columns + rsrc_collector}
+* each row's 0.96 um m2 bus takes the strips' current along 29.06 um to a tap at either
+* end; a share deg_left of it flows left, as the bus and the two ends divide it
+.param bus_row={m2_sheet*29.06/0.96}
+* left end: 1.37 um of bus past the last strip, ten via2 and ten via3 cuts
+.param end_left={m2_sheet*1.37/0.96 + via2/10 + via3/10}
+* right end: six via2 and six via3 cuts
+.param end_right={via2/6 + via3/6}
+.param deg_left={(bus_row/2 + end_right)/(bus_row + end_left + end_right)}
+.param bus_loss={bus_row*(1/3 - deg_left + deg_left**2)}
+.param end_loss={end_left*deg_left**2 + end_right*(1 - deg_left)**2}
+.param rsrc_bus={(bus_loss + end_loss)/m1_rows}
+* 2.4 um m4 column on the left and 1.4 um on the right, picking up a quarter of their
+* share at each row going down, then 7.5 um below row a to the collector
+.param column_path={4.82*(1 + 4 + 9)/16 + 7.5}
+.param rsrc_columns={m4_sheet*column_path*(deg_left**2/2.4 + (1 - deg_left)**2/1.4)}
+* 6 um m4 collector from the columns, 16.9 um left and 15.25 um right of the deg pin
+.param rsrc_collector={m4_sheet/6*(16.9*deg_left**2 + 15.25*(1 - deg_left)**2)}
+.param rsrc={rsrc_strips + rsrc_bus + rsrc_columns + rsrc_collector}
 
 * the resistor in series with Lg
 .param rseries={rg + rsrc}

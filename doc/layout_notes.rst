@@ -50,18 +50,22 @@ contact, at alternate ends, and a row shares the gate line above it with the
 row above and the line below it with the row below, so five lines serve the
 four rows. Each line is 2 um of m2 under 2 um of m3, stitched by a via2 array
 along its whole length. An m4 spine at the middle of the rows takes via3 into
-every line and via4 from the m5 feed. The feed is 12.6 um tall up to the
-rows and 6 um tall under them, clear of the casc columns. It runs from Cb's
-top plates, which are extended in m4 below the bottom plates, because a via4
-cannot sit on a plate that is all via3.
+every line and via4 from the m5 feed. The feed is 12.6 um tall from Cb up to a
+step at x 99.6 um and 6 um tall from there to the spine, under the rows. It
+runs from Cb's top plates, which are extended in m4 below the bottom plates,
+because a via4 cannot sit on a plate that is all via3. The gate feed resistor
+drops onto the wide part of the feed through via3 and via4.
 
 Sources and drains leave each row on m2 buses over the diffusion, the sources
-on its lower half and the drains on its upper half. Sixteen m4 columns,
-alternately on deg and casc, cross all four rows and tap each bus through via2
-and via3. The deg columns are 1 um wide and end in an m4 collector under the
-rows, which carries the deg pin. The casc columns are 0.4 um wide, because
-their resistance does not matter and their overlap with the gate straps adds
-to M1's gate-drain capacitance, and they rise to the cascodes' casc bus.
+on its lower half and the drains on its upper half. No source or drain metal
+crosses the gate lines. The buses run out past the ends of the rows to m4
+columns beside the gate lines, where each row is tapped through via2 and via3.
+The deg bus is tapped at both ends, by a 2.4 um column on the left (ten via2
+and ten via3 cuts a row) and a 1.4 um column on the right (six and six), and
+both columns end in a 6 um m4 collector below the feed, which carries the deg
+pin. The left deg column is the only source or drain metal that the feed
+crosses. The casc bus is tapped at the left end only, by a 0.4 um column that
+rises to the cascodes' casc bus.
 
 MB1 and MN3 each have four fingers of 2.25 um at L 0.15, the finger of M1, in
 the same orientation. Their gates are on short iref lines at the ring's edge,
@@ -92,18 +96,20 @@ M1 gate lines          (3/16 + 2/64) (R_m3 L/(12 W) + R_via2/144   five lines 28
                                                                    fed at the middle
 M1 spine               m4 spine, its via4 and the m5 over it       3.9 um m4, 4 via4 cuts a     0.065 ohm
                                                                    row, 4.14 um m5
-M1 feed from Cb        R_m5 ((31.56/9 + 4 x 31.56/9 + 23.93)/12.6  12.6 um m5 from the three    0.194 ohm
-                       + 16.5/6) plus each column's plate,         columns, 6 um under the
-                       extension and via4, the three in parallel   rows, 51 via4 cuts a column
-M1 gate, Rg            sum of the four above                                                    2.139 ohm
+M1 feed from Cb        R_m5 ((31.56/9 + 4 x 31.56/9 + 21.53)/12.6  12.6 um m5 from the three    0.200 ohm
+                       + 18.9/6) plus each column's plate,         columns, 6 um from the step,
+                       extension and via4, the three in parallel   51 via4 cuts a column
+M1 gate, Rg            sum of the four above                                                    2.145 ohm
 M1 source strips       (R_diff/6 + R_li 0.1/0.17/6 + R_mcon/6      six licon and mcon a strip,  0.302 ohm
                        + R_m1 (W/4)/0.23 + R_via1/2)/120           two via1 cuts, two fingers
                                                                    a strip
-M1 source route        m2 bus, taps, m4 columns and collector      8 taps a row of 4 via2 and   0.145 ohm
-                                                                   4 via3 cuts, eight 1 um m4
-                                                                   columns, 2.9 um collector
-M1 source, Rsrc        sum of the two above                                                     0.447 ohm
-Rg + Rsrc              fixture's ``rseries``                       budget at most 3 ohm         2.586 ohm
+M1 source buses        each row's bus with the current divided     0.96 um m2 over 29.06 um,    0.203 ohm
+                       between its two ends, the four in parallel  10 + 10 cuts left, 6 + 6
+                                                                   right, 52 % to the left
+M1 source columns      m4 columns and collector                    2.4 um and 1.4 um columns,   0.215 ohm
+                                                                   6 um collector
+M1 source, Rsrc        sum of the three above                                                   0.720 ohm
+Rg + Rsrc              fixture's ``rseries``                       budget at most 3 ohm         2.865 ohm
 M2 gate                (R_sh 5/(3 x 0.15) + R_sh 0.11/0.15 + R_pc  16 fingers of 5 um,          46.1 ohm
                        + R_mcon + R_via1 + m1 stub)/16             737 ohm a finger
 M2B gate               the same over 44 fingers                    44 fingers of 5 um,          16.8 ohm
@@ -113,7 +119,7 @@ M3 gate                the same over 44 fingers                    44 fingers of
 M5 gate                drawn by ``layout/lna_buffer.tcl``          drawn by the buffer script
 =====================  ==========================================  ===========================  ==========
 
-The fixture uses 2.59 ohm for Rg + Rsrc in every bench and both views. It
+The fixture uses 2.87 ohm for Rg + Rsrc in every bench and both views. It
 carries no cascode gate resistance, which sits in series with each cascode
 gate's switch and vcas's MIM.
 
@@ -166,27 +172,34 @@ Figure                       Value
 ===========================  ==========================================
 DRC                          no violation in either deck
 LVS                          90 devices and 9 ports match
-Area                         60,130 um2 (245.4 um by 245.0 um), against
+Area                         61,700 um2 (245.4 um by 251.4 um), against
                              the 65,000 um2 budget
-Wiring capacitance           5.9 pF in all, gate 626 fF (450 fF of it
-                             to rfin, beside Cb, 57 fF to deg and 39 fF
-                             to casc), casc 296 fF, deg 198 fF,
-                             load 117 fF, vcas 2.7 pF, vbuf 559 fF
-core_gain, extracted         20.6 dB tt, 19.4 dB ss, 21.5 dB ss_cold,
-                             21.9 dB ff (at least 15 dB)
+Wiring capacitance           5.8 pF in all, gate 592 fF (450 fF of it
+                             to rfin, beside Cb, 75 fF to vss, 34 fF to
+                             deg and 29 fF to casc), casc 269 fF,
+                             deg 170 fF, load 117 fF, vcas 2.7 pF,
+                             vbuf 559 fF
+core_gain, extracted         20.9 dB tt, 19.8 dB ss, 21.8 dB ss_cold,
+                             22.2 dB ff (at least 15 dB)
 ===========================  ==========================================
 
-The wiring of the input costs noise figure. With the fixture's 2.59 ohm in
-place, ``signoff sim signoff/lichen_rx.toml noise --corner tt,ss`` gives
-2.92 dB at tt and 4.05 dB at ss on the extracted core, against 2.31 dB and
-3.21 dB from the same bench with ``--schematic``. Taking single wiring
-capacitors out of a copy of the tt deck, on the first drawing of these rows,
-showed that the gate's capacitance to deg (59 fF), to casc (47 fF) and to vss
-(76 fF) and rfin's to vss (82 fF, mostly Cb's bottom plate, which the schematic
-puts on rfin) cost 0.16 to 0.23 dB each, and all wiring together 0.68 dB.
-Narrowing the casc columns and the feed under the rows then took about 10 fF
-off the first two and 0.05 dB off the noise figure. Where the rest of the
-coupling sits was not traced.
+The wiring of the input costs noise figure. With the fixture's 2.87 ohm in
+place and lg=5.2n in ``benches/coils.spice``,
+``signoff sim signoff/lichen_rx.toml noise --corner tt,ss`` gives 2.84 dB at
+tt and 3.96 dB at ss on the extracted core, against 2.32 dB and 3.22 dB from
+the same bench with ``--schematic``.
+
+Most of the gate's coupling to deg and casc came from the source and drain
+columns where they crossed the m3 straps. An extraction with the straps taken
+out between the spine and the row ends lost 15 fF of gate to deg and 10 fF of
+gate to casc, while narrowing the deg columns to 0.3 um over the straps changed
+almost nothing. Moving the
+columns to the ends of the rows took gate to deg from 57 fF to 34 fF and gate
+to casc from 39 fF to 29 fF, and the noise figure from 2.93 dB to 2.84 dB at
+tt and from 4.09 dB to 3.96 dB at ss, although the source route now adds
+0.27 ohm. The gate's capacitance to vss is its capacitance to the substrate,
+and the guard ring segments between the rows carry about 9 fF of it. Cb's m4
+extensions and the wide part of the feed change it by less than 2 fF.
 
 Changing the design
 -------------------

@@ -424,8 +424,7 @@ foreach ly $gate_lines {
     via via2 $line_x1 [expr {$ly - 0.45}] $line_x2 [expr {$ly + 0.45}]
 }
 
-# spine in m4 at the middle, via3 into every strap and via4 from the m5 feed between them;
-# the feed narrows under the rows, where it would couple the gate to the drain columns
+# spine in m4 at the middle, via3 into every strap and via4 from the m5 feed between them
 set spine 1.95
 rect m4 [expr {$x_m1 - $spine}] [expr {[lindex $gate_lines 0] - 0.92}] \
     [expr {$x_m1 + $spine}] [expr {[lindex $gate_lines end] + 0.92}]
@@ -435,53 +434,61 @@ foreach ly $gate_lines {
 foreach y $y_rows {
     via via4 [expr {$x_m1 - $spine}] [expr {$y - 1.4}] [expr {$x_m1 + $spine}] [expr {$y + 1.4}]
 }
-rect m5 [expr {$cbx1 + 0.4}] $feed_bottom 102.0 [expr {$feed_bottom + $feed_height}]
-rect m5 102.0 $feed_bottom [expr {$x_m1 + $spine + 0.12}] $feed_top
+
+# feed narrows past the left deg column, which it has to cross
+set feed_step 99.6
+rect m5 [expr {$cbx1 + 0.4}] $feed_bottom $feed_step [expr {$feed_bottom + $feed_height}]
+rect m5 $feed_step $feed_bottom [expr {$x_m1 + $spine + 0.12}] $feed_top
 rect m5 [expr {$x_m1 - $spine - 0.12}] $feed_bottom [expr {$x_m1 + $spine + 0.12}] [expr {[lindex $y_rows end] + 1.52}]
 
-# source and drain columns in m4, alternating outward from the spine, each tapped
-# on every row through via2 and via3 on its bus; the drain columns are narrow to
-# keep their overlap with the gate straps small
-set deg_bars {}
-set casc_bars {}
-for {set j 1} {$j <= 8} {incr j} {
-    foreach side {-1 1} {
-        set bx [expr {$x_m1 + $side * ($spine + 1.0 + ($j - 1) * 1.5)}]
-        if {$j % 2} {lappend deg_bars $bx} else {lappend casc_bars $bx}
-    }
-}
-foreach y $y_rows {
-    foreach net {deg casc} {
-        lassign [dict get $bands $net] b1 b2
-        set h [expr {$net eq "deg" ? 0.45 : 0.16}]
-        foreach bx [set ${net}_bars] {
-            via via2 [expr {$bx - $h}] [expr {$y + $b1 + 0.06}] [expr {$bx + $h}] [expr {$y + $b2 - 0.06}]
-            via via3 [expr {$bx - $h}] [expr {$y + $b1 + 0.06}] [expr {$bx + $h}] [expr {$y + $b2 - 0.06}]
-        }
-    }
-}
-
-# sources down to the deg collector, short and wide
-set collector {-8.2 -5.3}
+# source and drain columns in m4 at the ends of the rows, clear of the gate straps;
+# deg at both ends, casc at the left end only, each tapped on every row's bus
 set y_low [lindex $y_rows 0]
 set y_high [lindex $y_rows end]
-foreach bx $deg_bars {
-    rect m4 [expr {$bx - 0.5}] [lindex $collector 0] [expr {$bx + 0.5}] [expr {$y_high - 0.09}]
+set end_left [expr {[diff_x m1a 0] - 0.13}]
+set end_right [expr {[diff_x m1a $m1_fingers] + 0.13}]
+set deg_bars [list [expr {$x_m1 - 16.9}] [expr {$x_m1 + 15.25}]]
+set deg_halves {1.2 0.7}
+set deg_taps {1.1 0.6}
+set casc_bars [list [expr {$x_m1 - 15.2}]]
+foreach y $y_rows {
+    lassign [dict get $bands deg] b1 b2
+    foreach bx $deg_bars h $deg_taps {
+        set tx [expr {$bx - 0.1}]
+        via via2 [expr {$tx - $h}] [expr {$y + $b1 + 0.06}] [expr {$tx + $h}] [expr {$y + $b2 - 0.06}]
+        via via3 [expr {$tx - $h}] [expr {$y + $b1 + 0.06}] [expr {$tx + $h}] [expr {$y + $b2 - 0.06}]
+    }
+    rect m2 [expr {[lindex $deg_bars 0] - 1.2}] [expr {$y + $b1}] $end_left [expr {$y + $b2}]
+    rect m2 $end_right [expr {$y + $b1}] [expr {[lindex $deg_bars 1] + 0.5}] [expr {$y + $b2}]
+    lassign [dict get $bands casc] b1 b2
+    set bx [lindex $casc_bars 0]
+    via via2 [expr {$bx - 0.16}] [expr {$y + $b1 + 0.06}] [expr {$bx + 0.16}] [expr {$y + $b2 - 0.06}]
+    via via3 [expr {$bx - 0.16}] [expr {$y + $b1 + 0.06}] [expr {$bx + 0.16}] [expr {$y + $b2 - 0.06}]
+    rect m2 [expr {$bx - 0.16}] [expr {$y + $b1}] [expr {[diff_x m1a 1] + 0.13}] [expr {$y + $b2}]
 }
-rect m4 [expr {[tcl::mathfunc::min {*}$deg_bars] - 0.5}] [lindex $collector 0] \
-    [expr {[tcl::mathfunc::max {*}$deg_bars] + 0.5}] [lindex $collector 1]
 
-# gate feed from iref, beside the DC block, into the bottom strap
+# deg columns down to a collector below the feed, which carries the deg pin
+set collector {-15.0 -9.0}
+foreach bx $deg_bars h $deg_halves {
+    rect m4 [expr {$bx - $h}] [lindex $collector 0] [expr {$bx + $h}] [expr {$y_high - 0.09}]
+}
+rect m4 [expr {[lindex $deg_bars 0] - [lindex $deg_halves 0]}] [lindex $collector 0] \
+    [expr {[lindex $deg_bars 1] + [lindex $deg_halves 1]}] [lindex $collector 1]
+
+# gate feed from iref, beside the DC block, down onto the m5 feed
 resistor rfeed 0.69 $rfeed_length 96.5 32.0
 res_tap rfeed -1 3
 res_tap rfeed 1 2
 lassign [res_end rfeed 1] fx fy
 rect m2 $fx [expr {$fy - 0.3}] 101.4 [expr {$fy + 0.3}]
 link 101.2 $fy $track(iref)
+
+# drop the bottom end onto the feed, so that no gate m3 crosses the left deg column
 lassign [res_end rfeed -1] fx fy
-set ly [lindex $gate_lines 0]
-rect m3 [expr {$fx - 0.3}] [expr {$ly - 1.0}] [expr {$fx + 0.3}] $fy
-rect m3 [expr {$fx - 0.3}] [expr {$ly - 1.0}] $line_x1 [expr {$ly + 1.0}]
+set drop [expr {$feed_bottom + $feed_height - 1.0}]
+rect m3 [expr {$fx - 0.3}] [expr {$drop - 0.3}] [expr {$fx + 0.3}] $fy
+via_at via3 $fx $drop
+via_at via4 $fx $drop
 
 # bias mirror device in row c and its copy in row d, each between dummies beside M1
 set iref_line [lindex $gate_lines end]
