@@ -20,8 +20,8 @@
 .param finger_neck={poly_sheet*0.11/m1_length}
 * one licon, mcon and via1 cut a finger; licon and mcon are stacked, so no li in between
 .param finger_stack={poly_contact + mcon + via1}
-* 0.2 um of the 0.29 um m1 pad from the mcon to the via1
-.param finger_m1={m1_sheet*0.2/0.29}
+* 0.55 um of the 0.29 um m1 pad from the mcon to the via1
+.param finger_m1={m1_sheet*0.55/0.29}
 .param rg_fingers={(finger_poly + finger_neck + finger_stack + finger_m1)/m1_fingers}
 
 * gate lines

@@ -48,7 +48,7 @@ M1's rows sit 4.82 um apart, and each row has its own guard ring, 1 um from
 the next one and joined to it in m1 at both sides. Every finger has one gate
 contact, at alternate ends, and a row shares the gate line above it with the
 row above and the line below it with the row below, so five lines serve the
-four rows. Each line is 2 um of m2 under 2 um of m3, stitched by a via2 array
+four rows. Each line is 1.4 um of m2 under 2 um of m3, stitched by a via2 array
 along its whole length. An m4 spine at the middle of the rows takes via3 into
 every line and via4 from the m5 feed. The feed is 12.6 um tall from Cb up to a
 step at x 99.6 um and 6 um tall from there to the spine, under the rows. It
@@ -92,7 +92,7 @@ M1 gate fingers        (R_sh W/(3 L) + R_sh 0.11/L + R_pc          240 fingers o
                        + R_mcon + R_via1 + m1 pad)/240             L 0.15, one licon, mcon and
                                                                    via1 cut each
 M1 gate lines          (3/16 + 2/64) (R_m3 L/(12 W) + R_via2/144   five lines 28.82 um long,    0.038 ohm
-                       + R_via3/36)                                2 um of m3 over 2 um of m2,
+                       + R_via3/36)                                2 um of m3 over 1.4 um of m2,
                                                                    fed at the middle
 M1 spine               m4 spine, its via4 and the m5 over it       3.9 um m4, 4 via4 cuts a     0.065 ohm
                                                                    row, 4.14 um m5
@@ -174,32 +174,35 @@ DRC                          no violation in either deck
 LVS                          90 devices and 9 ports match
 Area                         61,700 um2 (245.4 um by 251.4 um), against
                              the 65,000 um2 budget
-Wiring capacitance           5.8 pF in all, gate 592 fF (450 fF of it
-                             to rfin, beside Cb, 75 fF to vss, 34 fF to
-                             deg and 29 fF to casc), casc 269 fF,
-                             deg 170 fF, load 117 fF, vcas 2.7 pF,
+Wiring capacitance           5.8 pF in all, gate 590 fF (450 fF of it
+                             to rfin, beside Cb, 79 fF to vss, 31 fF to
+                             deg and 26 fF to casc), casc 266 fF,
+                             deg 168 fF, load 117 fF, vcas 2.7 pF,
                              vbuf 559 fF
-core_gain, extracted         20.9 dB tt, 19.8 dB ss, 21.8 dB ss_cold,
-                             22.2 dB ff (at least 15 dB)
+core_gain, extracted         19.6 dB tt, 18.5 dB ss, 20.7 dB ss_cold,
+                             21.0 dB ff (at least 15 dB), with lg=6.0n
 ===========================  ==========================================
 
 The wiring of the input costs noise figure. With the fixture's 2.87 ohm in
 place and lg=5.2n in ``benches/coils.spice``,
-``signoff sim signoff/lichen_rx.toml noise --corner tt,ss`` gives 2.84 dB at
-tt and 3.96 dB at ss on the extracted core, against 2.32 dB and 3.22 dB from
+``signoff sim signoff/lichen_rx.toml noise --corner tt,ss`` gives 2.82 dB at
+tt and 3.94 dB at ss on the extracted core, against 2.32 dB and 3.22 dB from
 the same bench with ``--schematic``.
 
 Most of the gate's coupling to deg and casc came from the source and drain
 columns where they crossed the m3 straps. An extraction with the straps taken
 out between the spine and the row ends lost 15 fF of gate to deg and 10 fF of
 gate to casc, while narrowing the deg columns to 0.3 um over the straps changed
-almost nothing. Moving the
-columns to the ends of the rows took gate to deg from 57 fF to 34 fF and gate
-to casc from 39 fF to 29 fF, and the noise figure from 2.93 dB to 2.84 dB at
-tt and from 4.09 dB to 3.96 dB at ss, although the source route now adds
-0.27 ohm. The gate's capacitance to vss is its capacitance to the substrate,
-and the guard ring segments between the rows carry about 9 fF of it. Cb's m4
-extensions and the wide part of the feed change it by less than 2 fF.
+almost nothing. Moving the columns to the ends of the rows took gate to deg
+from 57 fF to 34 fF and gate to casc from 39 fF to 29 fF, and the noise figure
+from 2.93 dB to 2.84 dB at tt and from 4.09 dB to 3.96 dB at ss, although the
+source route now adds 0.27 ohm. Moving the gate contacts 0.35 um further from
+the rows and narrowing the m2 of the gate lines to 1.4 um took another 3 fF off
+each, but added 4 fF to vss, because the contacts' m1 now lies over the guard
+rings, and 0.02 dB off the noise figure. The gate's capacitance to vss is its
+capacitance to the substrate, and the guard ring segments between the rows
+carry about 9 fF of it. Cb's m4 extensions and the wide part of the feed change
+it by less than 2 fF.
 
 Changing the design
 -------------------

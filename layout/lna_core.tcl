@@ -408,7 +408,7 @@ foreach y $y_rows {
     set row m1[lindex {a b c d e f} $i]
     mos $row nfet $x_m1 $y $m1_width 0.15 $m1_fingers $dummy_room
     straps $row $nets $bands
-    gates $row [lrepeat $m1_fingers gate] {gate 1.6}
+    gates $row [lrepeat $m1_fingers gate] {gate 1.95}
     dummy $row -1
     dummy $row 1
     incr i
@@ -419,7 +419,7 @@ set m1_ring [dict get $dev(m1a) ringx]
 set line_x1 [expr {[finger_x m1a 0] - 0.25}]
 set line_x2 [expr {[finger_x m1a [expr {$m1_fingers - 1}]] + 0.25}]
 foreach ly $gate_lines {
-    rect m2 $line_x1 [expr {$ly - 1.0}] $line_x2 [expr {$ly + 1.0}]
+    rect m2 $line_x1 [expr {$ly - 0.7}] $line_x2 [expr {$ly + 0.7}]
     rect m3 $line_x1 [expr {$ly - 1.0}] $line_x2 [expr {$ly + 1.0}]
     via via2 $line_x1 [expr {$ly - 0.45}] $line_x2 [expr {$ly + 0.45}]
 }
