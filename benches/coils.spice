@@ -8,4 +8,4 @@ R1 mid b {2*3.14159265*f0*l/q}
 .ends coil
 
 * coil values of the application
-.param lg=4.5n ls=0.6n
+.param lg=4.8n ls=0.55n
