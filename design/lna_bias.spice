@@ -99,7 +99,8 @@ XCV25 vcas vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * low, iref rises and this device pulls vcas up, and it is off otherwise.
 * 10 um, because iref stops at vdd during a ramp and a 1 um device started
 * the loop only after 4 us at fs, 1.62 V, -40 C. Long L for low leakage.
-* Two fingers of 5 um, so it fits the bias row beside MB2 and MN4.
+* Two fingers of 5 um, because one finger of 10 um is taller than the
+* layout's bias row.
 XMSU vdd iref vcas vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2
 + ad={1*5*0.29} as={2*5*0.29} pd={2*(5+0.29)} ps={4*(5+0.29)}
 * Clamp iref about a threshold above vdd. Without it the operating point at ff,

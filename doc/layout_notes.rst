@@ -24,11 +24,12 @@ Row           Contents
 input rows    M1 in four rows of 60 fingers, each row between dummies; MB1
               in the third row and MN3 in the fourth, each between dummies
               beside M1
-bias row      the mirror degeneration strips, MB2, MN4, MC2, MSU, MCL, RC,
-              the two gate clamps and the nfets of the range logic
+bias row      the mirror degeneration strips, MB2, MN4, MC2, MCL, RC, the
+              two gate clamps, MSU and the nfets of the range logic
 cascode row   M2, M2B and M3 interleaved by drain pair on one diffusion whose
-              sources are casc, the load strips, the nfet gate switches
-switch row    the pfet gate switches of M3 and M2B on one n-well on vcas
+              sources are casc, then the nfet gate switches
+switch row    the pfet gate switches of M3 and M2B on one n-well on vcas,
+              then the load strips
 channel       one m2 track a net, from the left edge to the pins on the right
 mirror row    MS, MR, XPR, then the pfet mirror with its units interleaved
 follower row  the vbuf follower XMF on an n-well on vbuf, the pfets of the
@@ -67,6 +68,33 @@ MB1 and MN3 each have four fingers of 2.25 um at L 0.15, the finger of M1, in
 the same orientation. Their gates are on short iref lines at the ring's edge,
 joined in m3 on their left.
 
+Cascodes and gate switches
+--------------------------
+
+M2, M2B and M3 are 32, 88 and 88 fingers of 2.5 um at L 0.15 on one diffusion
+of 208 fingers, with a dummy at each end. Their fingers pair on a shared drain,
+and the pairs of the three devices are interleaved in proportion, so each one
+spreads over the whole row. The sources are on casc, which M1's casc columns
+reach from below. Each gate net has a line above and below the row, and the two
+are joined in m3 at the right end, where the three joins stand between the
+columns of the gate clamps.
+
+The drains of M2 and M2B are on a load bus at the middle of the row. It drops
+in m3 at five places to an m2 bar that runs between the cascode row and the
+switch row, out to the four load strips right of the pfet switches. The tops
+of the strips join the vdd track of the channel in m2. M3's drains are on the
+vdd bus under the m4 rail.
+
+The nfet switches stand right of the cascodes. The range logic's columns come
+down from the follower row over their left end, so their gate lines are not
+taken to the channel. They are joined in m3 to the gate lines of the pfet
+switches above, which are. The switches keep fingers of 5 um
+(``switch_width``), apart from the cascodes' ``cascode_width``.
+
+MSU is two fingers of 5 um at L 0.5, in the bias row right of the clamps,
+because a single 10 um finger is taller than the row. Its schematic line is
+written the same way.
+
 RF resistances
 --------------
 
@@ -104,12 +132,12 @@ M1 source route        m2 bus, taps, m4 columns and collector      8 taps a row 
                                                                    columns, 2.9 um collector
 M1 source, Rsrc        sum of the two above                                                     0.447 ohm
 Rg + Rsrc              fixture's ``rseries``                       budget at most 3 ohm         2.586 ohm
-M2 gate                (R_sh 5/(3 x 0.15) + R_sh 0.11/0.15 + R_pc  16 fingers of 5 um,          46.1 ohm
-                       + R_mcon + R_via1 + m1 stub)/16             737 ohm a finger
-M2B gate               the same over 44 fingers                    44 fingers of 5 um,          16.8 ohm
-                                                                   738 ohm a finger
-M3 gate                the same over 44 fingers                    44 fingers of 5 um,          16.8 ohm
-                                                                   738 ohm a finger
+M2 gate                (R_sh 2.5/(3 x 0.15) + R_sh 0.11/0.15       32 fingers of 2.5 um,        14.7 ohm
+                       + R_pc + R_mcon + R_via1 + m1 stub)/32      469 ohm a finger
+M2B gate               the same over 88 fingers                    88 fingers of 2.5 um,        5.3 ohm
+                                                                   470 ohm a finger
+M3 gate                the same over 88 fingers                    88 fingers of 2.5 um,        5.3 ohm
+                                                                   470 ohm a finger
 M5 gate                drawn by ``layout/lna_buffer.tcl``          drawn by the buffer script
 =====================  ==========================================  ===========================  ==========
 
@@ -151,7 +179,7 @@ core_gain row at the four locked corners and the planted fault.
 
 The fault ``tests/faults/layout_m3_fingers.patch`` leaves three of M3's fingers
 out. LVS merges parallel fingers and accepts 1 %, so the fault has to change M3
-by more than that, and three of 44 fingers is 7 %. The fault
+by more than that, and three of 88 fingers is 3.4 %. The fault
 ``tests/faults/mb1_half_width.patch`` of ``signoff/lichen_rx.toml`` draws and
 netlists MB1 with two of its four fingers, and it passes DRC and LVS, so the
 supply current row is what catches it.
@@ -166,14 +194,14 @@ Figure                       Value
 ===========================  ==========================================
 DRC                          no violation in either deck
 LVS                          90 devices and 9 ports match
-Area                         60,130 um2 (245.4 um by 245.0 um), against
+Area                         62,213 um2 (253.9 um by 245.0 um), against
                              the 65,000 um2 budget
-Wiring capacitance           5.9 pF in all, gate 626 fF (450 fF of it
+Wiring capacitance           6.0 pF in all, gate 624 fF (450 fF of it
                              to rfin, beside Cb, 57 fF to deg and 39 fF
-                             to casc), casc 296 fF, deg 198 fF,
-                             load 117 fF, vcas 2.7 pF, vbuf 559 fF
-core_gain, extracted         20.6 dB tt, 19.4 dB ss, 21.5 dB ss_cold,
-                             21.9 dB ff (at least 15 dB)
+                             to casc), casc 310 fF, deg 198 fF,
+                             load 169 fF, vcas 2.8 pF, vbuf 561 fF
+core_gain, extracted         18.6 dB tt, 17.1 dB ss, 19.4 dB ss_cold,
+                             19.9 dB ff (at least 15 dB)
 ===========================  ==========================================
 
 The wiring of the input costs noise figure. With the fixture's 2.59 ohm in
@@ -258,7 +286,22 @@ Columns through the channel
    one coming up from the bias row to a higher track overlap in y. Two of them
    at one x shorted switch_low to vdd and lowgain_buffered to iref. Give every
    column its own x, at least 0.7 um from any other column whose y span it
-   shares.
+   shares. When the nfet gate switches moved right of the cascodes, their gate
+   columns met the pfet range logic's columns in the same way and shorted
+   switch_low to lowgain and switch_high to vdd. Their gates are now taken from
+   the pfet switches' lines instead.
+
+Load strip heads
+   The 5.73 um load strips carry m1 on their contact heads about 1 um past the
+   terminal's centre. With the bottom terminals on the load bar, the heads
+   touched the via1 pads of the nfet switches' upper gate line (met1.1). The
+   strips now stand 0.45 um above the bar.
+
+Bus stubs that stop short
+   An m2 stub carried left from the nfet switches' m2bgate bus to MOFF2's drain
+   ended before the bus's first strap, which is the second strap of the
+   diffusion, so the drain was open in LVS. Carry a stub past the first strap of
+   its own net.
 
 Turned resistor heads
    A resistor turned along x keeps its 2.16 um contact head beyond the
