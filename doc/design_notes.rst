@@ -111,11 +111,11 @@ The figures in this section and the next were taken when each change was
 made, with RL at 120 ohm. The figures of the design as it stands are in
 ``runs/signoff_schematic.md`` and ``runs/signoff_extracted.md``.
 
-The main cascode is split into a fixed part M2 (16 fingers of 5 um, in
-lna_stage) and a switched part M2B (44 fingers, in lna_steer, drain on load).
-The dump cascode M3 is 44 fingers too, with its drain on vdd. In the
+The main cascode is split into a fixed part M2 (80 um in 32 fingers of 2.5 um, in
+lna_stage) and a switched part M2B (220 um, in lna_steer, drain on load).
+The dump cascode M3 is 220 um too, with its drain on vdd. In the
 high-gain range M2B's gate is on vcas and M3's on vss; in the low-gain range
-the two swap. casc therefore always sees 60 fingers of cascode: it sits
+the two swap. casc therefore always sees 300 um of cascode: it sits
 within 15 to 30 mV of its high-range level in the low range (a 90 mV rise
 before), so M1's current, its Miller capacitance and the input match change
 little, and the load keeps 16/60 of M1's signal current. lna_steer gains the
@@ -587,3 +587,38 @@ Headroom bench lost M1
    When M1 became four instances, the headroom bench still probed xm1, and
    the row stack_headroom was reported as not measured at every corner. It
    now probes XM1A, one of the four identical rows.
+
+Gate wiring of the four-row M1
+   The four-row M1 brought the gate's wiring capacitance from about 24 fF to
+   deg and casc in the 60-finger layout to 96 fF, and 76 fF to vss, where
+   each 50 to 80 fF costs 0.16 to 0.19 dB of noise figure at tt (deleted one
+   at a time from the extracted tt deck). The extracted noise figure was
+   2.93 dB at tt and 4.09 dB at ss (lg 5.2 nH), against 2.30 and 3.23 dB on
+   the schematic and the plan's 2.6 and 3.6 dB. Three attempts were run:
+
+   ====================================================  =============  =======  =======
+   Attempt                                               Rg + Rsrc      NF tt    NF ss
+   ====================================================  =============  =======  =======
+   Lg 4.6 nH instead of 5.2 nH, first route               2.59 ohm       2.82 dB  3.97 dB
+   Source and drain columns moved to the row ends         2.87 ohm       2.84 dB  3.96 dB
+   Gate contacts 0.35 um out, gate lines' m2 at 1.4 um    2.87 ohm       2.82 dB  3.94 dB
+   ====================================================  =============  =======  =======
+
+   The last two are at lg 5.2 nH (``signoff sim signoff/lichen_rx.toml noise
+   --corner tt,ss``). ``doc/layout_notes.rst`` gives where the coupling sits.
+   With the coils retuned for S11 (Lg 4.8 nH, Ls 0.55 nH) the leaves read
+   2.86 dB at tt and 4.06 dB at ss
+   (``make record VIEW=pex``). The locked rows nf and nf_typical hold, and the plan's budget
+   stays on ``signoff/pending`` with its best figure. One guard ring around
+   all four rows instead of one a row would take about 9 fF more off the
+   gate and was not tried.
+
+Cascode gate poly
+   The cascodes were drawn in fingers of 5 um with one gate contact a finger,
+   which is about 690 ohm a finger, 43 ohm for M2 and 16 ohm for M2B and M3.
+   With those in series with the gates (``make cascode-gates``) Rollett K
+   moved by 0.7 to 1.9 dB at ss_cold and ff, and each switch with its
+   cascode's poly read 26 to 31 ohm to vcas's capacitor. The cascodes are now
+   fingers of 2.5 um (14.7 and 5.3 ohm with the contact stack), which brings
+   the moves to 0.31 dB or less (``runs/cascode_gates.md``). The 0.31 dB at ff
+   in the low range stays on ``signoff/pending``.

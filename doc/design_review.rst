@@ -6,7 +6,8 @@ the specification and the plan. Each finding below names its failing case,
 its severity, the fix that the design carries, and the test or run that shows
 it. Figures come from the schematic netlists unless a row says extracted. A
 later review of the plan added case C1, and the review of the first circuit
-added D1 to D8.
+added D1 to D8. The review of the drawn core added E1 to E7, of which E5 and
+the standby half of E2 belong to the standby mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -186,5 +187,67 @@ added D1 to D8.
        Note that the kit names the fast-nfet, slow-pfet corner sf.
      - Own row gate_switch (at most 20 ohm, 15.3 ohm at ss_cold) and the
        steering block bench at sf and fs, 85 C (13.2 and 8.2 ohm). At sf,
-       -40 C the switch reads 41.7 ohm and the step still holds
+       -40 C the switch reads 44.2 ohm and the step still holds
        (``signoff/pending``).
+   * - E1
+     - The signed-off noise figure left out M1's gate resistance. The kit's
+       MOS models have no gate resistance and extraction is capacitance only,
+       so 60 fingers of 9 um with one contact each (18.6 ohm, 22 ohm with the
+       gate lines) were seen by no bench. With 18.5 ohm in series with Lg the
+       extracted noise figure was 3.80 dB at tt and 4.86 dB at ss.
+     - high
+     - M1 is 240 fingers of 2.25 um in four rows, its gate lines strapped in
+       m3 and fed at their middle. Every bench carries Rg + Rsrc in series
+       with Lg as the equation of the drawn geometry
+       (``benches/input_resistance.spice``), and the model has it as a term.
+     - Rows nf, nf_typical and model_nf with 2.87 ohm in place (2.86 dB at
+       tt and 4.06 dB at ss on the extracted leaves, model within 0.09 dB,
+       ``runs/signoff_extracted.md``).
+       ``doc/layout_notes.rst`` gives each RF resistance with its geometry.
+   * - E2
+     - The startup bench fed iref from an ideal source, which drove iref to
+       2.3 V during the supply ramp, above vdd.
+     - high
+     - Every bench takes iref from a pfet mirror on vdd
+       (``benches/reference.spice``). With it a 1 um start-up device started
+       the loop only after 4 us at fs, 1.62 V, -40 C, so MSU is now 10 um.
+     - Row startup at every corner and the crossings (7.58 to 8.33 mA in ``runs/signoff_extracted.md``, 7.47 to 8.33 mA in ``runs/crossings.md``), with
+       iref at least 16 uV below vdd throughout. The standby half of the
+       finding is not built yet.
+   * - E3
+     - The series-resistance budget left out the gate route, the contact
+       stack and the source contacts.
+     - medium
+     - The estimate counts every contact and via, the gate lines, spine and
+       feed from Cb, and the source strips, bus and columns to deg.
+     - ``benches/input_resistance.spice`` and the RF resistances table of
+       ``doc/layout_notes.rst``: Rg + Rsrc = 2.87 ohm.
+   * - E4
+     - Narrow M1 fingers move M1's current unless MB1 and MN3 take the same
+       finger, because the kit's width bins give a narrow finger up to 45 %
+       less current.
+     - medium
+     - MB1 and MN3 are four fingers of 2.25 um each, drawn in M1's rows
+       between dummies. The degeneration trim held (6.00 mA in M1 at tt,
+       extracted).
+     - Rows supply_current and supply_current_mismatch, ``runs/mismatch_60.md``
+       on the extracted view, and the MB1 fault, which drops two of MB1's four
+       fingers and fails supply_current (14.19 mA at tt, extracted).
+   * - E6
+     - The S11 budget of -12 dB was missed in the low range at ff, 1.62 V,
+       85 C (-11.49 dB), and the redraw adds wiring to the gate.
+     - low
+     - Lg and Ls were retuned on the extracted core with the series resistance
+       in place, to 4.8 nH and 0.55 nH.
+     - Row s11 at every corner (-12.65 dB at the worst, ss in the low range,
+       on the extracted leaves) and ``signoff sim benches/crossings.toml sp``
+       at the crossings (-12.6 dB at ff, 1.62 V, 85 C, low range).
+   * - E7
+     - Cb's bottom plate hung its substrate capacitance on the gate, and the
+       schematic named res_high_po where the extraction writes
+       res_high_po_0p69 and res_high_po_5p73.
+     - low
+     - Cb's bottom plate faces rfin, and the schematic names the drawn
+       resistor models, so both views simulate the same devices.
+     - LVS of ``signoff run signoff/lna_core.toml`` and
+       ``signoff/lna_buffer.toml``.

@@ -200,10 +200,15 @@ Figure                       Value
 ===========================  ==========================================
 DRC                          no violation in either deck
 LVS                          90 devices and 9 ports match
-Area                         AREA_FINAL, against
+Area                         63,838 um2 (253.9 um by 251.4 um), against
                              the 65,000 um2 budget
-Wiring capacitance           WIRING_FINAL
-core_gain, extracted         CORE_GAIN_FINAL (at least 15 dB)
+Wiring capacitance           6.0 pF in all, gate 588 fF (450 fF of it
+                             to rfin, beside Cb, 79 fF to vss, 31 fF to
+                             deg and 26 fF to casc), casc 280 fF,
+                             deg 168 fF, load 168 fF, vcas 2.8 pF,
+                             vbuf 561 fF
+core_gain, extracted         20.4 dB tt, 19.0 dB ss, 21.0 dB ss_cold,
+                             21.6 dB ff (at least 15 dB), Lg 4.8 nH
 ===========================  ==========================================
 
 The wiring of the input costs noise figure. With the fixture's 2.87 ohm in

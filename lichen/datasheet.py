@@ -267,6 +267,10 @@ def read_model_records(root):
         except model.FitError as error:
             raise DatasheetError(f"{path}: {error}") from None
         figures = {"chi": chi, "nf_gate_db": with_gate, "nf_no_gate_db": without_gate}
+        for key in ("lg_h", "ls_h", "rseries_ohm"):
+            if key not in fit:
+                raise DatasheetError(f"{path}: no {key}")
+            figures[key] = finite(fit[key], path, key)
         for key in ("nf_model_db", "nf_spice_db", "nf_error_db"):
             if key not in fit:
                 raise DatasheetError(f"{path}: no {key}")
@@ -442,7 +446,7 @@ def plot_range(path, table):
     top.set_ylabel("Output DC (mV)")
     bottom.set_ylabel("Gain (dB)")
     bottom.set_xlabel("Time (ns)")
-    top.set_title("Range change, extracted core, tt")
+    top.set_title("Range change, extracted leaves, tt")
     for axes in (top, bottom):
         axes.grid(True, alpha=0.3)
     save(plt, figure, path)
@@ -506,11 +510,15 @@ def render(data, doc):
     add("")
     add("Lichen-RX is a 2.45 GHz low-noise amplifier IP for SKY130. It is an inductively degenerated cascode "
         "stage with a poly load, followed by a source follower that drives a 100 fF mixer gate. "
-        "The gate coil Lg (5.2 nH) and the degeneration coil Ls (0.5 nH) are off-core, each with a Q of 10. "
+        f"The gate coil Lg ({model['tt']['lg_h'] * 1e9:.2g} nH) and the degeneration coil Ls "
+        f"({model['tt']['ls_h'] * 1e9:.2g} nH) are off-core, each with a Q of 10. "
+        f"M1's gate and source resistance, {model['tt']['rseries_ohm']:.2f} ohm from the drawn geometry, "
+        "is carried in every bench as a resistor in series with Lg, because the kit's MOS models have no "
+        "gate resistance and the extraction is capacitance only. "
         "The lowgain pin selects a high-gain or a low-gain range, and the input match holds in both.")
     add("")
-    add("Every figure below is marked as coming from the schematic, from the extracted core (lna_core as "
-        "its extracted layout with wiring capacitance, lna_buffer as its schematic) or from the noise model, "
+    add("Every figure below is marked as coming from the schematic, from the extracted leaves (lna_core and "
+        "lna_buffer as their extracted layouts with wiring capacitance) or from the noise model, "
         "and it names the record and the command that made it.")
     add("")
 
@@ -569,15 +577,15 @@ def render(data, doc):
 
     add("## Match and gain")
     add("")
-    add("You can use either range over the whole 2.40 to 2.48 GHz band. The curves are from the extracted core at tt.")
+    add("You can use either range over the whole 2.40 to 2.48 GHz band. The curves are from the extracted leaves at tt.")
     add("")
     add("![S11 against frequency](datasheet_s11.png)")
     add("")
-    add(f"S11 in both ranges, extracted core, tt, from `{tt_path}` ({tt_header['made by']}).")
+    add(f"S11 in both ranges, extracted leaves, tt, from `{tt_path}` ({tt_header['made by']}).")
     add("")
     add("![Gain against frequency](datasheet_gain.png)")
     add("")
-    add(f"Voltage gain from the port to out in both ranges, extracted core, tt, from `{tt_path}` "
+    add(f"Voltage gain from the port to out in both ranges, extracted leaves, tt, from `{tt_path}` "
         f"({tt_header['made by']}).")
     add("")
 
@@ -585,11 +593,11 @@ def render(data, doc):
     add("")
     add("The noise figure is that of the high range with a noiseless 50 ohm source, F = 1 + S_in / (4 k 290 K 50 ohm), "
         f"where S_in is the input-referred noise of the amplifier. Over the corners the noise figure at 2.45 GHz "
-        f"is worst at {nf_worst.where} ({nf_worst.value:.2f} dB on the extracted core).")
+        f"is worst at {nf_worst.where} ({nf_worst.value:.2f} dB on the extracted leaves).")
     add("")
     add("![Noise figure against frequency](datasheet_nf.png)")
     add("")
-    add(f"Noise figure in the high range, extracted core, at tt from `{tt_path}` ({tt_header['made by']}) "
+    add(f"Noise figure in the high range, extracted leaves, at tt from `{tt_path}` ({tt_header['made by']}) "
         f"and at ss from `{ss_path}` ({ss_header['made by']}).")
     add("")
     add("![Noise figure over the corners](datasheet_nf_corners.png)")
@@ -619,7 +627,7 @@ def render(data, doc):
     add("")
     add("![Output DC and gain through a range change](datasheet_range_change.png)")
     add("")
-    add(f"Output DC level and gain for each tone cycle, extracted core, tt, from `{range_path}` "
+    add(f"Output DC level and gain for each tone cycle, extracted leaves, tt, from `{range_path}` "
         f"({range_header['made by']}).")
     add("")
     add("| Time | Output DC (mV) | Gain (dB) |")
@@ -639,13 +647,13 @@ def render(data, doc):
     # plots, once the text has been built from every record
     plot_sweep(doc / "datasheet_s11.png", curves,
                [("tt", "s11_high_db", "high range"), ("tt", "s11_low_db", "low range")],
-               "S11 (dB)", "S11, extracted core, tt", spec_limit(data["rows"], "s11")["max"])
+               "S11 (dB)", "S11, extracted leaves, tt", spec_limit(data["rows"], "s11")["max"])
     plot_sweep(doc / "datasheet_gain.png", curves,
                [("tt", "gain_high_db", "high range"), ("tt", "gain_low_db", "low range")],
-               "Gain, port to out (dB)", "Gain, extracted core, tt")
+               "Gain, port to out (dB)", "Gain, extracted leaves, tt")
     plot_sweep(doc / "datasheet_nf.png", curves,
                [("tt", "nf_high_db", "tt"), ("ss", "nf_high_db", "ss")],
-               "Noise figure (dB)", "Noise figure, high range, extracted core")
+               "Noise figure (dB)", "Noise figure, high range, extracted leaves")
     plot_range(doc / "datasheet_range_change.png", range_table)
     plot_model_corners(doc / "datasheet_nf_corners.png", model)
 

@@ -41,12 +41,12 @@ def test_finger_and_gate_resistance_known_values():
 def test_apply_puts_the_poly_behind_each_gate(tmp_path):
     shutil.copytree(ROOT / "design", tmp_path / "design")
     added = cascode_gates.apply(tmp_path)
-    assert added["XM2"][0] == 16 and added["XM2"][1] == pytest.approx(43.0, abs=0.05)
+    assert added["XM2"][0] == 32 and added["XM2"][1] == pytest.approx(13.1, abs=0.05)
     stage = (tmp_path / "design/lna_stage.spice").read_text()
     steer = (tmp_path / "design/lna_steer.spice").read_text()
-    assert "RPOLYM2 vcas xm2_poly 43.0\nXM2 load xm2_poly casc vss" in stage
-    assert "RPOLYM2B m2bgate xm2b_poly 15.6\nXM2B load xm2b_poly casc vss" in steer
-    assert "RPOLYM3 m3gate xm3_poly 15.6\nXM3 vdd xm3_poly casc vss" in steer
+    assert "RPOLYM2 vcas xm2_poly 13.1\nXM2 load xm2_poly casc vss" in stage
+    assert "RPOLYM2B m2bgate xm2b_poly 4.8\nXM2B load xm2b_poly casc vss" in steer
+    assert "RPOLYM3 m3gate xm3_poly 4.8\nXM3 vdd xm3_poly casc vss" in steer
 
 
 def test_apply_twice_fails(tmp_path):

@@ -233,6 +233,13 @@ def test_garbled_model_record_fails(project, model_calls):
         datasheet.gather(project)
 
 
+def test_model_record_without_its_coil_fails(project, model_calls):
+    path = project / "runs/model_tt.txt"
+    path.write_text(path.read_text().replace("lg_h = 4.7e-09\n", ""))
+    with pytest.raises(DatasheetError, match="no lg_h"):
+        datasheet.gather(project)
+
+
 def test_without_the_model_module_fails(project, monkeypatch):
     monkeypatch.setitem(sys.modules, "lichen.model", None)
     with pytest.raises(DatasheetError, match="lichen.model"):
@@ -269,6 +276,7 @@ def test_datasheet_from_the_records(project, model_calls):
     for row in rows:
         assert f"| {row['name']} |" in text
     assert "| nf_typical |" in text and "| p1db |" in text
+    assert "Lg (4.7 nH)" in text and "Ls (0.6 nH)" in text and "2.50 ohm" in text
     for name in ("s11", "gain", "nf", "range_change", "nf_corners"):
         image = project / f"doc/datasheet_{name}.png"
         assert f"(datasheet_{name}.png)" in text

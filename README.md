@@ -4,49 +4,49 @@ Lichen-RX is a 2.45 GHz low-noise amplifier IP for the receive path of a short-r
 
 ```
             off-core   +------------------------------ lichen_rx -------------------------------+
- 50 ohm port --[Lg]--- rfin --|Cb|-- gate --+-- M1 -- casc --+-- M2 (16 fingers) -- load --|Cc|-- M5 -- out --> 100 fF
-                       |                    |   |            +-- M2B (44, high range) -- load     (lna_buffer)
-                       |  lna_stage  Rfeed -+   deg          +-- M3 (44, low range) -- vdd        |
+ 50 ohm port --[Lg]--- rfin --|Cb|-- gate --+-- M1 -- casc --+-- M2 (80 um) -- load --|Cc|-- M5 -- out --> 100 fF
+                       |                    |   |            +-- M2B (220, high range) -- load  (lna_buffer)
+                       |  lna_stage  Rfeed -+   deg          +-- M3 (220, low range) -- vdd     |
                        |  lna_bias: mirror, vcas, vbuf driver, vsink <-- iref (100 uA)           |
                        |  lowgain --> lna_steer: M2B's and M3's gates to vcas or vss             |
                        |  lna_core = lna_stage + lna_steer + lna_bias, one drawn cell            |
                        +----------------------- deg --[Ls]-- vss -------------------------------+
 ```
 
-In the high-gain range M2 and M2B carry the whole signal current to the load. In the low-gain range M2B's gate is held at vss and M3's gate is tied to vcas, so M3 takes 44 of the 60 cascode fingers' share to the supply. casc sees the same cascode width in both ranges, so M1's current and the input match hold.
+In the high-gain range M2 and M2B carry the whole signal current to the load. In the low-gain range M2B's gate is held at vss and M3's gate is tied to vcas, so M3 takes 220 of the 300 um of cascode share to the supply. casc sees the same cascode width in both ranges, so M1's current and the input match hold.
 
 ## Results
 
-The extracted column is from `make record VIEW=pex`, in which lna_core is its extracted layout (capacitance only) and lna_buffer its schematic (`runs/signoff_extracted.md`). The schematic column is from `make record VIEW=sch` (`runs/signoff_schematic.md`). Worst is over the six corners of `signoff/lichen_rx.toml`: the four locked ones (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V and -40 C), ff at 1.98 V and 85 C, and ss at 1.62 V and 85 C with high resistors. Mismatch rows are over 10 samples at tt.
+The extracted column is from `make record VIEW=pex`, in which lna_core and lna_buffer are their extracted layouts (capacitance only) and M1's gate and source resistance, which no extraction here sees, is carried as a resistor in series with Lg computed from the drawn geometry (`benches/input_resistance.spice`, `runs/signoff_extracted.md`). The schematic column is from `make record VIEW=sch` (`runs/signoff_schematic.md`). Worst is over the six corners of `signoff/lichen_rx.toml`: the four locked ones (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V and -40 C), ff at 1.98 V and 85 C, and ss at 1.62 V and 85 C with high resistors. Mismatch rows are over 10 samples at tt.
 
 | Figure | Schematic, tt | Extracted, tt | Extracted, worst | Limit |
 |---|---|---|---|---|
-| Gain, port to mixer gate, 2.45 GHz, high range | 18.67 dB | 19.39 dB | 17.93 dB (ss) | at least 11 dB |
-| Gain step, low range below high | 11.61 dB | 11.37 dB | 11.05 to 11.49 dB | 8 to 14 dB |
-| Noise figure, 2.45 GHz, high range | 2.18 dB | 2.34 dB | 3.24 dB (ss) | at most 4.5 dB (3.0 dB at tt, stretch) |
-| S11, 2.40 to 2.48 GHz, worse range | -12.08 dB | -12.73 dB | -11.73 dB (ff at 85 C, low range) | at most -7 dB |
-| Rollett K, 0.1 to 10 GHz, least | 315 | 294 | 171 (ff) | above 1 |
-| Rollett abs(Delta), 0.1 to 10 GHz, greatest | 0.34 | 0.36 | 0.41 (ss) | below 1 |
-| Supply current, high and low range | 8.06 and 8.19 mA | 8.06 and 8.19 mA | 8.64 mA (mismatch) | at most 9.5 mA at tt |
-| Transient gain of a -40 dBm tone, high range | 18.65 dB | 19.34 dB | | at least 11 dB at tt |
-| Transient gain step after the pin switches | 11.60 dB | 11.34 dB | 11.07 dB | 8 to 14 dB |
-| Input 1 dB compression, high range | -13.9 dBm | -13.6 dBm | | at least -20 dBm at tt, stretch |
-| Output level 20 ns after a range change | | | 1.01 mV (ss, high resistors) | at most 3 mV (own row) |
-| Gain 20 ns after a range change | | | 0.10 dB (ff) | at most 0.5 dB (own row) |
-| Supply current after a supply ramp from zero | | | 7.82 to 8.55 mA | 7 to 9.5 mA (own row) |
-| Model noise figure against .noise, high range | 0.09 dB | 0.03 dB | 0.05 dB (ff) | within 0.5 dB |
+| Gain, port to mixer gate, 2.45 GHz, high range | 17.36 dB | 17.76 dB | 15.94 dB (ss) | at least 11 dB |
+| Gain step, low range below high | 11.69 dB | 11.29 dB | 11.09 to 11.30 dB | 8 to 14 dB |
+| Noise figure, 2.45 GHz, high range | 2.38 dB | 2.86 dB | 4.06 dB (ss) | at most 4.5 dB (3.0 dB at tt, stretch) |
+| S11, 2.40 to 2.48 GHz, worse range | -10.47 dB | -13.19 dB | -12.65 dB (ss, low range) | at most -7 dB |
+| Rollett K, 0.1 to 10 GHz, least | 294 | 358 | 255 (ff) | above 1 |
+| Rollett abs(Delta), 0.1 to 10 GHz, greatest | 0.32 | 0.39 | 0.45 (ss) | below 1 |
+| Supply current, high and low range | 7.91 and 8.04 mA | 7.91 and 8.04 mA | 8.58 mA (mismatch) | at most 9.5 mA at tt |
+| Transient gain of a -40 dBm tone, high range | 17.34 dB | 17.68 dB | | at least 11 dB at tt |
+| Transient gain step after the pin switches | 11.68 dB | 11.24 dB | 11.06 dB (ss, high resistors) | 8 to 14 dB |
+| Input 1 dB compression, high range | -13.3 dBm | -12.7 dBm | | at least -20 dBm at tt, stretch |
+| Output level 20 ns after a range change | 0.34 mV | | 1.39 mV (ss, high resistors) | at most 3 mV (own row) |
+| Gain 20 ns after a range change | 0.06 dB | | 0.15 dB (ss) | at most 0.5 dB (own row) |
+| Supply current after a supply ramp from zero | 7.91 mA | 7.91 mA | 7.58 to 8.33 mA | 7 to 9.5 mA (own row) |
+| Model noise figure against .noise, high range | 0.04 dB | 0.08 dB | 0.09 dB (ff at 85 C) | within 0.5 dB |
 
-Over 60 mismatch samples at tt on the schematic, the supply current has a mean plus three sigma of 9.27 mA in the high range and 9.43 mA in the low range (`make mismatch`, `runs/mismatch_60.md`). The drawn core is 245 by 236 um (0.058 mm2) and passes DRC and LVS (`signoff run signoff/lna_core.toml`). Its layout and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
+Over 60 mismatch samples at tt on the extracted leaves, the supply current has a mean plus three sigma of 9.30 mA in the high range and 9.47 mA in the low range (`make mismatch VIEW=pex`, `runs/mismatch_60.md`). Both figures carry M1's gate and source resistance, 2.87 ohm from the drawn geometry, in series with Lg. The noise figure misses the plan's budget of 2.6 dB at tt and 3.6 dB at the worst corner, because the gate wiring of the four-row M1 costs about 0.5 dB against the schematic, and this stays listed in `signoff/pending`. The drawn core is 254 by 251 um (0.064 mm2) and the drawn buffer 61 by 31 um (0.0019 mm2), and both pass DRC and LVS (`signoff run signoff/lna_core.toml`, `signoff run signoff/lna_buffer.toml`). Their layouts and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
 
 ## Pins
 
 | Pin | Use |
 |---|---|
-| rfin | RF input, after the off-core gate coil Lg (5.2 nH at Q 10) |
-| deg | source of the input device, to the off-core degeneration coil Ls (0.5 nH at Q 10), whose other end is on vss |
+| rfin | RF input, after the off-core gate coil Lg (4.8 nH at Q 10) |
+| deg | source of the input device, to the off-core degeneration coil Ls (0.55 nH at Q 10), whose other end is on vss |
 | out | to the mixer gate (100 fF), DC near 0.55 V at tt (0.46 to 0.64 V over corners) |
 | lowgain | 0 selects the high-gain range, vdd the low-gain range |
-| iref | 100 uA reference current into the IP from the supply |
+| iref | 100 uA reference current into the IP from the supply, from a pfet mirror on vdd in the benches, so iref never rises above vdd |
 | vdd, vss | 1.62 to 1.98 V |
 
 ## Set-up
@@ -58,7 +58,7 @@ make bench MODE=high CORNER=tt
 make test
 ```
 
-`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted core. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws the core into `build/layout/lna_core.gds`, `make extract` writes its netlist to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`. The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the 60-sample spread, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure from 1.5 to 3.5 GHz at tt and ss, and the output level and gain of a tone through a range change at tt, on the extracted core (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`). `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It reads the model records `runs/model_<corner>.txt` too.
+`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted leaves. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws both leaves into `build/layout/lna_core.gds` and `build/layout/lna_buffer.gds`, `make extract` writes their netlists to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png` and `doc/lna_buffer_layout.png`. `make cascode-gates` records how the cascodes' gate poly moves the step and K (`runs/cascode_gates.md`). The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the 60-sample spread, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure from 1.5 to 3.5 GHz at tt and ss, and the output level and gain of a tone through a range change at tt, on the extracted core (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`). `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It reads the model records `runs/model_<corner>.txt` too.
 
 ```
 make extract
@@ -83,7 +83,7 @@ make datasheet
 | Path | Contents |
 |---|---|
 | design/ | one hand-written subcircuit a block, lna_core.spice that wires the drawn three, and the top cell lichen_rx.spice |
-| layout/ | the Magic script that draws lna_core, and the plot script |
+| layout/ | the Magic scripts that draw lna_core and lna_buffer, and the plot script |
 | benches/ | ngspice decks, the coil model and the shared bench fixture |
 | lichen/ | measurements (measure.py), the noise model (model.py) and its fit (fit.py), the mismatch spread (spread.py), the input sizing sweep (input_sizing.py), the datasheet curves (curves.py) and the datasheet (datasheet.py) |
 | signoff/ | configuration, the locked limits and the pending list |

@@ -6,30 +6,30 @@ The kit's MOS models carry no gate resistance, so each cascode's gate poly was p
 
 | Cascode | Fingers | Gate poly (ohm) |
 |---|---|---|
-| M2 | 16 | 43.0 |
-| M2B | 44 | 15.6 |
-| M3 | 44 | 15.6 |
+| M2 | 32 | 13.1 |
+| M2B | 88 | 4.8 |
+| M3 | 88 | 4.8 |
 
 | Corner | Figure | Without | With | Change |
 |---|---|---|---|---|
-| ss_cold | Gain, high range, ac (dB) | 19.05 | 19.26 | +0.214 dB |
-| ss_cold | Gain step, ac (dB) | 11.52 | 11.7 | +0.180 dB |
-| ss_cold | Split step, steer_split (dB) | 12.03 | 12.13 | +0.096 dB |
+| ss_cold | Gain, high range, ac (dB) | 18.07 | 18.13 | +0.061 dB |
+| ss_cold | Gain step, ac (dB) | 11.64 | 11.69 | +0.050 dB |
+| ss_cold | Split step, steer_split (dB) | 12.15 | 12.18 | +0.026 dB |
 | ss_cold | M2B gate switch (ohm) | 15.85 | 15.85 | +0.00 ohm |
-| ss_cold | M2B switch plus poly (ohm) | 15.85 | 31.47 | +15.63 ohm |
+| ss_cold | M2B switch plus poly (ohm) | 15.85 | 20.62 | +4.77 ohm |
 | ss_cold | M3 gate switch (ohm) | 15.85 | 15.85 | +0.00 ohm |
-| ss_cold | M3 switch plus poly (ohm) | 15.85 | 31.47 | +15.63 ohm |
-| ss_cold | Rollett K, least, lowgain=0 | 297.5 | 232.5 | -1.069 dB |
-| ss_cold | Rollett K, least, lowgain=1 | 5282 | 3586 | -1.682 dB |
-| ff | Gain, high range, ac (dB) | 19.93 | 20.16 | +0.228 dB |
-| ff | Gain step, ac (dB) | 11.72 | 11.96 | +0.237 dB |
-| ff | Split step, steer_split (dB) | 12.56 | 12.66 | +0.104 dB |
+| ss_cold | M3 switch plus poly (ohm) | 15.85 | 20.62 | +4.77 ohm |
+| ss_cold | Rollett K, least, lowgain=0 | 246 | 236.2 | -0.176 dB |
+| ss_cold | Rollett K, least, lowgain=1 | 4326 | 4161 | -0.169 dB |
+| ff | Gain, high range, ac (dB) | 19.09 | 19.16 | +0.068 dB |
+| ff | Gain step, ac (dB) | 11.84 | 11.9 | +0.062 dB |
+| ff | Split step, steer_split (dB) | 12.44 | 12.46 | +0.026 dB |
 | ff | M2B gate switch (ohm) | 10.64 | 10.64 | +0.00 ohm |
-| ff | M2B switch plus poly (ohm) | 10.64 | 26.27 | +15.63 ohm |
+| ff | M2B switch plus poly (ohm) | 10.64 | 15.41 | +4.77 ohm |
 | ff | M3 gate switch (ohm) | 10.64 | 10.64 | +0.00 ohm |
-| ff | M3 switch plus poly (ohm) | 10.64 | 26.27 | +15.63 ohm |
-| ff | Rollett K, least, lowgain=0 | 182.5 | 154.1 | -0.736 dB |
-| ff | Rollett K, least, lowgain=1 | 4013 | 2561 | -1.951 dB |
+| ff | M3 switch plus poly (ohm) | 10.64 | 15.41 | +4.77 ohm |
+| ff | Rollett K, least, lowgain=0 | 196.6 | 188.4 | -0.183 dB |
+| ff | Rollett K, least, lowgain=1 | 3587 | 3341 | -0.308 dB |
 
 The steering bench reads each switch's channel from its operating point, so the poly does not show in its switch figure. The rows of switch plus poly add the estimate, which is the gate's resistance to vcas's capacitor. K's change is 10 log10 of its ratio, because K is formed from power terms.
 
@@ -37,7 +37,4 @@ The steering bench reads each switch's channel from its operating point, so the 
 
 The cascode fingers must be redrawn. A move of more than 0.3 dB in the step or K, or K under 1.5, calls for it, and this run found:
 
-- K moves by -1.07 dB at ss_cold, lowgain=0
-- K moves by -1.68 dB at ss_cold, lowgain=1
-- K moves by -0.74 dB at ff, lowgain=0
-- K moves by -1.95 dB at ff, lowgain=1
+- K moves by -0.31 dB at ff, lowgain=1
