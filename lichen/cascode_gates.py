@@ -150,14 +150,14 @@ def report(before_log, after_log, poly, command, status):
         "",
         "The kit's MOS models carry no gate resistance, so each cascode's gate poly was placed "
         "as a resistor in series with its gate, in a scratch copy of the blocks in build/cascode_gates. "
-        f"A 5 um finger contacted at one end has {POLY_SHEET} ohm/sq x 5/(3 x {GATE_LENGTH}) "
-        f"plus a {POLY_CONTACT:g} ohm contact, {finger_resistance(5.0):.0f} ohm.",
+        f"A finger of width W contacted at one end has {POLY_SHEET} ohm/sq x W/(3 x {GATE_LENGTH}) "
+        f"plus a {POLY_CONTACT:g} ohm contact, and a cascode's fingers are in parallel.",
         "",
-        "| Cascode | Fingers | Gate poly (ohm) |",
-        "|---|---|---|",
+        "| Cascode | Fingers | A finger (ohm) | Gate poly (ohm) |",
+        "|---|---|---|---|",
     ]
     for name, (fingers, resistance) in poly.items():
-        lines.append(f"| {name[1:]} | {fingers} | {resistance:.1f} |")
+        lines.append(f"| {name[1:]} | {fingers} | {resistance * fingers:.0f} | {resistance:.1f} |")
     lines += [
         "",
         "| Corner | Figure | Without | With | Change |",

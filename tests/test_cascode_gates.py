@@ -61,6 +61,7 @@ def test_unchanged_runs_keep_the_fingers(tmp_path):
     text = cascode_gates.report(before, after, POLY, "runs", "0")
     assert "can stay as drawn" in text
     assert "| ss_cold | M2B switch plus poly (ohm) | 15.85 | 31.45 | +15.60 ohm |" in text
+    assert "| M2 | 16 | 688 | 43.0 |" in text and "| M2B | 44 | 686 | 15.6 |" in text
 
 
 @pytest.mark.parametrize("old, new, reason", [
