@@ -42,6 +42,41 @@ def read_samples(path, row):
     return [samples[where] for where in sorted(samples)]
 
 
+def read_bench_samples(folder, corner, figure):
+    """One figure of a bench's mismatch runs, from each sample's post.log.
+
+    A row judged by a statistic keeps only that statistic in values.csv, so the
+    samples are read from the run folders CORNER_sample_N that signoff leaves.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no such bench folder")
+    prefix = f"{corner}_sample_"
+    runs = {}
+    for run in folder.iterdir():
+        if run.is_dir() and run.name.startswith(prefix) and run.name[len(prefix):].isdigit():
+            runs[int(run.name[len(prefix):])] = run
+    if not runs:
+        raise MeasureError(f"{folder}: no mismatch samples at {corner}")
+    values = []
+    for number in sorted(runs):
+        log = runs[number] / "post.log"
+        if not log.is_file():
+            raise MeasureError(f"{log}: no such post log")
+        found = None
+        for line in log.read_text().splitlines():
+            name, sep, text = line.partition("=")
+            if sep and name.strip() == figure:
+                try:
+                    found = float(text)
+                except ValueError:
+                    raise MeasureError(f"{log}: unparsed value {text.strip()!r} of {figure}") from None
+        if found is None or not math.isfinite(found):
+            raise MeasureError(f"{log}: no finite value of {figure}")
+        values.append([found])
+    return values
+
+
 def spread(values):
     """Mean, sigma, least, greatest and mean plus three sigma of a list of figures."""
     values = [float(value) for value in values]
@@ -55,12 +90,18 @@ def spread(values):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 2:
-        print("usage: python -m lichen.spread VALUES_CSV ROW [NAME ...]", file=sys.stderr)
+    usage = ("usage: python -m lichen.spread VALUES_CSV ROW [NAME ...]\n"
+             "       python -m lichen.spread --bench FOLDER CORNER FIGURE [NAME]")
+    bench = argv[:1] == ["--bench"]
+    if len(argv) < (4 if bench else 2):
+        print(usage, file=sys.stderr)
         return 2
-    path, row, names = argv[0], argv[1], argv[2:]
+    if bench:
+        folder, corner, row, names = argv[1], argv[2], argv[3], argv[4:]
+    else:
+        path, row, names = argv[0], argv[1], argv[2:]
     try:
-        samples = read_samples(path, row)
+        samples = read_bench_samples(folder, corner, row) if bench else read_samples(path, row)
         columns = list(zip(*samples))
         names = names or [f"value {index + 1}" for index in range(len(columns))]
         if len(names) != len(columns):

@@ -63,3 +63,28 @@ def test_cli_prints_table(capsys):
     assert spread.main([str(CASES / "values_two_ranges.csv"), "supply_current_mismatch", "high", "low"]) == 0
     out = capsys.readouterr().out
     assert "| low | 9.000 | 1.000 | 8.000 | 10.000 | 12.000 |" in out
+
+
+def test_bench_samples_of_one_corner():
+    # samples 9, 7, 8 give mean 8 and sigma 1; the nominal run and tt's sample are left out
+    samples = spread.read_bench_samples(CASES / "bench_samples" / "known", "ss", "nf_db")
+    assert samples == [[9.0], [7.0], [8.0]]
+    assert spread.spread([value for value, in samples])["mean_3sigma"] == pytest.approx(11.0)
+
+
+def test_bench_samples_other_figure():
+    samples = spread.read_bench_samples(CASES / "bench_samples" / "known", "ss", "nf_low_db")
+    assert [value for value, in samples] == [12.0, 11.0, 13.0]
+
+
+@pytest.mark.parametrize("case", ["garbled", "missing"])
+def test_bench_samples_bad_log_fails(case):
+    with pytest.raises(MeasureError):
+        spread.read_bench_samples(CASES / "bench_samples" / case, "ss", "nf_db")
+
+
+def test_bench_samples_none_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        spread.read_bench_samples(CASES / "bench_samples" / "known", "ff", "nf_db")
+    with pytest.raises(MeasureError):
+        spread.read_bench_samples(tmp_path / "noise", "ss", "nf_db")
