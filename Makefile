@@ -154,7 +154,8 @@ model: venv layout
 	done
 	@grep -h "^model " build/model.log
 
-# Frequency sweeps at tt and ss, the tone through a range change at tt and the wake-ups, outside CI
+# Frequency sweeps at tt and ss, the tone through a range change at tt, the low range's
+# compression at tt and the wake-ups, outside CI
 # The sweeps run in two calls because --at lowgain would also set the range of curve_ac.
 curves: venv $(VIEW_NEEDS) wakeup-curves
 	@test -n "$(VIEW_NAME)" || { echo "VIEW must be sch or pex"; exit 2; }
@@ -165,6 +166,8 @@ curves: venv $(VIEW_NEEDS) wakeup-curves
 	  --out $(CURVE_OUT)_ac > $(CURVE_OUT)_ac.log 2>&1 || { tail -20 $(CURVE_OUT)_ac.log; exit 1; }
 	signoff sim $(CONFIG) tran --corner tt --samples 0 -j 1 $(VIEW_FLAG) \
 	  --out $(CURVE_OUT)_tran > $(CURVE_OUT)_tran.log 2>&1 || { tail -20 $(CURVE_OUT)_tran.log; exit 1; }
+	signoff sim $(CURVES) curve_linearity --corner tt --at lowgain=1 --samples 0 -j 1 $(VIEW_FLAG) \
+	  --out $(CURVE_OUT)_linearity > $(CURVE_OUT)_linearity.log 2>&1 || { tail -20 $(CURVE_OUT)_linearity.log; exit 1; }
 	@set -e; for corner in $(CURVE_CORNERS); do \
 	  record=runs/curves_$(VIEW_NAME)_$$corner.txt; \
 	  { echo "# made by: make curves VIEW=$(VIEW), which runs signoff sim $(CURVES) curve_sp --corner $$corner --at lowgain=0,1$(VIEW_ARG)," \
@@ -179,6 +182,12 @@ curves: venv $(VIEW_NEEDS) wakeup-curves
 	  echo "# Generated file, do not edit."; echo "# view: $(VIEW_NAME)"; echo "# corner: tt"; \
 	  echo "# The range pin moves to the low range at 25 ns and back to the high range at 60 ns."; \
 	  $(PYTHON) -m lichen.curves range $(CURVE_OUT)_tran/spec/tran/tt; \
+	} > $$record.tmp; mv $$record.tmp $$record; echo "wrote $$record"
+	@set -e; record=runs/compression_$(VIEW_NAME)_tt_low.txt; \
+	{ echo "# made by: make curves VIEW=$(VIEW), which runs signoff sim $(CURVES) curve_linearity --corner tt --at lowgain=1 --samples 0$(VIEW_ARG)" \
+	    "and python -m lichen.curves compression, a row for each input level"; \
+	  echo "# Generated file, do not edit."; echo "# view: $(VIEW_NAME)"; echo "# corner: tt"; echo "# range: low"; \
+	  $(PYTHON) -m lichen.curves compression $(CURVE_OUT)_linearity/spec/curve_linearity/tt_lowgain_1.0; \
 	} > $$record.tmp; mv $$record.tmp $$record; echo "wrote $$record"
 
 # Tone windows through a wake-up in both ranges at tt and ss_cold, outside CI

@@ -31,11 +31,14 @@ noise v(out) Vsource lin 81 1.5g 3.5g 1
 setplot noise1
 wrdata noise_high.txt inoise_spectrum onoise_spectrum
 
-* low-gain range, gain
+* low-gain range, gain and noise
 alterparam lowgain=1
 reset
 ac lin 81 1.5g 3.5g
 wrdata gain_low.txt v(out) v(port)
+noise v(out) Vsource lin 81 1.5g 3.5g 1
+setplot noise1
+wrdata noise_low.txt inoise_spectrum onoise_spectrum
 let points = length(frequency)
 echo "points = $&points"
 .endc

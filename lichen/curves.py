@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from lichen.measure import (TONE_HALF_WINDOW_S, TONE_LEAD_S, WAKE_EDGE_S, MeasureError, check_resolved,
-                            column, dc_level, gain_db, noise_figure_db, read_table, read_touchstone,
+                            column, dc_level, gain_db, level_sweep, noise_figure_db, read_table, read_touchstone,
                             tone_amplitude, whole_cycles)
 
 TONE_HZ = 2.45e9
@@ -23,7 +23,7 @@ def same_frequencies(reference, other, name):
 
 
 def sweep(sp_high, sp_low, ac_dir):
-    """S11 in both ranges, gain in both ranges and the high-range noise figure.
+    """S11, gain and noise figure in both ranges.
 
     sp_high and sp_low are the curve_sp run folders at lowgain 0 and 1, ac_dir
     the curve_ac run folder of the same corner.
@@ -34,12 +34,14 @@ def sweep(sp_high, sp_low, ac_dir):
     gain_high = read_table(ac_dir / "gain_high.txt")
     gain_low = read_table(ac_dir / "gain_low.txt")
     noise = read_table(ac_dir / "noise_high.txt")
+    noise_low = read_table(ac_dir / "noise_low.txt")
 
     frequency = column(gain_high, "frequency")
     same_frequencies(frequency, high.f, f"{sp_high}/curve.s2p")
     same_frequencies(frequency, low.f, f"{sp_low}/curve.s2p")
     same_frequencies(frequency, column(gain_low, "frequency"), f"{ac_dir}/gain_low.txt")
     same_frequencies(frequency, column(noise, "frequency"), f"{ac_dir}/noise_high.txt")
+    same_frequencies(frequency, column(noise_low, "frequency"), f"{ac_dir}/noise_low.txt")
 
     return {
         "freq_ghz": frequency / 1e9,
@@ -48,7 +50,17 @@ def sweep(sp_high, sp_low, ac_dir):
         "gain_high_db": gain_db(column(gain_high, "v(out)"), column(gain_high, "v(port)")),
         "gain_low_db": gain_db(column(gain_low, "v(out)"), column(gain_low, "v(port)")),
         "nf_high_db": noise_figure_db(column(noise, "inoise_spectrum")),
+        "nf_low_db": noise_figure_db(column(noise_low, "inoise_spectrum")),
     }
+
+
+# Compression
+
+def compression(run_dir):
+    """Gain against available input power, from a level sweep's run folder."""
+    powers, gains = level_sweep(Path(run_dir))
+    order = np.argsort(powers)
+    return {"input_dbm": np.asarray(powers)[order], "gain_db": np.asarray(gains)[order]}
 
 
 # Range change
@@ -287,12 +299,15 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     usage = ("usage: python -m lichen.curves sweep SP_HIGH_DIR SP_LOW_DIR AC_DIR\n"
              "       python -m lichen.curves range TRAN_DIR\n"
+             "       python -m lichen.curves compression LEVEL_DIR\n"
              "       python -m lichen.curves wakeup HIGH_DIR LOW_DIR")
     try:
         if len(argv) == 4 and argv[0] == "sweep":
             print(format_table(sweep(*argv[1:])))
         elif len(argv) == 2 and argv[0] == "range":
             print(format_table(range_change_run(argv[1])))
+        elif len(argv) == 2 and argv[0] == "compression":
+            print(format_table(compression(argv[1])))
         elif len(argv) == 3 and argv[0] == "wakeup":
             limits = settling_limits()
             print(format_wakeup(*wakeup(argv[1], argv[2], limits), limits))

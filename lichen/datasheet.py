@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from lichen.measure import RANGE_EDGES_S
+from lichen.measure import RANGE_EDGES_S, MeasureError, p1db_dbm
 
 SPEC_FILES = ("signoff/lichen_rx.limits.toml", "signoff/lichen_rx.toml")
 SCHEMATIC_RECORD = "runs/signoff_schematic.md"
@@ -23,11 +23,14 @@ CURVE_RECORD = "runs/curves_extracted_{corner}.txt"
 RANGE_RECORD = "runs/range_change_extracted_tt.txt"
 WAKE_RECORD = "runs/wakeup_extracted_{corner}.txt"
 MODEL_RECORD = "runs/model_{corner}.txt"
-LAYOUT_PLOT = "doc/lna_core_layout.png"
+COMPRESSION_RECORD = "runs/compression_extracted_tt_low.txt"
+LAYOUT_PLOTS = ("doc/lna_core_layout.png", "doc/lna_buffer_layout.png")
 
 MODEL_CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "ss_hot_high")
 CURVE_CORNERS = ("tt", "ss")
-CURVE_COLUMNS = ("freq_ghz", "s11_high_db", "s11_low_db", "gain_high_db", "gain_low_db", "nf_high_db")
+CURVE_COLUMNS = ("freq_ghz", "s11_high_db", "s11_low_db", "gain_high_db", "gain_low_db", "nf_high_db", "nf_low_db")
+COMPRESSION_COLUMNS = ("input_dbm", "gain_db")
+TONE_GHZ = 2.45
 RANGE_COLUMNS = ("time_ns", "out_dc_mv", "gain_db")
 WAKE_CORNERS = ("tt", "ss_cold")
 WAKE_RANGES = ("high", "low")
@@ -42,6 +45,7 @@ MISMATCH_FIGURES = {
     "supply_current_mismatch": ("Supply current, high range (mA)", "Supply current, low range (mA)"),
     "gain_mismatch": ("Gain, high range (dB)",),
     "gain_step_mismatch": ("Gain step (dB)",),
+    "nf_db": ("Noise figure at ss, high range (dB)",),
 }
 MODEL_ROW = "model_nf"
 
@@ -390,8 +394,15 @@ def gather(root):
         record = read_wake_record(root / name, name)
         check_header(root / name, record.header, "extracted", corner)
         data["wakeup"][corner] = record
-    if not (root / LAYOUT_PLOT).is_file():
-        raise DatasheetError(f"{root / LAYOUT_PLOT}: no layout plot (made by make plot)")
+    path = root / COMPRESSION_RECORD
+    header, table = read_table_record(path, COMPRESSION_COLUMNS)
+    check_header(path, header, "extracted", "tt")
+    if header.get("range") != "low":
+        raise DatasheetError(f"{path}: expected the low range, the header gives {header.get('range')!r}")
+    data["compression"] = (COMPRESSION_RECORD, header, table)
+    for plot in LAYOUT_PLOTS:
+        if not (root / plot).is_file():
+            raise DatasheetError(f"{root / plot}: no layout plot (made by make plot)")
     return data
 
 
@@ -420,6 +431,10 @@ def limit_text(row):
 
 def row_cells(row, record):
     values = record.of(row["name"])
+    if "statistic" in row:
+        # A spread row holds both ends of its statistic at its own corners, and no tt value.
+        bad = worst(values, row)
+        return [f"{', '.join(row.get('corners', []))} only", f"{number(bad.value)} ({bad.where})"]
     value, basis = typical(values, row)
     typical_text = number(value) if basis == "tt" else f"{number(value)} ({basis})"
     bad = worst(values, row)
@@ -459,6 +474,21 @@ def supply_by_range(record):
     if len(values) != 2:
         raise DatasheetError(f"{record.path}: supply_current at tt has {len(values)} values, not one for each range")
     return values
+
+
+def at_frequency(table, name, ghz=TONE_GHZ):
+    """A curve's value at one frequency of its sweep."""
+    found = np.nonzero(np.isclose(table["freq_ghz"], ghz, rtol=0, atol=1e-6))[0]
+    if found.size != 1:
+        raise DatasheetError(f"the sweep has no single point at {ghz:g} GHz")
+    return float(table[name][found[0]])
+
+
+def compression_point(table):
+    try:
+        return p1db_dbm(table["input_dbm"], table["gain_db"])
+    except MeasureError as error:
+        raise DatasheetError(f"compression record: {error}") from None
 
 
 def range_point(table, time_ns):
@@ -654,7 +684,7 @@ def render(data, doc):
     add("| out | output to the mixer gate (100 fF) |")
     add("| lowgain | 0 selects the high-gain range, vdd the low-gain range |")
     add("| enable | vdd runs the amplifier, 0 is standby |")
-    add("| iref | 100 uA reference current into the IP from the supply, which may be left on or off in standby |")
+    add("| iref | 200 uA reference current into the IP from the radio's bias block, which may be left on or off in standby |")
     add("| vdd, vss | supply, 1.62 to 1.98 V |")
     add("")
 
@@ -698,6 +728,12 @@ def render(data, doc):
         add(f"| {name} | {mismatch_counts[row]} | {figures['mean']:.2f} | {figures['sigma']:.3f} "
             f"| {figures['least']:.2f} | {figures['greatest']:.2f} |")
     add("")
+    nf_spread = spread["Noise figure at ss, high range (dB)"]
+    add(f"Over {mismatch_counts['nf_db']} samples at ss on the same view and from the same record, the noise figure "
+        f"at 2.45 GHz has a mean of {nf_spread['mean']:.2f} dB and a sigma of {nf_spread['sigma']:.3f} dB, "
+        f"from {nf_spread['least']:.2f} to {nf_spread['greatest']:.2f} dB, so its mean plus three sigma is "
+        f"{nf_spread['mean_3sigma']:.2f} dB.")
+    add("")
 
     add("## Match and gain")
     add("")
@@ -738,6 +774,28 @@ def render(data, doc):
     for corner, figures in model.items():
         add(f"| {corner} | {figures['nf_spice_db']:.2f} | {figures['nf_no_gate_db']:.2f} | {figures['chi']:.3f} "
             f"| {figures['nf_gate_db']:.2f} |")
+    add("")
+
+    add("## Low-gain range")
+    add("")
+    compression_path, compression_header, compression_table = data["compression"]
+    tt_table = curves["tt"][2]
+    p1db_high = [value for value in extracted.of("p1db") if nominal_tt(value.where)]
+    if not p1db_high:
+        raise DatasheetError(f"{extracted.path}: no p1db value at tt")
+    add("The low-gain range keeps the input match and takes less gain, so it compresses at a higher input level. "
+        "You should select it when the wanted signal is strong enough that the noise figure below is not a limit.")
+    add("")
+    add("| Figure at 2.45 GHz, tt | High range | Low range |")
+    add("|---|---|---|")
+    add(f"| Gain from the port (dB) | {at_frequency(tt_table, 'gain_high_db'):.2f} | "
+        f"{at_frequency(tt_table, 'gain_low_db'):.2f} |")
+    add(f"| Noise figure (dB) | {at_frequency(tt_table, 'nf_high_db'):.2f} | {at_frequency(tt_table, 'nf_low_db'):.2f} |")
+    add(f"| Input 1 dB compression point (dBm) | {p1db_high[0].value:.1f} | {compression_point(compression_table):.1f} |")
+    add("")
+    add(f"The gains and noise figures are from `{tt_path}` ({tt_header['made by']}). The high range's compression "
+        f"point is row p1db of `{extracted.path}` (`{extracted.command}`), and the low range's is from "
+        f"`{compression_path}` ({compression_header['made by']}). All are on the extracted leaves.")
     add("")
 
     add("## Range change")
@@ -800,9 +858,9 @@ def render(data, doc):
 
     add("## Layout")
     add("")
-    add("![Layout of lna_core](lna_core_layout.png)")
+    add("![Layout of lna_core](lna_core_layout.png) ![Layout of lna_buffer](lna_buffer_layout.png)")
     add("")
-    add("The drawn core lna_core, from `make plot`.")
+    add("The drawn core lna_core and the drawn buffer lna_buffer, from `make plot`.")
     add("")
 
     # plots, once the text has been built from every record

@@ -359,7 +359,8 @@ def post_tran(run_dir, frequency=2.45e9):
     }
 
 
-def post_linearity(run_dir, frequency=2.45e9):
+def level_sweep(run_dir, frequency=2.45e9):
+    """Available input power (dBm) and gain (dB) of each level file of a sweep."""
     levels = sorted(run_dir.glob("level_*.txt"))
     if len(levels) < 2:
         raise MeasureError(f"{run_dir}: fewer than two level files")
@@ -371,9 +372,17 @@ def post_linearity(run_dir, frequency=2.45e9):
         t_start = t_stop - 4e-9
         out = tone_amplitude(time, column(table, "v(out)"), frequency, t_start, t_stop)
         port = tone_amplitude(time, column(table, "v(port)"), frequency, t_start, t_stop)
-        powers.append(float(path.stem.split("_", 1)[1].replace("m", "-")))
+        level = path.stem.split("_", 1)[1]
+        try:
+            powers.append(float(level.replace("m", "-", 1)) + 0.0)
+        except ValueError:
+            raise MeasureError(f"{path}: level {level!r} is not a power in dBm") from None
         gains.append(20.0 * math.log10(out / port))
-    return {"p1db_dbm": p1db_dbm(powers, gains)}
+    return powers, gains
+
+
+def post_linearity(run_dir, frequency=2.45e9):
+    return {"p1db_dbm": p1db_dbm(*level_sweep(run_dir, frequency))}
 
 
 def post_log(run_dir):

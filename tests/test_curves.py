@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lichen import curves
+from lichen import curves, measure
 from lichen.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -90,8 +90,9 @@ def test_sweep_of_known_case():
     assert rows["gain_high_db"] == pytest.approx([20.0] * 3, abs=1e-6)
     assert rows["gain_low_db"] == pytest.approx([20 * math.log10(2.5)] * 3, abs=1e-6)
 
-    # input noise of 4kTR at 290 K is a noise factor of 2
+    # input noise of 4kTR at 290 K is a noise factor of 2, and twice that one of 3
     assert rows["nf_high_db"] == pytest.approx([10 * math.log10(2)] * 3, abs=1e-6)
+    assert rows["nf_low_db"] == pytest.approx([10 * math.log10(3)] * 3, abs=1e-6)
 
 
 def test_sweep_with_other_frequencies_fails(tmp_path):
@@ -305,3 +306,40 @@ def test_wakeup_garbled_run_fails(wakeup_runs):
 def test_wakeup_command_line_fails_on_a_missing_run(tmp_path, capsys):
     assert curves.main(["wakeup", str(tmp_path / "high"), str(tmp_path / "low")]) == 1
     assert "no such result file" in capsys.readouterr().err
+
+
+# Compression
+
+def write_level(folder, name, gain_db, step=10e-12, stop=8e-9):
+    time = np.arange(0.0, stop + step / 2, step)
+    port = 0.01 * np.sin(2 * np.pi * 2.45e9 * time)
+    out = 0.4 + 10 ** (gain_db / 20) * port
+    lines = ["time v(out) v(port)"] + [f"{t:.6e} {o:.9e} {p:.9e}" for t, o, p in zip(time, out, port)]
+    (folder / f"level_{name}.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def level_run(tmp_path):
+    # 10, 10, 9.5 and 8 dB at -30, -20, -10 and 0 dBm put P1dB at -10 + 0.5 * 10 / 1.5 dBm
+    for name, gain in (("m0", 8.0), ("m10", 9.5), ("m20", 10.0), ("m30", 10.0)):
+        write_level(tmp_path, name, gain)
+    return tmp_path
+
+
+def test_compression_of_known_sweep(level_run):
+    rows = curves.compression(level_run)
+    assert list(rows["input_dbm"]) == [-30.0, -20.0, -10.0, 0.0]
+    assert rows["gain_db"] == pytest.approx([10.0, 10.0, 9.5, 8.0], abs=1e-3)
+    assert measure.p1db_dbm(rows["input_dbm"], rows["gain_db"]) == pytest.approx(-10 + 5 / 1.5, abs=0.01)
+
+
+def test_compression_with_a_garbled_level_name_fails(level_run):
+    write_level(level_run, "mten", 10.0)
+    with pytest.raises(MeasureError):
+        curves.compression(level_run)
+
+
+def test_compression_of_one_level_fails(tmp_path):
+    write_level(tmp_path, "m30", 10.0)
+    with pytest.raises(MeasureError):
+        curves.compression(tmp_path)

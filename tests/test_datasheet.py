@@ -85,7 +85,7 @@ def project(tmp_path):
     for name in datasheet.SPEC_FILES:
         shutil.copy(PROJECT / name, tmp_path / name)
     for name in (datasheet.SCHEMATIC_RECORD, datasheet.EXTRACTED_RECORD, datasheet.MISMATCH_RECORD,
-                 datasheet.RANGE_RECORD, datasheet.LAYOUT_PLOT):
+                 datasheet.RANGE_RECORD, datasheet.COMPRESSION_RECORD) + datasheet.LAYOUT_PLOTS:
         shutil.copy(PROJECT / name, tmp_path / name)
     for corner in datasheet.CURVE_CORNERS:
         name = datasheet.CURVE_RECORD.format(corner=corner)
@@ -451,3 +451,42 @@ def test_incomplete_mismatch_record_fails(tmp_path, change, message):
     path.write_text(change((CASES / "mismatch_known.md").read_text()))
     with pytest.raises(DatasheetError, match=message):
         datasheet.read_mismatch_record(path)
+
+
+# Low-gain range
+
+def test_mismatch_record_gives_the_noise_spread():
+    command, view, counts, figures = datasheet.read_mismatch_record(CASES / "mismatch_known.md")
+    assert counts["nf_db"] == 4
+    assert figures["Noise figure at ss, high range (dB)"]["mean_3sigma"] == pytest.approx(4.3)
+
+
+def test_mismatch_record_without_the_noise_spread_fails(tmp_path):
+    text = (CASES / "mismatch_known.md").read_text()
+    path = tmp_path / "mismatch_60.md"
+    path.write_text(text.split("4 samples of nf_db")[0])
+    with pytest.raises(DatasheetError, match="nf_db"):
+        datasheet.read_mismatch_record(path)
+
+
+def test_curve_value_at_the_tone():
+    table = {"freq_ghz": np.array([2.40, 2.45, 2.50]), "nf_low_db": np.array([9.0, 8.0, 7.0])}
+    assert datasheet.at_frequency(table, "nf_low_db") == pytest.approx(8.0)
+    with pytest.raises(DatasheetError):
+        datasheet.at_frequency(table, "nf_low_db", 2.46)
+
+
+def test_compression_point_of_a_known_table():
+    # 1 dB down half way from -10 to 0 dBm, where the gain falls from 9.5 to 8.5 dB
+    table = {"input_dbm": np.array([-30.0, -10.0, 0.0]), "gain_db": np.array([10.0, 9.5, 8.5])}
+    assert datasheet.compression_point(table) == pytest.approx(-5.0)
+    flat = {"input_dbm": np.array([-30.0, 0.0]), "gain_db": np.array([10.0, 9.9])}
+    with pytest.raises(DatasheetError):
+        datasheet.compression_point(flat)
+
+
+def test_compression_record_of_the_high_range_fails(project, model_calls):
+    path = project / datasheet.COMPRESSION_RECORD
+    path.write_text(path.read_text().replace("# range: low", "# range: high"))
+    with pytest.raises(DatasheetError, match="low range"):
+        datasheet.gather(project)
