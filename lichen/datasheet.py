@@ -48,6 +48,25 @@ MISMATCH_FIGURES = {
     "nf_db": ("Noise figure at ss, high range (dB)",),
 }
 MODEL_ROW = "model_nf"
+NOISE_SPLIT_RECORD = "runs/noise_split_pex_{corner}.txt"
+NOISE_SPLIT_CORNERS = ("tt", "ss")
+# each group of the split beside the model's term for it; the buffer's three share one term
+NOISE_GROUPS = (
+    ("M1", "f_drain"),
+    ("loss of Lg", "f_lg_loss"),
+    ("loss of Ls", "f_ls_loss"),
+    ("Rseries", "f_series"),
+    ("cascodes and their switches", "f_cascode"),
+    ("RL", "f_load"),
+    ("follower (M5)", None),
+    ("sink (M6)", None),
+    ("Rb", None),
+    ("Rfeed", "f_rfeed"),
+    ("the rest", None),
+)
+BUFFER_GROUPS = ("follower (M5)", "sink (M6)", "Rb")
+MODEL_TERMS = ("f_drain", "f_lg_loss", "f_ls_loss", "f_series", "f_cascode", "f_load", "f_follower", "f_rfeed")
+SPLIT_SUM_TOLERANCE = 2e-3
 
 # induced gate noise of the model
 DELTA_OVER_GAMMA = 2.0
@@ -266,6 +285,38 @@ def read_mismatch_record(path):
     return first_command(text, path), view.group(1), counts, figures
 
 
+def read_noise_split(path):
+    """Share of F - 1 of each device group, the total and the noise figure."""
+    header, body = read_commented(path)
+    shares, total, nf = {}, None, None
+    for words in body:
+        line = " ".join(words)
+        if words[:1] == ["group"]:
+            continue
+        if len(words) == 3 and words[1] == "=":
+            if words[0] == "nf_db":
+                nf = finite(words[2], path, "nf_db")
+            continue
+        if len(words) < 4:
+            raise DatasheetError(f"{path}: unparsed line {line!r}")
+        name = " ".join(words[:-3])
+        share = finite(words[-1], path, f"share of {name}")
+        if name == "total (F - 1)":
+            total = share
+        else:
+            shares[name] = share
+    missing = [name for name, _ in NOISE_GROUPS if name not in shares]
+    if missing:
+        raise DatasheetError(f"{path}: no group {', '.join(missing)}")
+    if total is None or nf is None:
+        raise DatasheetError(f"{path}: no total or no nf_db")
+    if abs(sum(shares.values()) - total) > SPLIT_SUM_TOLERANCE:
+        raise DatasheetError(f"{path}: the shares add up to {sum(shares.values()):.4f}, not the total {total:.4f}")
+    if abs(10 * math.log10(1 + total) - nf) > 0.01:
+        raise DatasheetError(f"{path}: the total {total:.4f} is not the noise figure {nf:.3f} dB")
+    return header, shares, total, nf
+
+
 # Worst and typical
 
 def margin(value, row):
@@ -340,7 +391,7 @@ def read_model_records(root):
             if key not in fit:
                 raise DatasheetError(f"{path}: no {key}")
             figures[key] = finite(fit[key], path, key)
-        for key in ("nf_model_db", "nf_spice_db", "nf_error_db"):
+        for key in ("nf_model_db", "nf_spice_db", "nf_error_db") + MODEL_TERMS:
             if key not in fit:
                 raise DatasheetError(f"{path}: no {key}")
             figures[key] = finite(fit[key], path, key)
@@ -394,6 +445,12 @@ def gather(root):
         record = read_wake_record(root / name, name)
         check_header(root / name, record.header, "extracted", corner)
         data["wakeup"][corner] = record
+    data["noise_split"] = {}
+    for corner in NOISE_SPLIT_CORNERS:
+        name = NOISE_SPLIT_RECORD.format(corner=corner)
+        header, shares, total, nf = read_noise_split(root / name)
+        check_header(root / name, header, "extracted", corner)
+        data["noise_split"][corner] = (name, header, shares, total, nf)
     path = root / COMPRESSION_RECORD
     header, table = read_table_record(path, COMPRESSION_COLUMNS)
     check_header(path, header, "extracted", "tt")
@@ -774,6 +831,40 @@ def render(data, doc):
     for corner, figures in model.items():
         add(f"| {corner} | {figures['nf_spice_db']:.2f} | {figures['nf_no_gate_db']:.2f} | {figures['chi']:.3f} "
             f"| {figures['nf_gate_db']:.2f} |")
+    add("")
+
+    add("### Noise budget")
+    add("")
+    add("The table gives each source's share of F - 1 at 2.45 GHz in the high range, from ngspice's noise "
+        "contributions of each device on the extracted leaves, grouped by the device's nets, beside the model's "
+        "term for it. The model has one term for the whole buffer (follower, sink and Rb), so that term stands "
+        "beside their sum. The model's terms carry no induced gate noise.")
+    add("")
+    splits = data["noise_split"]
+    add("| Source | " + " | ".join(f"{corner}, split | {corner}, model" for corner in NOISE_SPLIT_CORNERS) + " |")
+    add("|---|" + "---|---|" * len(NOISE_SPLIT_CORNERS))
+
+    def budget_line(name, split_of, model_of):
+        cells = []
+        for corner in NOISE_SPLIT_CORNERS:
+            term = model_of(model[corner])
+            cells += [f"{split_of(splits[corner][2]):.3f}", "" if term is None else f"{term:.3f}"]
+        add(f"| {name} | " + " | ".join(cells) + " |")
+
+    for name, key in NOISE_GROUPS:
+        budget_line(name, lambda shares, name=name: shares[name],
+                    lambda figures, key=key: None if key is None else figures[key])
+        if name == BUFFER_GROUPS[-1]:
+            budget_line("buffer, the three above", lambda shares: sum(shares[group] for group in BUFFER_GROUPS),
+                        lambda figures: figures["f_follower"])
+    budget_line("total, F - 1", lambda shares: sum(shares.values()),
+                lambda figures: sum(figures[key] for key in MODEL_TERMS))
+    add("| noise figure (dB) | " + " | ".join(f"{splits[corner][4]:.2f} | {model[corner]['nf_model_db']:.2f}"
+                                            for corner in NOISE_SPLIT_CORNERS) + " |")
+    add("")
+    add("The split is from " + " and ".join(f"`{splits[corner][0]}` ({splits[corner][1]['made by']})"
+                                           for corner in NOISE_SPLIT_CORNERS)
+        + f", and the model's terms from `runs/model_<corner>.txt` ({'; '.join(model_made)}).")
     add("")
 
     add("## Low-gain range")

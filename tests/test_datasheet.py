@@ -93,6 +93,9 @@ def project(tmp_path):
     for corner in datasheet.WAKE_CORNERS:
         name = datasheet.WAKE_RECORD.format(corner=corner)
         shutil.copy(PROJECT / name, tmp_path / name)
+    for corner in datasheet.NOISE_SPLIT_CORNERS:
+        name = datasheet.NOISE_SPLIT_RECORD.format(corner=corner)
+        shutil.copy(PROJECT / name, tmp_path / name)
     for path in (CASES / "model").glob("model_*.txt"):
         shutil.copy(path, tmp_path / "runs" / path.name)
     return tmp_path
@@ -285,7 +288,10 @@ def test_datasheet_from_the_records(project, model_calls):
         assert f"(datasheet_{name}.png)" in text
         assert image.stat().st_size < 100_000
         assert image.read_bytes()[16:24] == (600).to_bytes(4, "big") + (400).to_bytes(4, "big")
-    assert "(lna_core_layout.png)" in text
+    assert "(lna_core_layout.png)" in text and "(lna_buffer_layout.png)" in text
+    budget = section(text, "### Noise budget")
+    assert "| buffer, the three above |" in budget and "| M1 |" in budget
+    assert "| Input 1 dB compression point (dBm) |" in section(text, "## Low-gain range")
 
 
 # Standby and wake-up
@@ -490,3 +496,34 @@ def test_compression_record_of_the_high_range_fails(project, model_calls):
     path.write_text(path.read_text().replace("# range: low", "# range: high"))
     with pytest.raises(DatasheetError, match="low range"):
         datasheet.gather(project)
+
+
+# Noise budget
+
+def test_noise_split_record_gives_each_share():
+    header, shares, total, nf = datasheet.read_noise_split(CASES / "noise_split_known.txt")
+    assert header["corner"] == "tt" and header["view"] == "extracted"
+    assert shares["M1"] == pytest.approx(0.3)
+    assert shares["sink (M6)"] == pytest.approx(0.05)
+    assert shares["follower (M5)"] == pytest.approx(0.1)
+    assert total == pytest.approx(1.0)
+    assert nf == pytest.approx(10 * math.log10(2), abs=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("sink (M6)  ", "sink  "), "no group sink"),
+    (lambda text: text.replace("0.3000", "0.6000"), "add up"),
+    (lambda text: text.replace("nf_db = 3.0103", "nf_db = 4.0103"), "not the noise figure"),
+    (lambda text: text.replace("0.0800", "0.08x0"), "RL"),
+    (lambda text: text.replace("nf_db = 3.0103\n", ""), "no total or no nf_db"),
+])
+def test_incomplete_noise_split_record_fails(tmp_path, change, message):
+    path = tmp_path / "noise_split_pex_tt.txt"
+    path.write_text(change((CASES / "noise_split_known.txt").read_text()))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_noise_split(path)
+
+
+def test_missing_noise_split_record_fails(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.read_noise_split(tmp_path / "noise_split_pex_tt.txt")
