@@ -289,9 +289,9 @@ def test_datasheet_from_the_records(project, model_calls):
         assert image.stat().st_size < 100_000
         assert image.read_bytes()[16:24] == (600).to_bytes(4, "big") + (400).to_bytes(4, "big")
     assert "(lna_core_layout.png)" in text and "(lna_buffer_layout.png)" in text
-    budget = section(text, "### Noise budget")
+    budget = section(text, "Noise figure").split("### Noise budget", 1)[1]
     assert "| buffer, the three above |" in budget and "| M1 |" in budget
-    assert "| Input 1 dB compression point (dBm) |" in section(text, "## Low-gain range")
+    assert "| Input 1 dB compression point (dBm) |" in section(text, "Low-gain range")
 
 
 # Standby and wake-up
