@@ -48,7 +48,7 @@ WAKE_CORNERS := tt ss_cold
 WAKE_CORNER_LIST := $(subst $(space),$(comma),$(WAKE_CORNERS))
 WAKE_OUT := build/wakeup_$(VIEW)
 
-.PHONY: bench test pytest signoff venv mismatch record curves wakeup-curves datasheet layout extract plot model crossings clean
+.PHONY: bench test pytest signoff venv mismatch record curves wakeup-curves datasheet layout extract plot model crossings noise-split clean
 
 # Python environment of the project
 venv: $(VENV)/.installed
@@ -194,6 +194,22 @@ wakeup-curves: venv $(VIEW_NEEDS)
 	    $(PYTHON) -m lichen.curves wakeup $(WAKE_OUT)/spec/curve_wakeup/$${corner}_lowgain_0.0 \
 	      $(WAKE_OUT)/spec/curve_wakeup/$${corner}_lowgain_1.0; \
 	  } > $$record.tmp; mv $$record.tmp $$record; echo "wrote $$record"; done
+
+# Each device group's share of the noise figure at one corner, outside CI
+# The noise bench runs beside the split, so the record holds both figures.
+SPLIT_OUT := build/noise_split_$(VIEW)_$(CORNER)
+SPLIT_RUN := signoff sim $(CONFIG) noise noise_split --corner $(CORNER) --samples 0$(VIEW_ARG)
+noise-split: venv $(VIEW_NEEDS)
+	@test -n "$(VIEW_NAME)" || { echo "VIEW must be sch or pex"; exit 2; }
+	@mkdir -p build
+	rm -rf $(SPLIT_OUT)
+	$(SPLIT_RUN) -j 2 --out $(SPLIT_OUT) > $(SPLIT_OUT).log 2>&1 || { tail -20 $(SPLIT_OUT).log; exit 1; }
+	$(PYTHON) -m lichen.noise_split record $(SPLIT_OUT)/spec/noise_split/$(CORNER) \
+	  --noise $(SPLIT_OUT)/spec/noise/$(CORNER) --view $(VIEW_NAME) --corner $(CORNER) \
+	  --made-by "make noise-split VIEW=$(VIEW) CORNER=$(CORNER), which runs $(SPLIT_RUN) and python -m lichen.noise_split record" \
+	  > runs/noise_split_$(VIEW)_$(CORNER).txt.tmp || { rm -f runs/noise_split_$(VIEW)_$(CORNER).txt.tmp; exit 1; }
+	mv runs/noise_split_$(VIEW)_$(CORNER).txt.tmp runs/noise_split_$(VIEW)_$(CORNER).txt
+	@cat runs/noise_split_$(VIEW)_$(CORNER).txt
 
 # doc/datasheet.md and its plots from the records in runs/, with no simulation
 datasheet: venv
