@@ -87,7 +87,7 @@ def element_densities(vectors, frequency=FREQUENCY_HZ):
 
     names = {name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"}
     densities = {}
-    for name in names:
+    for name in sorted(names):
         if any(name[:index] in names for index in range(len(name)) if name[index] in "._"):
             continue
         if len(name) < 8 or name[6] not in "._":
