@@ -48,7 +48,7 @@ WAKE_CORNERS := tt ss_cold
 WAKE_CORNER_LIST := $(subst $(space),$(comma),$(WAKE_CORNERS))
 WAKE_OUT := build/wakeup_$(VIEW)
 
-.PHONY: bench test pytest signoff venv mismatch record curves wakeup-curves datasheet layout extract plot model crossings noise-split clean
+.PHONY: bench test pytest signoff venv mismatch record curves wakeup-curves datasheet layout extract plot model crossings noise-split wiring-deletion clean
 
 # Python environment of the project
 venv: $(VENV)/.installed
@@ -210,6 +210,23 @@ noise-split: venv $(VIEW_NEEDS)
 	  > runs/noise_split_$(VIEW)_$(CORNER).txt.tmp || { rm -f runs/noise_split_$(VIEW)_$(CORNER).txt.tmp; exit 1; }
 	mv runs/noise_split_$(VIEW)_$(CORNER).txt.tmp runs/noise_split_$(VIEW)_$(CORNER).txt
 	@cat runs/noise_split_$(VIEW)_$(CORNER).txt
+
+# Noise figure gained by deleting the wiring capacitance of one net at a time, in copies of
+# the extracted noise deck at ss, against the schematic, outside CI
+DELETION_OUT := build/wiring_deletion
+DELETION_RUN := signoff sim $(CONFIG) noise --corner ss --samples 0 -j 2
+wiring-deletion: venv layout
+	rm -rf $(DELETION_OUT)
+	@mkdir -p $(DELETION_OUT)
+	$(DELETION_RUN) --out $(DELETION_OUT)/extracted > $(DELETION_OUT)/extracted.log 2>&1 \
+	  || { tail -20 $(DELETION_OUT)/extracted.log; exit 1; }
+	$(DELETION_RUN) --schematic --out $(DELETION_OUT)/schematic > $(DELETION_OUT)/schematic.log 2>&1 \
+	  || { tail -20 $(DELETION_OUT)/schematic.log; exit 1; }
+	$(PYTHON) -m lichen.wiring_deletion $(DELETION_OUT)/extracted/spec/noise/ss \
+	  --spiceinit $(DELETION_OUT)/extracted/spice/.spiceinit \
+	  --schematic $(DELETION_OUT)/schematic/spec/noise/ss --out $(DELETION_OUT)/copies \
+	  > $(DELETION_OUT)/table.rst
+	@cat $(DELETION_OUT)/table.rst
 
 # doc/datasheet.md and its plots from the records in runs/, with no simulation
 datasheet: venv
