@@ -308,8 +308,12 @@ def is_follower(device):
 
 
 def is_sink(device):
-    return (device.scope == "lna_buffer" and device.kind == "nfet" and device.nets[1] == "vsink"
-            and channel(device) == {"out", "vss"})
+    """M6, on vss or on its source strips at nsink, and the strips themselves."""
+    if device.scope != "lna_buffer":
+        return False
+    if device.kind == "res":
+        return ends(device) == {"nsink", "vss"}
+    return device.kind == "nfet" and device.nets[1] == "vsink" and channel(device) in ({"out", "vss"}, {"out", "nsink"})
 
 
 def is_cascode(device):

@@ -132,3 +132,19 @@ def test_record_off_the_noise_bench_fails():
     # 1.01e-18 against 1.00097e-18 is 0.016 dB higher
     with pytest.raises(MeasureError, match="noise bench"):
         noise_split.record(CASES, CASES / "noise_far", "a test", "extracted", "tt")
+
+
+@pytest.mark.parametrize("nets, kind, sink", [
+    (("out", "vsink", "vss", "vss"), "nfet", True),
+    (("out", "vsink", "nsink", "vss"), "nfet", True),
+    (("nsink", "vsink", "out", "vss"), "nfet", True),
+    (("nsink", "vss", "vss"), "res", True),
+    (("vss", "nsink", "vss"), "res", True),
+    (("vbuf", "fgate", "vss"), "res", False),
+    (("vdd", "fgate", "out", "vss"), "nfet", False),
+])
+def test_degenerated_sink_takes_its_source_strips(nets, kind, sink):
+    device = noise_split.Device("x", "lna_buffer", kind, nets)
+    assert noise_split.is_sink(device) is sink
+    core = noise_split.Device("x", "lna_core", kind, nets)
+    assert noise_split.is_sink(core) is False
