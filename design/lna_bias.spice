@@ -109,18 +109,21 @@ XMSU vdd iref vcas vss sky130_fd_pr__nfet_01v8 l=0.5 w=10 nf=2
 + ad={1*5*0.29} as={2*5*0.29} pd={2*(5+0.29)} ps={4*(5+0.29)}
 
 * sink bias
-* 50 uA in 2.67 um, so M6's 80 um carry 1.5 mA
-XMS vsink vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=2.67 nf=1
-+ ad={1*2.67*0.29} as={1*2.67*0.29} pd={2*(2.67+0.29)} ps={2*(2.67+0.29)}
+* 50 uA, so M6 carries 30 times it. L 0.2 like M6. The width is trimmed to
+* 2 um for M6's 1.43 mA at tt, because M6 sits at a lower Vds than MS.
+XMS vsink vsink nms vss sky130_fd_pr__nfet_01v8 l=0.2 w=2 nf=1
++ ad={1*2*0.29} as={1*2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* one of M6's 30 degeneration strips, so MS drops what M6 drops
+XRMS nms vss vss sky130_fd_pr__res_high_po_0p69 l=9
 * one unit of 30 x 30 um, 1.8 pF
 XCS vsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * follower replica
-* one M5 finger, so out settles at nlevel
-XMR vreplica vreplica nlevel vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1
-+ ad={1*2*0.29} as={1*2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+* two M5 fingers, at about M5's finger current, so out settles at nlevel
+XMR vreplica vreplica nlevel vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
++ ad={1*2*0.29} as={2*2*0.29} pd={2*(2+0.29)} ps={4*(2+0.29)}
 * sets out at 0.55 V at tt, the most that leaves vbuf headroom at ss_cold
-XRL nlevel vss vss sky130_fd_pr__res_high_po_0p69 l=30
+XRL nlevel vss vss sky130_fd_pr__res_high_po_0p69 l=30.8
 
 * vbuf follower replica
 * One 40th of the vbuf follower, so vshift sits one follower Vsg below vreplica.

@@ -17,17 +17,55 @@ XRB1 vbuf fgate vss sky130_fd_pr__res_high_po_0p69 l=4.8
 XRB2 vbuf fgate vss sky130_fd_pr__res_high_po_0p69 l=4.8
 
 * follower
-* 40 fingers of 2 um, each a copy of the bias replica finger MR. The 21 outer
-* and even strips are drains on vdd, so out has only the 20 inner strips.
-XM5 vdd fgate out vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=40
-+ ad={21*2*0.29} as={20*2*0.29} pd={42*(2+0.29)} ps={40*(2+0.29)}
+* 56 fingers of 2 um, each a copy of a bias replica finger of MR. 40 fingers left
+* the follower 0.33 of F - 1 at ss, and 56 bring it to 0.32 and the sink's share
+* referred through 1/gm5 down with it, for 0.2 dB of gain at ss. The 29 outer and
+* even strips are drains on vdd, so out has only the 28 inner strips.
+XM5 vdd fgate out vss sky130_fd_pr__nfet_01v8 l=0.15 w=112 nf=56
++ ad={29*2*0.29} as={28*2*0.29} pd={58*(2+0.29)} ps={56*(2+0.29)}
 
 * current sink
-* 40 fingers of 2 um mirror the 2.67 um bias device to 1.5 mA, at a low density so
-* that M6 stays saturated with out near 0.46 V at ss. The drains on out are the
-* 20 inner strips, and the end fingers drawn beside them are dummies on vss.
-XM6 out vsink vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=80 nf=40
+* 40 fingers of 2 um mirror MS to 1.5 mA. L 0.2 lowers Vdsat, and the headroom
+* it frees goes into the source resistor. The drains on out are the 20 inner
+* strips, and the end fingers drawn beside them are dummies on vss.
+XM6 out vsink nsink vss sky130_fd_pr__nfet_01v8 l=0.2 w=80 nf=40
 + ad={20*2*0.29} as={21*2*0.29} pd={40*(2+0.29)} ps={42*(2+0.29)}
+
+* sink degeneration
+* 30 strips in parallel, each a copy of MS's source strip, so the mirror ratio
+* holds in resistance as in width. About 140 ohm at ss, which cuts M6's share
+* of F - 1 to about a third and leaves about 75 mV above Vdsat with out at
+* 0.45 V at ss.
+XRD1 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD2 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD3 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD4 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD5 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD6 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD7 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD8 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD9 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD10 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD11 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD12 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD13 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD14 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD15 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD16 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD17 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD18 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD19 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD20 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD21 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD22 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD23 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD24 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD25 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD26 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD27 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD28 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD29 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
+XRD30 nsink vss vss sky130_fd_pr__res_high_po_0p69 l=9
 
 * standby clamps
 * The follower's gate and out to vss, so that neither floats while vbuf and
