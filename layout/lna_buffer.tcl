@@ -1,11 +1,16 @@
 # Lichen-RX buffer layout
 
 # follower and sink, fingers of 2 um
-set m5_fingers 40
+set m5_fingers 56
 set m6_fingers 40
 set finger_width 2
 set m5_length 0.15
-set m6_length 0.5
+set m6_length 0.2
+
+# sink degeneration, strips in parallel under the device row
+set rd_count 30
+set rd_length 9
+set rd_pitch 2.0
 
 # coupling capacitor and gate bias
 set cc_size 22
@@ -157,7 +162,7 @@ proc dummy_finger {name k} {
 set dummy_room 1.375
 proc dummy {name side} {
     dict with ::dev($name) {}
-    set dx [expr {$x + $side * ($nf * $pitch / 2 + 0.79)}]
+    set dx [expr {$x + $side * ($nf * $pitch / 2 + 0.79 + max(0, ($l - 0.15) / 2))}]
     cell ${name}_dummy[expr {$side > 0 ? "r" : "l"}] sky130_fd_pr__nfet_01v8 [list w $w l $l nf 1 guard 0] $dx $y
     set outer [expr {$dx + $side * 0.22}]
     set inner [expr {$dx - $side * 0.22}]
@@ -251,37 +256,55 @@ load $top
 
 # device row, the sink left of the follower, rings 1 um apart
 set y_row 4.0
-set m6_nf [expr {$m6_fingers + 2}]
-set m6_ring [dict get [shape nfet $finger_width $m6_length $m6_nf 0.425] ringx]
+# a longer dummy needs as much more room on each side
+set m6_room [expr {$dummy_room + max(0, $m6_length - 0.15)}]
+set m6_ring [dict get [shape nfet $finger_width $m6_length $m6_fingers $m6_room] ringx]
 set m5_ring [dict get [shape nfet $finger_width $m5_length $m5_fingers $dummy_room] ringx]
 set x6 [expr {$m6_ring + 1.4}]
 set x5 [expr {$x6 + $m6_ring + 1.0 + $m5_ring}]
-set right [expr {$x5 + $m5_ring + 2.0}]
+set rd_x 2.5
+set right [expr {max($x5 + $m5_ring + 2.0, $rd_x + ($rd_count - 1) * $rd_pitch + 1.5)}]
 set gate_line [expr {$finger_width / 2.0 + 0.275 + 0.51 + 0.7}]
 set y_fgate [expr {$y_row + 4.0}]
 
-# sink between dummy end fingers on vss
-mos m6 nfet $x6 $y_row $finger_width $m6_length $m6_nf
+# sink between dummies on their own diffusion, sources outermost on nsink
+mos m6 nfet $x6 $y_row $finger_width $m6_length $m6_fingers $m6_room
 set nets {}
-for {set k 0} {$k <= $m6_nf} {incr k} {
-    lappend nets [expr {$k % 2 || $k == 0 || $k == $m6_nf ? "vss" : "out"}]
-}
-straps m6 $nets {out {0.3 0.9} vss {-0.9 -0.3}}
-gates m6 [list {} {*}[lrepeat $m6_fingers vsink] {}] [dict create vsink $gate_line]
-dummy_finger m6 0
-dummy_finger m6 [expr {$m6_nf - 1}]
+for {set k 0} {$k <= $m6_fingers} {incr k} {lappend nets [expr {$k % 2 ? "out" : "nsink"}]}
+straps m6 $nets {out {0.3 0.9} nsink {-0.9 -0.3}}
+gates m6 [lrepeat $m6_fingers vsink] [dict create vsink $gate_line]
+dummy m6 -1
+dummy m6 1
 
 # sink gate column on the left
 set gx [expr {$x6 - $m6_ring - 1.0}]
 foreach s {1 -1} {
     rect m2 [expr {$gx - 0.25}] [expr {$y_row + $s * $gate_line - 0.25}] \
-        [finger_x m6 [expr {$m6_nf - 2}]] [expr {$y_row + $s * $gate_line + 0.25}]
+        [finger_x m6 [expr {$m6_fingers - 1}]] [expr {$y_row + $s * $gate_line + 0.25}]
 }
 link $gx [expr {$y_row - $gate_line}] [expr {$y_row + $gate_line}]
 
-# sink sources into the ring
+# degeneration strips below the row, nsink on top and vss at the bottom
+set y_nsink -1.0
+for {set i 0} {$i < $rd_count} {incr i} {
+    resistor rd$i $rd_length [expr {$rd_x + $i * $rd_pitch}] [expr {$y_nsink - ($rd_length - 0.16) / 2 - 1.08}]
+    res_tap rd$i -1
+    res_tap rd$i 1
+}
+set y_vss [lindex [res_end rd0 -1] 1]
+set rd_end [expr {$rd_x + ($rd_count - 1) * $rd_pitch}]
+rect m2 [expr {$rd_x - 0.3}] [expr {$y_nsink - 0.3}] [expr {$rd_end + 0.3}] [expr {$y_nsink + 0.3}]
+rect m2 0 [expr {$y_vss - 0.3}] [expr {$rd_end + 0.3}] [expr {$y_vss + 0.3}]
+
+# nsink bus down to the strips between fingers, clear of the clamps' columns
+for {set k 1} {$k < $m6_fingers} {incr k 4} {
+    set lx [finger_x m6 $k]
+    if {abs($lx - 20.19) > 0.8} {link $lx [expr {$y_row - 0.6}] $y_nsink}
+}
+
+# rings down to vss on the left
 ring_tap m6 -1 -0.9 -0.3 2
-rect m2 [expr {$x6 - $m6_ring}] [expr {$y_row - 0.9}] [diff_x m6 0] [expr {$y_row - 0.3}]
+link [expr {$x6 - $m6_ring}] [expr {$y_row - 0.6}] $y_vss
 
 # follower between dummies on their own diffusion, drains outermost
 mos m5 nfet $x5 $y_row $finger_width $m5_length $m5_fingers $dummy_room
@@ -302,7 +325,7 @@ link $fx [expr {$y_row - $gate_line}] [expr {$y_row + $gate_line}] $y_fgate
 
 # rings joined, out joined across the gap and carried to the right edge
 rect m1 [expr {$x6 + $m6_ring}] [expr {$y_row - 1.0}] [expr {$x5 - $m5_ring}] [expr {$y_row + 1.0}]
-rect m2 [diff_x m6 [expr {$m6_nf - 2}]] [expr {$y_row + 0.3}] $right [expr {$y_row + 0.9}]
+rect m2 [diff_x m6 1] [expr {$y_row + 0.3}] $right [expr {$y_row + 0.9}]
 rect m2 [diff_x m5 $m5_fingers] [expr {$y_row - 0.9}] $right [expr {$y_row - 0.3}]
 
 # gate bias strips, fgate at the bottom and vbuf at the top
@@ -327,13 +350,13 @@ set cc_top [lindex [mim_plate cc] 3]
 # standby clamps between the fgate and vbuf lines, fgate's line carried left to MFG
 set y_clamp 11.4
 set y_standby 16.0
-small mod 21.0 $y_clamp 1 $y_standby [expr {$y_row + 0.6}] [expr {$y_row - 0.6}]
-small mfg 25.0 $y_clamp 1 $y_standby $y_fgate [expr {$y_row - 0.6}]
+small mod 21.0 $y_clamp 1 $y_standby [expr {$y_row + 0.6}] $y_vss
+small mfg 25.0 $y_clamp 1 $y_standby $y_fgate $y_vss
 rect m2 [expr {[diff_x mfg 1] - 0.25}] [expr {$y_fgate - 0.25}] [expr {$rb_x - 0.3}] [expr {$y_fgate + 0.25}]
 set standby_end [expr {25.0 - [dict get $dev(mfg) ringx] - 0.8}]
 
 # pins
-pin vss m2 0 [expr {$y_row - 0.9}] [expr {$x6 - $m6_ring}] [expr {$y_row - 0.3}]
+pin vss m2 0 [expr {$y_vss - 0.3}] 1.0 [expr {$y_vss + 0.3}]
 pin vsink m2 0 [expr {$y_row - $gate_line - 0.25}] [expr {$gx + 0.2}] [expr {$y_row - $gate_line + 0.25}]
 pin vbuf m2 0 [expr {$y_vbuf - 0.25}] [expr {$rb_end + 0.15}] [expr {$y_vbuf + 0.25}]
 pin out m2 [expr {$right - 1.0}] [expr {$y_row + 0.3}] $right [expr {$y_row + 0.9}]
