@@ -28,7 +28,8 @@ set clamp_width 1
 set rs_count 3
 set rs_length 0.83
 set rc_length 13.0
-set rlevel_length 30
+set rlevel_length 30.8
+set rms_length 9
 set rshift_length 150
 set rshift_segments 3
 set mirror_width 8
@@ -766,8 +767,23 @@ riser 236.0 $low(vdd)
 rect m4 235.5 [expr {$low(vdd) - 0.25}] 236.5 $vdd_bus
 
 # sink, follower and shift replicas at the left of the mirror row
-small ms nfet 104.5 $y_mirror 2.67 0.5 1 $track(vsink) $track(vsink) - $track(vss)
-small mr nfet 108.7 $y_mirror 2 0.15 1 $track(vreplica) $track(vreplica) $track(nlevel) $track(vss) 0
+set y_nms [expr {$y_mirror + 4.2}]
+set y_ms_vss [expr {$y_nms + 1.0}]
+small ms nfet 104.5 $y_mirror 2 0.2 1 $track(vsink) $track(vsink) $y_nms $track(vss) 0
+small mr nfet 108.7 $y_mirror 2 0.15 2 $track(vreplica) $track(vreplica) $track(nlevel) $track(vss) 0
+
+# MS's source strip turned along x over the DC block, nms on its right end and
+# vss on its left end, which is taken back to MS's ring over the nms line
+resistor rms 0.69 $rms_length 87.5 $y_nms 1
+res_tap rms -1 2
+res_tap rms 1 2
+lassign [res_end rms 1] ex ey
+rect m2 [expr {$ex - 0.6}] [expr {$ey - 0.2}] [expr {104.5 + [dict get $dev(ms) ringx] + 0.7}] [expr {$ey + 0.2}]
+lassign [res_end rms -1] ex ey
+set ms_ring [expr {104.5 - [dict get $dev(ms) ringx]}]
+rect m2 [expr {$ex - 0.2}] [expr {$ey - 0.2}] [expr {$ex + 0.2}] [expr {$y_ms_vss + 0.2}]
+rect m2 [expr {$ex - 0.2}] [expr {$y_ms_vss - 0.2}] [expr {$ms_ring + 0.2}] [expr {$y_ms_vss + 0.2}]
+link $ms_ring [expr {$y_mirror - 0.53}] $y_ms_vss
 small xpr pfet 114.6 $y_mirror 4 0.35 4 $track(vshift) $track(vshift) - $track(vreplica)
 
 # pfet mirror, units interleaved by drain pair, dummies on vdd
@@ -829,7 +845,8 @@ for {set i 0} {$i < $rshift_segments} {incr i} {
         rect m2 [expr {$ex - 0.19}] [expr {$ey - 2.5}] [expr {$ex + 0.19}] $ey
     }
 }
-resistor rlevel 0.69 $rlevel_length 20.0 [expr {64.0 + 2.5 * $rshift_segments}] 1
+# its left end stays under the first shift segment's
+resistor rlevel 0.69 $rlevel_length [expr {30.0 - ($seg - $rlevel_length) / 2}] [expr {64.0 + 2.5 * $rshift_segments}] 1
 res_tap rlevel -1 2
 res_tap rlevel 1 2
 lassign [res_end rshift0 -1] vx vy
