@@ -122,7 +122,7 @@ XCS vsink vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * two M5 fingers, at about M5's finger current, so out settles at nlevel
 XMR vreplica vreplica nlevel vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2
 + ad={1*2*0.29} as={2*2*0.29} pd={2*(2+0.29)} ps={4*(2+0.29)}
-* sets out at 0.55 V at tt, the most that leaves vbuf headroom at ss_cold
+* sets out at 0.55 V at tt, which leaves vbuf 0.18 V below vdd at ss_cold
 XRL nlevel vss vss sky130_fd_pr__res_high_po_0p69 l=30.8
 
 * vbuf follower replica
