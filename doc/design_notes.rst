@@ -228,6 +228,79 @@ larger error. At ff, 20 ns after it, vbuf is 0.8 mV low and the load node is
 still 29 mV above its settled level while vcas recovers, so the remaining
 margin depends on the vcas driver too.
 
+Degenerated sink and wider follower
+-----------------------------------
+
+M6 was sized at a low current density, so its gm was close to M5's and its
+drain noise, referred to the follower's gate through 1/gm5, was nearly as
+large as M5's own. The sink is now degenerated. M6 keeps 40 fingers of 2 um
+at L 0.2 um, and 30 res_high_po strips of 0.69 by 9 um in parallel under its
+sources give about 140 ohm at ss. MS (2 um, L 0.2 um) has one such strip
+under its source, so the mirror ratio of 30 holds in resistance as in width
+and tracks over corners. The shorter L lowers Vdsat, and the headroom that
+it frees goes into the resistor. The follower M5 is widened from 40 to 56
+fingers of 2 um at the same current, and the replica MR is two of its fingers,
+so M5 and MR run at about the same finger current (25.5 and 22.5 uA at tt).
+XRL is 30.8 um, which puts out at 0.55 V at tt again.
+
+The sizes came from trial runs at ss on copies of the extracted leaves, in
+which the devices and strips were edited in the netlist and MS was not yet
+trimmed (M6 at 1.25 to 1.31 mA). The resistance is at ss, where resistors
+are low.
+
+=====================  ========  ===========  ===========  ==========  ========
+Sink                   Follower  NF (dB)      Buffer's     M6 margin   Gain
+                       fingers                share        (mV)        (dB)
+=====================  ========  ===========  ===========  ==========  ========
+L 0.5 um, none         40        4.06         0.617        187         15.91
+L 0.5 um, 52 ohm       40        3.87         0.510        116
+L 0.5 um, 135 ohm      40        3.78         0.461        11          15.68
+L 0.25 um, 135 ohm     40        3.78         0.460        86          15.91
+L 0.25 um, 135 ohm     60        3.71         0.423        85          15.69
+L 0.2 um, 152 ohm      50        3.73         0.433        100         15.81
+L 0.2 um, 152 ohm      56        3.72         0.428        94          15.73
+=====================  ========  ===========  ===========  ==========  ========
+
+The shorter sink keeps the gain, and each extra follower finger costs about
+0.01 dB of gain at ss. The last row was drawn.
+
+The split below is ngspice's noise contributions of the noise bench's
+extracted deck at 2.45 GHz in the high range, grouped by device, as a share
+of F - 1 (``signoff sim signoff/lichen_rx.toml noise --corner tt,ss``, each
+contribution over the total output noise, times F - 1). The sink's row holds
+M6 and its strips.
+
+================  ===========  ===========  ===========  ===========
+Source            Before, tt   Now, tt      Before, ss   Now, ss
+================  ===========  ===========  ===========  ===========
+follower M5       0.144        0.133        0.333        0.305
+sink M6           0.118        0.030        0.258        0.077
+Rb                0.013        0.013        0.026        0.026
+buffer            0.275        0.176        0.617        0.408
+noise figure      2.86 dB      2.63 dB      4.06 dB      3.69 dB
+================  ===========  ===========  ===========  ===========
+
+The operating point of the extracted leaves in the high range is below, from
+an operating point of the kept noise decks (the tran deck at ss_cold). The
+margin is M6's Vds less its Vdsat, and the follower current is M5's.
+
+=============  =======  =============  ================  ==========
+Corner         out (V)  M6 margin      Follower current  vdd - vbuf
+                        (mV)           (mA)              (V)
+=============  =======  =============  ================  ==========
+tt             0.552    185            1.427             0.408
+ss             0.447    83             1.403             0.321
+ss_cold        0.526    196            1.243             0.179
+ss_hot_high    0.560    138            1.387             0.190
+ff             0.651    288            1.430             0.505
+=============  =======  =============  ================  ==========
+
+The follower carries 1.43 mA at tt, 0.03 mA more than before, and the supply
+bench reads 7.94 and 8.07 mA at tt in the two ranges (``signoff sim
+signoff/lichen_rx.toml supply --corner tt``). The wider follower loads the
+load node, so the gain at ss fell from 15.91 to 15.71 dB, and the buffer's
+own gain at ss from -2.40 to -2.51 dB.
+
 Supply current under mismatch
 -----------------------------
 
@@ -748,3 +821,16 @@ Rfeed noise probe lost its resistor
    kit's subcircuit wraps in an inner x0, and the run stopped on a missing
    vector. The bench now reads them through x0.
 
+
+Sink in triode under its source resistor
+   With M6 at L 0.5 um, about 135 ohm under its sources left it only 11 mV
+   above Vdsat at ss on a copy of the extracted leaves, because M6's Vdsat
+   there was 0.26 V. M6 and MS are now L 0.2 um, whose Vdsat of 0.17 V at ss
+   leaves 83 mV above it with 140 ohm (Degenerated sink and wider follower,
+   above).
+
+Degenerated mirror short of its ratio
+   With MS at 2.5 um and one strip, M6 carried 1.33 mA at tt on the schematic,
+   against 1.41 mA before the change. M6 sits at about 0.3 V of Vds and MS at
+   its Vgs, and at L 0.2 um the lower Vds gives less current. MS is now 2 um,
+   which gives M6 1.43 mA at tt.

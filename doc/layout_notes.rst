@@ -45,6 +45,12 @@ Wires run in m2 along x and in m3 along y. The vdd rail over the cascodes is
 m4, and the two MIM cells stacked above another cell in a column reach the
 channel in m5. The bottom plates of the field are all on vss.
 
+MS's source strip (0.69 um by 9 um) lies along x over the DC block, left of
+MS, between the top of Cb's plates and the follower row. Its right end runs
+in m2 to MS's source, which leaves the ring on the right and rises in m3 to
+that line, and its left end runs in m2 above it back to MS's ring on vss.
+MR is two fingers with its drain in the middle.
+
 Standby switches and enable chain
 ---------------------------------
 
@@ -370,6 +376,13 @@ Turned resistor heads
    terminal's centre, which put rlevel's head on MR's ring. Leave 1.9 um from
    the terminal's centre to the next device.
 
+Dummies of a longer device
+   The buffer's dummies sat 0.79 um from the device's last strip, which
+   suits L 0.15 um. At L 0.2 um the dummy's diffusion is 0.05 um wider, and
+   it came 0.255 um from both the device's diffusion and the ring's tap
+   against 0.27 um (difftap.3). The dummy now moves out by half the extra
+   length and the ring by the whole of it.
+
 Wide m4 spacing
    An m4 shape wider than 3 um needs 0.4 um to the next one (m4.5ab and
    met4.5b), not 0.3 um. The 3.9 um spine of M1 ended 0.32 um above the deg
@@ -402,24 +415,30 @@ wiring procedures as the core. The picture below is made by ``make plot`` from
 
 The sink M6 and the follower M5 stand in one row, each in its own guard ring,
 and the two rings are joined in m1. They are not put on one diffusion, because
-the generator draws one gate length a device and M6 has L 0.5 um where M5 has
-0.15 um. M6 is 42 fingers of 2 um whose two end fingers are tied to the outer
-vss strips as dummies, so 40 fingers remain, as in the schematic. M5 is 40
-fingers of 2 um with its drains on the 21 outer and even strips, so out has
-only the 20 inner strips, and an nfet dummy on its own diffusion stands at
-each end inside the ring. Both devices copy the bias replica fingers of the
-core (MS and MR) in width and length. Cc is one 22 um MIM unit above the
+the generator draws one gate length a device and M6 has L 0.2 um where M5 has
+0.15 um. M6 is 40 fingers of 2 um with its sources on the 21 outer and even
+strips, which are nsink, and M5 is 56 fingers of 2 um with its drains on the
+29 outer and even strips, so out has only the 20 and 28 inner strips. An nfet
+dummy on its own diffusion stands at each end of both devices inside the ring,
+and M6's ring is 0.05 um wider on each side for its longer dummies. M6 copies
+MS in length and M5 copies MR's fingers. Cc is one 22 um MIM unit above the
 follower, its bottom plate on load and its top plate taken down to the fgate
 line, and the two Rb strips (0.69 um by 4.8 um) stand between the fgate line
 and the vbuf line. Out and vdd leave on m2 at the right edge, 0.6 um apart, to
 keep their coupling low.
 
+M6's 30 source strips (0.69 um by 9 um, each a copy of MS's strip in the
+core) stand on a 2 um pitch below the device row. Their tops join on an m2
+line that rises in m3 to M6's nsink bus between every fourth pair of
+fingers, and their bottoms join on an m2 line on vss, which carries the vss
+pin at the left edge. M6's ring and both clamps' sources drop to that line
+in m3.
+
 The standby clamps MFG and MOD are single 1 um fingers, each in its own
 ring, placed between the fgate line and the vbuf line left of Rb. Their gates
 rise in m3 across the vbuf line to the standby line, which carries the pin at
 the left edge. The fgate line is carried 2.7 um further left to MFG's drain,
-and MOD's drain and both sources drop in m3 across M6's upper gate line onto
-M6's out and vss buses.
+and MOD's drain drops in m3 across M6's upper gate line onto the out bus.
 
 =======  =====  ==============================================
 Pin      Metal  Place
@@ -427,40 +446,41 @@ Pin      Metal  Place
 load     met3   top edge of Cc's bottom plate
 vbuf     met2   left edge, the line over Rb's top ends
 vsink    met2   left edge, M6's lower gate line
-vss      met2   left edge, M6's source bus
+vss      met2   left edge, the line under the bottoms of M6's strips
 standby  met2   left edge, the line above the vbuf line
 out      met2   right edge, the bus over both devices
 vdd      met2   right edge, M5's drain bus
 =======  =====  ==============================================
 
-The cell is 60.96 um by 31.14 um, 1,898 um2 or 0.0019 mm2, which is 38 % of
+The cell is 62.0 um by 45.7 um, 2,832 um2 or 0.0028 mm2, which is 57 % of
 the 0.005 mm2 budget (``lna_buffer.area_um2`` of
-``signoff run signoff/lna_buffer.toml``). The clamps fit inside the old
-outline.
+``signoff run signoff/lna_buffer.toml``). The strips under the row add
+13.3 um of height.
 
 M5's gate length is under 0.26 um, so each finger has one poly contact, at
 alternating ends. With the sheet resistance R_sh of 48.2 ohm/sq and 150 ohm a
-contact, the gate resistance over the n = 40 fingers of W = 2 um and
+contact, the gate resistance over the n = 56 fingers of W = 2 um and
 L = 0.15 um is
 
 .. math::
 
    R_g = \frac{1}{n}\left(\frac{R_{sh} W}{3 L} + R_c\right)
-       = \frac{214.2 + 150}{40}\ \Omega = 9.1\ \Omega
+       = \frac{214.2 + 150}{56}\ \Omega = 6.5\ \Omega
 
 The m2 gate lines and their vias are not counted. Neither view carries this
 resistance, because the kit's models have rgatemod = 0. A schematic trial with
-9.1 ohm in series with M5's gate moved the buffer_gain figure by less than
-0.01 dB at tt and ss. Its noise was not simulated.
+9.1 ohm in series with the 40-finger M5's gate moved the buffer_gain figure by
+less than 0.01 dB at tt and ss. Its noise was not simulated.
 
 ``signoff run signoff/lna_buffer.toml`` runs DRC, LVS, extraction, the
 buffer_gain row at the four locked corners and the planted fault. The bench
 ``benches/buffer_gain.sp`` drives load at 1.6 V with the AC source, loads out
-with 100 fF, biases vsink from a copy of MS at 50 uA and takes vbuf from one M5
-finger at the finger's current of 37.5 uA with its source held at 0.55 V.
+with 100 fF, biases vsink from a copy of MS and its source strip at 50 uA and
+takes vbuf from one M5 finger at the finger's current of 26.8 uA (1.5 mA over
+56) with its source held at 0.55 V.
 The bench holds standby at vss, so the clamps are off. The
-fault ``tests/faults/layout_m5_fingers.patch`` leaves four of M5's 40 fingers
-out, so LVS finds M5 10 % narrower (72 um against 80 um). An even count keeps
+fault ``tests/faults/layout_m5_fingers.patch`` leaves four of M5's 56 fingers
+out, so LVS finds M5 7 % narrower (104 um against 112 um). An even count keeps
 the drains outermost, so only the width changes. The schematic figures below
 are from ``signoff sim signoff/lna_buffer.toml buffer_gain --schematic``.
 
@@ -468,14 +488,14 @@ are from ``signoff sim signoff/lna_buffer.toml buffer_gain --schematic``.
 Figure                 Value
 =====================  ==========================================
 DRC                    no violation in either deck
-LVS                    7 devices and 7 ports match
-Wiring capacitance     150 fF in all, fgate 66 fF (44 fF of it to
-                       load, beside Cc), load 55 fF, out 41 fF,
-                       standby 6 fF
-buffer_gain,           -2.10 dB tt, -2.40 dB ss, -2.12 dB
-extracted              ss_cold, -1.76 dB ff (at least -3 dB)
-buffer_gain,           -1.89 dB tt, -2.15 dB ss, -1.93 dB
-schematic              ss_cold, -1.58 dB ff
-out at DC, bench       0.571 V tt, 0.563 V ss, 0.559 V ss_cold,
-                       0.580 V ff (extracted)
+LVS                    37 devices and 7 ports match
+Wiring capacitance     173 fF in all, fgate 71 fF (44 fF of it to
+                       load, beside Cc), load 55 fF, out 50 fF,
+                       nsink 40 fF
+buffer_gain,           -2.20 dB tt, -2.51 dB ss, -2.20 dB
+extracted              ss_cold, -1.84 dB ff (at least -3 dB)
+buffer_gain,           -1.99 dB tt, -2.27 dB ss, -2.02 dB
+schematic              ss_cold, -1.67 dB ff
+out at DC, bench       0.566 V tt, 0.555 V ss, 0.555 V ss_cold,
+                       0.578 V ff (extracted)
 =====================  ==========================================
