@@ -296,10 +296,12 @@ set rd_end [expr {$rd_x + ($rd_count - 1) * $rd_pitch}]
 rect m2 [expr {$rd_x - 0.3}] [expr {$y_nsink - 0.3}] [expr {$rd_end + 0.3}] [expr {$y_nsink + 0.3}]
 rect m2 0 [expr {$y_vss - 0.3}] [expr {$rd_end + 0.3}] [expr {$y_vss + 0.3}]
 
-# nsink bus down to the strips between fingers, clear of the clamps' columns
+# nsink bus down to the strips between fingers, clear of MOD's column to vss
+set x_mod 21.0
+set mod_column [expr {$x_mod - [dict get [shape nfet 1 0.15 1 0.425] ringx]}]
 for {set k 1} {$k < $m6_fingers} {incr k 4} {
     set lx [finger_x m6 $k]
-    if {abs($lx - 20.19) > 0.8} {link $lx [expr {$y_row - 0.6}] $y_nsink}
+    if {abs($lx - $mod_column) > 0.8} {link $lx [expr {$y_row - 0.6}] $y_nsink}
 }
 
 # rings down to vss on the left
@@ -350,7 +352,7 @@ set cc_top [lindex [mim_plate cc] 3]
 # standby clamps between the fgate and vbuf lines, fgate's line carried left to MFG
 set y_clamp 11.4
 set y_standby 16.0
-small mod 21.0 $y_clamp 1 $y_standby [expr {$y_row + 0.6}] $y_vss
+small mod $x_mod $y_clamp 1 $y_standby [expr {$y_row + 0.6}] $y_vss
 small mfg 25.0 $y_clamp 1 $y_standby $y_fgate $y_vss
 rect m2 [expr {[diff_x mfg 1] - 0.25}] [expr {$y_fgate - 0.25}] [expr {$rb_x - 0.3}] [expr {$y_fgate + 0.25}]
 set standby_end [expr {25.0 - [dict get $dev(mfg) ringx] - 0.8}]

@@ -772,8 +772,8 @@ set y_ms_vss [expr {$y_nms + 1.0}]
 small ms nfet 104.5 $y_mirror 2 0.2 1 $track(vsink) $track(vsink) $y_nms $track(vss) 0
 small mr nfet 108.7 $y_mirror 2 0.15 2 $track(vreplica) $track(vreplica) $track(nlevel) $track(vss) 0
 
-# MS's source strip turned along x over the DC block, nms on its right end and
-# vss on its left end, which is taken back to MS's ring over the nms line
+# lay MS's source strip along x over the DC block, nms at its right end and vss
+# at its left end, taken back to MS's ring over the nms line
 resistor rms 0.69 $rms_length 87.5 $y_nms 1
 res_tap rms -1 2
 res_tap rms 1 2
@@ -845,7 +845,7 @@ for {set i 0} {$i < $rshift_segments} {incr i} {
         rect m2 [expr {$ex - 0.19}] [expr {$ey - 2.5}] [expr {$ex + 0.19}] $ey
     }
 }
-# its left end stays under the first shift segment's
+# keep its left end under the first shift segment's
 resistor rlevel 0.69 $rlevel_length [expr {30.0 - ($seg - $rlevel_length) / 2}] [expr {64.0 + 2.5 * $rshift_segments}] 1
 res_tap rlevel -1 2
 res_tap rlevel 1 2
