@@ -253,7 +253,7 @@ Sink                   Follower  NF (dB)      Buffer's     M6 margin   Gain
                        fingers                share        (mV)        (dB)
 =====================  ========  ===========  ===========  ==========  ========
 L 0.5 um, none         40        4.06         0.617        187         15.91
-L 0.5 um, 52 ohm       40        3.87         0.510        116
+L 0.5 um, 52 ohm       40        3.87         0.510        116         15.91
 L 0.5 um, 135 ohm      40        3.78         0.461        11          15.68
 L 0.25 um, 135 ohm     40        3.78         0.460        86          15.91
 L 0.25 um, 135 ohm     60        3.71         0.423        85          15.69
@@ -299,7 +299,25 @@ The follower carries 1.43 mA at tt, 0.03 mA more than before, and the supply
 bench reads 7.94 and 8.07 mA at tt in the two ranges (``signoff sim
 signoff/lichen_rx.toml supply --corner tt``). The wider follower loads the
 load node, so the gain at ss fell from 15.91 to 15.71 dB, and the buffer's
-own gain at ss from -2.40 to -2.51 dB.
+own gain at ss from -2.40 to -2.51 dB. The noise figure and the gain in the
+high range on the extracted leaves are below (``signoff sim
+signoff/lichen_rx.toml noise ac``), with the buffer's own row from ``signoff
+run signoff/lna_buffer.toml``.
+
+=============  ========  =========  ============
+Corner         NF (dB)   Gain (dB)  Buffer (dB)
+=============  ========  =========  ============
+tt             2.63      17.54      -2.20
+ss             3.69      15.71      -2.51
+ss_cold        2.03      18.07      -2.20
+ff             1.79      19.12      -1.84
+ff_hot         2.98      17.84
+ss_hot_high    3.29      17.46
+=============  ========  =========  ============
+
+The degenerated sink leaves out less room to swing, and the input 1 dB
+compression point at tt moved from -12.7 to -13.4 dBm (``signoff sim
+signoff/lichen_rx.toml linearity --corner tt``).
 
 Supply current under mismatch
 -----------------------------
