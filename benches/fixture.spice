@@ -8,7 +8,7 @@ Vdd_ref vdd_ref 0 {vdd}
 Vdrive vdrive 0 {vdd}
 
 * reference current from a pfet mirror, fed with ifeed
-.param ifeed=100u
+.param ifeed=200u
 Ifeed ref_feed 0 {ifeed}
 xref iref ref_feed vdd_iref vdd_ref reference
 

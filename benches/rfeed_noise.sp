@@ -14,7 +14,7 @@ Lichen-RX gate feed noise at 2.45 GHz
 * supplies, reference, enable and high-gain range
 Vdd vdd 0 {vdd}
 Vdd_ref vdd_ref 0 {vdd}
-Ifeed ref_feed 0 100u
+Ifeed ref_feed 0 200u
 xref iref ref_feed vdd vdd_ref reference
 Venable enable 0 {vdd}
 Vlowgain lowgain 0 0

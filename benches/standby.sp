@@ -72,7 +72,7 @@ let iref_mv = 1e3*iref_200u
 * The current is averaged over the ten tone cycles centred 1 us after the edge.
 * tone_step.spice makes the step follow the tone's charge, about ten steps a
 * cycle where the tone is applied and coarse steps between.
-alterparam ifeed=100u
+alterparam ifeed=200u
 alterparam awake=1
 alterparam tone=6.3246m
 reset

@@ -17,7 +17,7 @@ Lichen-RX start-up from a supply ramp
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vdrive vdrive 0 pwl(0 0 1u {vdd})
 Vdd_ref vdd_ref 0 pwl(0 0 1u {vdd})
-Ifeed ref_feed 0 pwl(0 0 1u 100u)
+Ifeed ref_feed 0 pwl(0 0 1u 200u)
 xref iref ref_feed vdd vdd_ref reference
 xpin pin 0 0 vdrive vdrive lowgain sky130_fd_sc_hd__buf_2
 Vpin pin 0 0

@@ -13,7 +13,7 @@ Lichen-RX steering split at 2.45 GHz, switch resistance and vcas at a range chan
 * supplies, reference, enable and range
 Vdd vdd 0 {vdd}
 Vdd_ref vdd_ref 0 {vdd}
-Ifeed ref_feed 0 100u
+Ifeed ref_feed 0 200u
 xref iref ref_feed vdd vdd_ref reference
 Venable enable 0 {vdd}
 Vlowgain lowgain 0 pwl(0 {lowgain*vdd} 10n {lowgain*vdd} 10.1n {abs(lowgain-hop)*vdd}

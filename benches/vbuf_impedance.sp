@@ -5,7 +5,7 @@ Lichen-RX vbuf source impedance
 * supplies, reference and enable
 Vdd vdd 0 {vdd}
 Vdd_ref vdd_ref 0 {vdd}
-Ifeed ref_feed 0 100u
+Ifeed ref_feed 0 200u
 xref iref ref_feed vdd vdd_ref reference
 Venable enable 0 {vdd}
 

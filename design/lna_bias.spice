@@ -2,22 +2,25 @@
 .subckt lna_bias iref gate vcas vbuf vsink enable standby vdd vss
 
 * input mirror
-* four of M1's 2.25 um fingers at 100 uA, so M1 carries 60 x iref. The kit's width
-* bins give a narrow finger up to 45 % less current than a wide one, so MB1 copies
-* M1's finger and not its total width.
-XMB1 nmir iref nsrc vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=4
-+ ad={2*2.25*0.29} as={3*2.25*0.29} pd={4*(2.25+0.29)} ps={6*(2.25+0.29)}
-* 20 uA/um like M2, so MB1 sees the same Vds as M1
-XMB2 iref vcas nmir vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
-+ ad={1*5*0.29} as={1*5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}
+* eight of M1's 2.25 um fingers at 200 uA, M1's own density, so M1 carries
+* 30 x iref. The kit's width bins give a narrow finger up to 45 % less current
+* than a wide one, so MB1 copies M1's finger and not its total width.
+XMB1 nmir iref nsrc vss sky130_fd_pr__nfet_01v8 l=0.15 w=18 nf=8
++ ad={4*2.25*0.29} as={5*2.25*0.29} pd={8*(2.25+0.29)} ps={10*(2.25+0.29)}
+* 20 uA/um like M2, so MB1 sees the same Vds as M1; two fingers of 5 um,
+* because one finger of 10 um is taller than the layout's bias row
+XMB2 iref vcas nmir vss sky130_fd_pr__nfet_01v8 l=0.15 w=10 nf=2
++ ad={1*5*0.29} as={2*5*0.29} pd={2*(5+0.29)} ps={4*(5+0.29)}
 
 * mirror degeneration
-* Three 120 ohm strips give 40 ohm. This stands in for the coil's 1 ohm
-* under M1 and the offset of its layout. M1 reads 6.00 mA at tt on the
-* extracted four-row core, so the trim held when MB1 took M1's finger.
+* Six 120 ohm strips give 20 ohm, 4 mV at 200 uA as the 40 ohm gave at 100 uA.
+* This stands in for the coil's 1 ohm under M1 and the offset of its layout.
 XRS1 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
 XRS2 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
 XRS3 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
+XRS4 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
+XRS5 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
+XRS6 nsrc vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
 
 * gate feed
 * 3.2 pF, so the mirror's noise is shorted at 2.45 GHz
@@ -28,14 +31,16 @@ XCG2 iref vss sky130_fd_pr__cap_mim_m3_1 w=28.2 l=28.2
 XRFEED iref gate vss sky130_fd_pr__res_high_po_0p69 l=52
 
 * pfet reference
-* copy of MB1 with its degeneration, 100 uA
+* Half a copy of MB1, so pref keeps 100 uA and each pfet unit 50 uA. MN3 sets
+* every unit from MB1's gate, so MB1 takes only iref: a pfet copy into MB1
+* would close a positive loop through pref.
 XMN3 ncopy iref ncs vss sky130_fd_pr__nfet_01v8 l=0.15 w=9 nf=4
 + ad={2*2.25*0.29} as={3*2.25*0.29} pd={4*(2.25+0.29)} ps={6*(2.25+0.29)}
-* 40 ohm like the mirror's
-XRS4 ncs vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
-XRS5 ncs vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
-XRS6 ncs vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
-* copy of MB2, so MN3 sits at MB1's Vds
+* 40 ohm, twice the mirror's for half its current
+XRS7 ncs vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
+XRS8 ncs vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
+XRS9 ncs vss vss sky130_fd_pr__res_high_po_5p73 l=0.83
+* half of MB2, so MN3 sits at MB1's Vds
 XMN4 pref vcas ncopy vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
 + ad={1*5*0.29} as={1*5*0.29} pd={2*(5+0.29)} ps={2*(5+0.29)}
 
@@ -43,7 +48,7 @@ XMN4 pref vcas ncopy vss sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1
 * Each unit is 128 um for a low Vsg, which keeps MN4 saturated at ss_cold.
 * L is 0.35 on purpose: the vbuf unit loses current as vbuf nears vdd,
 * which holds it clear of the rail at ss_cold.
-* two units take the 100 uA reference
+* two units take MN3's 100 uA
 XMP0A pref pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16
 + ad={8*8*0.29} as={9*8*0.29} pd={16*(8+0.29)} ps={18*(8+0.29)}
 XMP0B pref pref vdd vdd sky130_fd_pr__pfet_01v8 l=0.35 w=128 nf=16

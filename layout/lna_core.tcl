@@ -4,7 +4,7 @@
 set m1_rows 4
 set m1_fingers 60
 set m1_width 2.25
-set mb1_fingers 4
+set mb1_fingers 8
 set mn3_fingers 4
 set cb_units 6
 set cb_size 28.5
@@ -25,7 +25,8 @@ set switch_width 5
 set clamp_width 1
 
 # bias
-set rs_count 3
+set mb1_strips 6
+set mn3_strips 3
 set rs_length 0.83
 set rc_length 13.0
 set rlevel_length 30
@@ -516,7 +517,7 @@ foreach {name row fingers drain source} [list mb1 2 $mb1_fingers nmir nsrc mn3 3
         lappend iref_ys $ly
     }
     # sources out on the right in m2
-    rect m2 [diff_x $name $fingers] [expr {$y + 0.1}] [expr {$name eq "mb1" ? 141.35 : 142.5}] [expr {$y + 1.06}]
+    rect m2 [diff_x $name $fingers] [expr {$y + 0.1}] [expr {$name eq "mb1" ? 144.0 : 145.6}] [expr {$y + 1.06}]
 }
 rect m2 134.65 [expr {$iref_line - 0.25}] 203.5 [expr {$iref_line + 0.25}]
 link 134.9 {*}$iref_ys $iref_line
@@ -540,24 +541,36 @@ foreach {name y} [list mb1 $yc mn3 $yd] {
 ring_tap mb1 1 -0.9 -0.3 3
 link [expr {[dict get $dev(mb1) x] + [dict get $dev(mb1) ringx]}] [expr {$yc - 0.6}] $low(vss)
 
-# mirror degeneration, three strips each
-for {set i 0} {$i < 2 * $rs_count} {incr i} {
-    set rx [expr {$i < $rs_count ? 148.0 + $i * 6.3 : 167.5 + ($i - $rs_count) * 6.3}]
-    resistor rs$i 5.73 $rs_length $rx $y_bias
+# copy degeneration in the bias row, its bar reaching up to MN3's source
+for {set i 0} {$i < $mn3_strips} {incr i} {
+    resistor rs$i 5.73 $rs_length [expr {148.0 + $i * 6.3}] $y_bias
     res_tap rs$i 1 2
     res_tap rs$i -1 2
 }
 set rs_top [lindex [res_end rs0 1] 1]
 set rs_bottom [lindex [res_end rs0 -1] 1]
-rect m2 145.1 [expr {$rs_top - 0.6}] 163.5 [expr {$rs_top + 1.4}]
-rect m2 164.5 [expr {$rs_top - 0.6}] 182.6 [expr {$rs_top + 2.8}]
-rect m2 145.1 [expr {$rs_bottom - 0.6}] 182.6 [expr {$rs_bottom + 0.6}]
-link 141.1 [expr {$yc + 0.58}] [expr {$rs_top + 1.0}]
-rect m3 140.9 [expr {$rs_top + 0.8}] 145.8 [expr {$rs_top + 1.2}]
-via_at via2 145.6 [expr {$rs_top + 1.0}]
-jog [expr {$rs_top + 2.4}] 142.2 165.0
-link 151.15 $rs_bottom $low(vss)
-link 177.0 $rs_bottom $low(vss)
+rect m2 145.1 [expr {$rs_top - 0.6}] 163.5 [expr {$rs_top + 2.8}]
+rect m2 145.1 [expr {$rs_bottom - 0.6}] 163.5 [expr {$rs_bottom + 0.6}]
+
+# mirror degeneration in the empty strip under the bias row, MB1's source
+# dropped to it in m3 past its ring
+set y_strips -4.0
+for {set i 0} {$i < $mb1_strips} {incr i} {
+    set name rs[expr {$mn3_strips + $i}]
+    resistor $name 5.73 $rs_length [expr {146.0 + $i * 6.3}] $y_strips
+    res_tap $name 1 2
+    res_tap $name -1 2
+}
+set strips_top [lindex [res_end rs$mn3_strips 1] 1]
+set strips_bottom [lindex [res_end rs$mn3_strips -1] 1]
+set strips_right [expr {146.0 + ($mb1_strips - 1) * 6.3 + 2.9}]
+rect m2 143.3 [expr {$strips_top - 0.6}] $strips_right [expr {$strips_top + 1.4}]
+rect m2 145.1 [expr {$strips_bottom - 0.6}] $strips_right [expr {$strips_bottom + 0.6}]
+link 143.7 [expr {$yc + 0.58}] [expr {$strips_top + 0.4}]
+
+# both bottom bars to the vss track
+link 151.15 $strips_bottom $low(vss) $rs_bottom
+link 174.0 $strips_bottom $low(vss)
 
 # cascodes on one diffusion, sources on casc; fingers pair on their drains and the
 # pairs of M2, M2B and M3 are interleaved in proportion, an odd M3 finger last
@@ -627,10 +640,10 @@ for {set x 105.0} {$x < $c_x + $c_ring - 1.0} {set x [expr {$x + 5.0}]} {riser $
 
 # vcas along the top of the bias row, up to the nfet switches
 set vcas_low [expr {$y_bias + 4.9}]
-rect m2 182.9 [expr {$vcas_low - 0.25}] 220.1 [expr {$vcas_low + 0.25}]
+rect m2 167.5 [expr {$vcas_low - 0.25}] 220.1 [expr {$vcas_low + 0.25}]
 
 # bias cascodes, taken to the lines around them
-small mb2 nfet 185.0 $y_bias 5 0.15 1 $vcas_low $iref_line $low(nmir) $low(vss) 0
+small mb2 nfet 170.0 $y_bias 5 0.15 2 $vcas_low $iref_line $low(nmir) $low(vss) 0
 small mn4 nfet 189.0 $y_bias 5 0.15 1 $vcas_low $track(pref) $low(ncopy) $low(vss) 0
 small mc2 nfet 193.0 $y_bias 2.5 0.15 1 $vcas_low $vcas_low "" $low(vss) 0
 

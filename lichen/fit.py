@@ -138,7 +138,7 @@ BLOCKS = f"""
 Vdd vdd 0 {{vdd}}
 Vdd_iref vdd_iref 0 {{vdd}}
 Vdd_ref vdd_ref 0 {{vdd}}
-.param ifeed=100u
+.param ifeed=200u
 Ifeed ref_feed 0 {{ifeed}}
 xref iref ref_feed vdd_iref vdd_ref reference
 Vpin lowgain 0 0
