@@ -14,7 +14,7 @@ XCB6 gate rfin sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 
 * input device
 * 240 fingers of 2.25 um in four rows of 60, each finger the size of one MB1
-* finger, so 100 uA of iref sets 6.0 mA. Narrow fingers keep the gate's poly
+* finger, so 200 uA of iref sets 6.0 mA. Narrow fingers keep the gate's poly
 * and contacts near 1.6 ohm, where 60 fingers of 9 um had 18.6 ohm.
 XM1A casc gate deg vss sky130_fd_pr__nfet_01v8 l=0.15 w=135 nf=60
 + ad={30*2.25*0.29} as={31*2.25*0.29} pd={60*(2.25+0.29)} ps={62*(2.25+0.29)}

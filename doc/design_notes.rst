@@ -231,10 +231,43 @@ margin depends on the vcas driver too.
 Supply current under mismatch
 -----------------------------
 
-A scratch copy of the netlists gave every instance but one a huge ``mult``
-(which in the kit's models scales only the mismatch term) and ran the supply
-bench over 60 samples at tt. The sigma of the supply current with only one
-device mismatched was:
+MB1 is eight of M1's 2.25 um fingers at M1's own density, 25 uA a finger, so
+it takes 200 uA and M1 carries 30 times iref. Its source has 20 ohm (six
+120 ohm strips), which drops the same 4 mV that 40 ohm dropped at 100 uA, and
+its cascode MB2 is 10 um, 20 uA/um like M2. The extra 100 uA comes from iref,
+which is now 200 uA. MN3 stays a half copy (four fingers on 40 ohm, MN4 5 um),
+so pref keeps 100 uA and every pfet unit 50 uA. A copy from pref into MB1 is
+avoided, because MN3 sets every pfet unit from MB1's gate and such a copy
+closes a positive loop (design review F10).
+
+On the extracted leaves at tt, M1 carries 5.92 mA, as it did with four
+fingers, and the bias takes 0.695 mA, the supply less M1's 5.92 mA and M6's
+1.39 mA. The figures below are from ``signoff sim signoff/lichen_rx.toml``
+with the bench named, on the extracted leaves.
+
+================================  ==============================================
+Figure                            Value
+================================  ==============================================
+Supply, tt, high and low range    8.008 and 8.140 mA (supply)
+Supply, ff, high and low range    8.089 and 8.274 mA (supply)
+Supply 5 us after a ramp          8.01 mA tt, 7.67 mA ss_cold, 8.09 mA ff
+                                  (startup, at least 7 mA)
+Supply 3 us after a ramp          8.10 mA tt, 11.49 mA ss_cold, 8.28 mA ff
+Noise figure                      2.86 dB tt, 4.06 dB ss (noise)
+Gain and step                     17.73 and 11.29 dB tt, 15.91 and 11.31 dB
+                                  ss (ac)
+iref in standby, 200 uA left on   40.6 mV tt, 40.5 mV ss_cold, 39.6 mV
+                                  ff_hot (standby)
+================================  ==============================================
+
+At ss, 1.62 V, -40 C the loop overshoots on its way up from a supply ramp,
+to 14.0 mA at 2.55 us, and settles at 7.64 mA by 5 us (a hand run of the
+startup deck to 8 us).
+
+Before the change, a scratch copy of the netlists gave every instance but
+one a huge ``mult`` (which in the kit's models scales only the mismatch term)
+and ran the supply bench over 60 samples at tt, with MB1 as four fingers at
+100 uA. The sigma of the supply current with only one device mismatched was:
 
 =====================  ===================  ==================
 Device                 Sigma, high (mA)     Sigma, low (mA)
@@ -249,19 +282,28 @@ XMP0A and XMP0B        0.019                0.017
 every other device     below 0.011          below 0.011
 =====================  ===================  ==================
 
-MB1 sets the sigma. Without it the rest adds to about 0.12 mA. With the split
-cascode, which holds M1's current in the low range, the 60-sample run gives a
-mean plus three sigma of 9.26 mA in the high range and 9.45 mA in the low
-range on the schematic, within the 9.5 mA budget by a small margin. The sigma of
-MB1 falls only with its area, and every extra finger of M1's geometry needs
-100 uA more through the mirror to keep M1 at 6.0 mA. A copy of iref that is
-independent of MB1 costs a second reference column, so four fingers cost
-about 0.4 mA and would give a sigma near 0.27 mA. On the extracted leaves
-with the standby switches, ``make mismatch VIEW=pex`` gives a sigma of 0.49 and
-0.50 mA and a mean plus three sigma of 9.43 and 9.60 mA (runs/mismatch_60.md),
-past the plan's 9.3 mA budget. The nominal current is 7.91 mA as before, and
-the mean moved by 0.085 mA, about one and a half standard errors of a
-60-sample mean.
+MB1 sets the sigma, and without it the rest adds to about 0.12 mA. With four
+fingers, ``make mismatch VIEW=pex`` gave a sigma of 0.49 and 0.50 mA and a
+mean plus three sigma of 9.43 and 9.60 mA over 60 samples.
+
+With eight fingers, 20 samples at tt on the extracted leaves (``signoff sim
+signoff/lichen_rx.toml supply --corner tt --samples 20``, then
+``python -m lichen.spread``) give this:
+
+==============================  =====  =====  =====  ========  ==================
+Figure                          Mean   Sigma  Least  Greatest  Mean + 3 sigma
+==============================  =====  =====  =====  ========  ==================
+Supply, high range (mA)         8.130  0.463  7.249  8.873     9.517
+Supply, low range (mA)          8.267  0.476  7.363  9.023     9.696
+==============================  =====  =====  =====  ========  ==================
+
+That misses the 0.35 mA sigma and the 9.3 mA budget, and a sample of 20 has
+a standard error of about 16 % on its sigma. An operating point of each
+sample's deck gives M1 a sigma of 0.33 mA and the rest of the IP 0.16 mA,
+with a correlation of 0.72 between them. MN3 copies MB1's gate, so it carries
+MB1's offset into pref, every pfet unit and the sink, and that part of the
+spread moves with M1 instead of adding in quadrature. See also the note
+"Mirror spread on the extracted leaves" under Design failures.
 
 Noise model
 -----------
@@ -305,7 +347,7 @@ and it and its optimum Q are in the same file, which
 The model bench (``lichen/fit.py``, bench model of
 ``signoff/lichen_rx.toml``) fits the figures at each corner from block runs
 of lna_core and lna_buffer, and names only nets at lna_core's ports. Every
-run takes iref from the fixture's pfet mirror fed with 100 uA
+run takes iref from the fixture's pfet mirror fed with 200 uA
 (``benches/reference.spice``).
 
 * Lg, Ls and Rseries from ``benches/coils.spice`` and
@@ -356,7 +398,8 @@ term 0.33, the follower 0.32, the loss of Lg 0.20, the load 0.09, the series
 resistance 0.07, the cascode 0.03, the loss of Ls 0.02 and Rfeed 0.01. The
 model reads 0.02 to 0.07 dB under .noise at every corner.
 
-Under the planted MB1 fault (``tests/faults/mb1_half_width.patch``) the
+Under the planted MB1 fault (``tests/faults/mb1_half_width.patch``), when
+MB1 had four fingers and the fault left two of them, the
 model bench at tt on the extracted core fits gm at 115.6 mS (74.9 mS
 without it) and gdo at 123.1 mS (81.1 mS). The supply current is 15.4 mA.
 RL then drops about twice its usual voltage, which leaves the cascode little
@@ -393,9 +436,12 @@ vcas stays high in standby, so MB2 and MN4 conduct the moment iref returns
 and the pfet mirror comes up with it. The reference loop never passes
 through its zero-current state, the start-up device has nothing to do, and
 iref never needs to rise above vdd. MCS is on while the IP runs and drops
-about 2 mV at MC2's 50 uA. MSI also sinks a reference left on in standby, and
-200 uA holds iref at 40 mV at tt, well below the 0.43 V at which MN3 starts
-to draw from vdd through MPU and MN4.
+about 2 mV at MC2's 50 uA. MSI also sinks a reference left on in standby.
+With its nominal 200 uA on it, iref sits at 40.6 mV at tt, 40.5 mV at ss,
+1.62 V, -40 C and 39.6 mV at ff, 1.98 V, 85 C (``signoff sim
+signoff/lichen_rx.toml standby --corner tt,ss_cold,ff_hot``, extracted
+leaves), about 200 ohm, well below the 0.43 V (2.2 kohm) at which MN3 starts
+to draw from vdd through MPU and MN4. MSI therefore keeps its 4 um.
 
 The standby bench (``benches/standby.sp``) reads the IP's own vdd current late
 in a 10 us transient with enable low, because a failed operating point would
@@ -532,9 +578,9 @@ M1 draws more current in the low-gain range
 
 M1 current off by the coil's resistance
    The degeneration coil's 0.8 ohm under 6 mA lowers M1's Vgs by 5 mV, which
-   took its current 9 % below the mirror ratio. MB1 and its copy MN3 each
-   have 40 ohm of res_high_po under their source, trimmed so M1 carries
-   6.0 mA at tt.
+   took its current 9 % below the mirror ratio. MB1 has 20 ohm of
+   res_high_po under its source and its half copy MN3 40 ohm, so both drop
+   4 mV, trimmed so M1 carries 6.0 mA at tt.
 
 Bias loop with a zero-current state
    MB2 and the reference copy's cascode MN4 take their gate from vcas, and
@@ -741,6 +787,21 @@ Wake-up benches too slow for CI
    run in the modes bench with the reference rising only, and trtol 2 keeps
    about ten steps a cycle of the tone, which is within 0.03 dB of a 4 ps
    step (``benches/tone_step.spice``).
+
+Mirror spread on the extracted leaves
+   Trial runs on the schematic gave the eight-finger MB1 a supply sigma of
+   0.22 mA over 20 samples, and the extracted leaves gave 0.46 mA. The kit's
+   nfet_01v8 multiplies each threshold shift, its mismatch draw included, by
+   (0.008 x 8/l + 0.992)(0.035 x 7/w + 0.965)(0.001 x 56/(w l) + 0.999), with
+   the instance's own w. The schematic's MB1 is one instance of 18 um, where
+   the factor is 1.42 and its threshold sigma 2.9 mV. The extraction writes
+   eight instances of 2.25 um, where it is 1.78, so MB1's sigma is 3.6 mV,
+   about 25 % more. Both views are the same silicon, and the extracted one
+   counts each finger as the kit characterised it. Together with MN3's copy
+   of MB1's offset (Supply current under mismatch, above), this leaves the
+   sigma above the plan's 0.35 mA. Sixteen fingers would cost another 200 uA,
+   past the bias budget of 0.7 mA, so the figure stays on
+   ``signoff/pending``.
 
 Rfeed noise probe lost its resistor
    When the schematic took the drawn res_high_po_0p69, the rfeed_noise bench

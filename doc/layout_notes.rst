@@ -25,9 +25,9 @@ Row           Contents
 input rows    M1 in four rows of 60 fingers, each row between dummies; MB1
               in the third row and MN3 in the fourth, each between dummies
               beside M1
-standby row   MPU and MHV, then the enable chain, under the bias row and
-              right of M1's source collector
-bias row      the mirror degeneration strips, MB2, MN4, MC2, MSI, RC, the
+standby row   MB1's six degeneration strips, then MPU and MHV and the enable
+              chain, under the bias row and right of M1's source collector
+bias row      MN3's three degeneration strips, MB2, MN4, MC2, MSI, RC, the
               two gate clamps, MCS, MSU, the nfets of the range logic and MVS
 cascode row   M2, M2B and M3 interleaved by drain pair on one diffusion whose
               sources are casc, then the nfet gate switches
@@ -107,9 +107,18 @@ pin. The left deg column is the only source or drain metal that the feed
 crosses. The casc bus is tapped at the left end only, by a 0.4 um column that
 rises to the cascodes' casc bus.
 
-MB1 and MN3 each have four fingers of 2.25 um at L 0.15, the finger of M1, in
-the same orientation. Their gates are on short iref lines at the ring's edge,
-joined in m3 on their left.
+MB1 has eight fingers and MN3 four, each of 2.25 um at L 0.15, the finger of
+M1, in the same orientation. They stand right of M1's rows, outside its deg
+columns, so no source or gate route of M1 changed when MB1 grew from four
+fingers. Their gates are on short iref lines at the ring's edge, joined in m3
+on their left. MB1's source leaves its ring on the right in m2 and drops in
+m3 at x 143.7 um to its six strips in the standby row (y -4 um), which join
+on an m2 bar at each end. MN3's source runs in m2 straight onto the top bar
+of its three strips in the bias row. One m3 column at x 151.15 um takes both
+bottom bars to the vss track under the bias row, and a second one at x 174 um
+the standby row's bar. MB2 is two fingers of 5 um at x 170 um, in the place
+that MN3's strips left, because one finger of 10 um is taller than the bias
+row.
 
 Cascodes and gate switches
 --------------------------
@@ -188,7 +197,11 @@ M5 gate                drawn by ``layout/lna_buffer.tcl``            drawn by th
 
 The fixture uses 2.87 ohm for Rg + Rsrc in every bench and both views. It
 carries no cascode gate resistance, which sits in series with each cascode
-gate's switch and vcas's MIM.
+gate's switch and vcas's MIM. The eight-finger MB1 and its strips moved no
+shape of M1's gate lines, spine, feed, source buses, columns or collector, so
+every row of the table holds for the present script, and the 0.135 ohm left
+of the 3 ohm allowance is untouched. The extracted gate, deg and casc nets
+carry the same wiring capacitance as before the change (Results, below).
 
 Pins
 ----
@@ -228,11 +241,11 @@ The fault ``tests/faults/layout_m3_fingers.patch`` leaves three of M3's fingers
 out. LVS merges parallel fingers and accepts 1 %, so the fault has to change M3
 by more than that, and three of 88 fingers is 3.4 %. The fault
 ``tests/faults/mb1_half_width.patch`` of ``signoff/lichen_rx.toml`` draws and
-netlists MB1 with two of its four fingers, and it passes DRC and LVS, so the
+netlists MB1 with four of its eight fingers, and it passes DRC and LVS, so the
 supply current row is what catches it. The fault
 ``tests/faults/iref_pulldown_missing.patch`` leaves MSI out of
 ``design/lna_bias.spice`` and the script alike. The core then still matches
-in LVS, with 97 devices, so neither DRC nor LVS can catch it.
+in LVS, with 100 devices, so neither DRC nor LVS can catch it.
 
 Results
 -------
@@ -244,15 +257,17 @@ and the area is its figure ``lna_core.area_um2``.
 Figure                       Value
 ===========================  ==========================================
 DRC                          no violation in either deck
-LVS                          98 devices and 11 ports match
+LVS                          101 devices and 11 ports match
 Area                         63,838 um2 (253.9 um by 251.4 um), against
-                             the 65,000 um2 budget
-Wiring capacitance           6.05 pF in all, gate 588 fF (450 fF of it
+                             the 68,000 um2 budget, unchanged by the
+                             eight-finger MB1 because its strips fill the
+                             empty strip under the bias row
+Wiring capacitance           6.06 pF in all, gate 588 fF (450 fF of it
                              to rfin, beside Cb, 79 fF to vss, 31 fF to
                              deg and 26 fF to casc), casc 280 fF,
                              deg 168 fF, load 169 fF, vcas 2.8 pF,
-                             vbuf 561 fF, standby 19 fF, enabled 17 fF,
-                             enable 8 fF
+                             vbuf 561 fF, standby 23 fF, enabled 16 fF,
+                             enable 8 fF, nsrc 20 fF
 core_gain, extracted         20.4 dB tt, 19.0 dB ss, 21.0 dB ss_cold,
                              21.6 dB ff (at least 15 dB), Lg 4.8 nH
 ===========================  ==========================================

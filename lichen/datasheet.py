@@ -654,7 +654,8 @@ def render(data, doc):
     add("| out | output to the mixer gate (100 fF) |")
     add("| lowgain | 0 selects the high-gain range, vdd the low-gain range |")
     add("| enable | vdd runs the amplifier, 0 is standby |")
-    add("| iref | 100 uA reference current into the IP from the supply, which may be left on or off in standby |")
+    add("| iref | 200 uA reference current into the IP from the supply, which may be left on or off in standby. "
+        "The radio's reference draws about as much again on its own diode side, outside the IP's supply |")
     add("| vdd, vss | supply, 1.62 to 1.98 V |")
     add("")
 

@@ -7,7 +7,7 @@ Lichen-RX is a 2.45 GHz low-noise amplifier IP for the receive path of a short-r
  50 ohm port --[Lg]--- rfin --|Cb|-- gate --+-- M1 -- casc --+-- M2 (80 um) -- load --|Cc|-- M5 -- out --> 100 fF
                        |                    |   |            +-- M2B (220, high range) -- load  (lna_buffer)
                        |  lna_stage  Rfeed -+   deg          +-- M3 (220, low range) -- vdd     |
-                       |  lna_bias: mirror, vcas, vbuf driver, vsink <-- iref (100 uA)           |
+                       |  lna_bias: mirror, vcas, vbuf driver, vsink <-- iref (200 uA)           |
                        |  lowgain --> lna_steer: M2B's and M3's gates to vcas or vss             |
                        |  enable --> lna_bias: standby switches, and standby to the buffer      |
                        |  lna_core = lna_stage + lna_steer + lna_bias, one drawn cell            |
@@ -48,7 +48,7 @@ The extracted column is from `make record VIEW=pex`, in which lna_core and lna_b
 | Wake-up after a range change in standby, or with one 100 ns after it: gain, level, current off settled | 0.002 dB, 0.06 mV, 0.020 % | 0.015 dB, 0.010 mV, 0.009 % | 0.027 dB, 0.27 mV, 0.17 % | 0.5 dB, 3 mV, 2 % (own rows) |
 | Supply current with 1 nH and 0.2 ohm bond wires on vdd and vss | 7.84 mA | 7.84 mA | 7.47 to 8.26 mA | 7 to 9.5 mA (own row) |
 
-Over 60 mismatch samples at tt on the extracted leaves, the supply current has a sigma of 0.49 mA and a mean plus three sigma of 9.43 mA in the high range and 9.60 mA in the low range (`make mismatch VIEW=pex`, `runs/mismatch_60.md`), against the plan's budget of 9.3 mA, which stays listed in `signoff/pending`; MB1 sets the spread. Both figures carry M1's gate and source resistance, 2.87 ohm from the drawn geometry, in series with Lg. The noise figure misses the plan's budget of 2.6 dB at tt and 3.6 dB at the worst corner, because the gate wiring of the four-row M1 costs about 0.5 dB against the schematic, and this stays listed in `signoff/pending`. In standby the IP draws 4.6 nA at tt and at most 0.86 uA, at ff, 1.98 V, 85 C, on the extracted leaves, at the corners of the configuration and at the crossing corners alike (`runs/signoff_extracted.md`, `runs/crossings.md`). After enable rises, allow 1.75 us at tt and 2.0 us at ss, 1.62 V, -40 C, before you rely on the gain: the supply current settles last (`make wakeup-curves VIEW=pex`, `runs/wakeup_extracted_<corner>.txt`). The drawn core is 254 by 251 um (0.064 mm2) and the drawn buffer 61 by 31 um (0.0019 mm2), and both pass DRC and LVS (`signoff run signoff/lna_core.toml`, `signoff run signoff/lna_buffer.toml`). Their layouts and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
+The results table and `runs/` were recorded with MB1 as four fingers fed by 100 uA. With MB1 as eight fingers fed by 200 uA, the supply current on the extracted leaves is 8.01 mA at tt in the high range and 8.14 mA in the low range, and over 20 mismatch samples at tt it has a sigma of 0.46 mA and a mean plus three sigma of 9.52 mA in the high range and 9.70 mA in the low range (`signoff sim signoff/lichen_rx.toml supply --corner tt --samples 20`, `doc/design_notes.rst`), against the plan's budget of 9.3 mA, which stays listed in `signoff/pending`; MB1 sets the spread. Both figures carry M1's gate and source resistance, 2.87 ohm from the drawn geometry, in series with Lg. The noise figure misses the plan's budget of 2.6 dB at tt and 3.6 dB at the worst corner, because the gate wiring of the four-row M1 costs about 0.5 dB against the schematic, and this stays listed in `signoff/pending`. In standby the IP draws 4.6 nA at tt and at most 0.86 uA, at ff, 1.98 V, 85 C, on the extracted leaves, at the corners of the configuration and at the crossing corners alike (`runs/signoff_extracted.md`, `runs/crossings.md`). After enable rises, allow 1.75 us at tt and 2.0 us at ss, 1.62 V, -40 C, before you rely on the gain: the supply current settles last (`make wakeup-curves VIEW=pex`, `runs/wakeup_extracted_<corner>.txt`). The drawn core is 254 by 251 um (0.064 mm2) and the drawn buffer 61 by 31 um (0.0019 mm2), and both pass DRC and LVS (`signoff run signoff/lna_core.toml`, `signoff run signoff/lna_buffer.toml`). Their layouts and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
 
 ## Pins
 
@@ -59,7 +59,7 @@ Over 60 mismatch samples at tt on the extracted leaves, the supply current has a
 | out | to the mixer gate (100 fF), DC near 0.55 V at tt (0.46 to 0.64 V over corners) |
 | lowgain | 0 selects the high-gain range, vdd the low-gain range |
 | enable | vdd runs the amplifier, 0 puts it in standby |
-| iref | 100 uA reference current into the IP from the supply, from a pfet mirror on its own supply in the benches, so iref never rises above vdd. The radio turns it off in standby, and if it is left on the IP sinks it to vss |
+| iref | 200 uA reference current into the IP from the supply, from a pfet mirror on its own supply in the benches, so iref never rises above vdd. The radio's reference draws about as much again on its own diode side, outside the IP's supply. The radio turns it off in standby, and if it is left on the IP sinks it to vss |
 | vdd, vss | 1.62 to 1.98 V |
 
 ## Set-up

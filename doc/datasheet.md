@@ -15,7 +15,7 @@ Every figure below is marked as coming from the schematic, from the extracted le
 | out | output to the mixer gate (100 fF) |
 | lowgain | 0 selects the high-gain range, vdd the low-gain range |
 | enable | vdd runs the amplifier, 0 is standby |
-| iref | 100 uA reference current into the IP from the supply, which may be left on or off in standby |
+| iref | 200 uA reference current into the IP from the supply, which may be left on or off in standby. The radio's reference draws about as much again on its own diode side, outside the IP's supply |
 | vdd, vss | supply, 1.62 to 1.98 V |
 
 ## Specification
