@@ -789,17 +789,18 @@ Wake-up benches too slow for CI
    step (``benches/tone_step.spice``).
 
 Mirror spread on the extracted leaves
-   Trial runs on the schematic gave the eight-finger MB1 a supply sigma of
-   0.22 mA over 20 samples, and the extracted leaves gave 0.46 mA. The kit's
+   The same 20 samples at tt give the eight-finger MB1 a supply sigma of
+   0.395 mA on the schematic (``--schematic``, mean plus three sigma 9.18 and
+   9.34 mA) and 0.463 mA on the extracted leaves. The kit's
    nfet_01v8 multiplies each threshold shift, its mismatch draw included, by
    (0.008 x 8/l + 0.992)(0.035 x 7/w + 0.965)(0.001 x 56/(w l) + 0.999), with
    the instance's own w. The schematic's MB1 is one instance of 18 um, where
    the factor is 1.42 and its threshold sigma 2.9 mV. The extraction writes
    eight instances of 2.25 um, where it is 1.78, so MB1's sigma is 3.6 mV,
    about 25 % more. Both views are the same silicon, and the extracted one
-   counts each finger as the kit characterised it. Together with MN3's copy
-   of MB1's offset (Supply current under mismatch, above), this leaves the
-   sigma above the plan's 0.35 mA. Sixteen fingers would cost another 200 uA,
+   counts each finger as the kit characterised it. MN3's copy of MB1's offset
+   (Supply current under mismatch, above) keeps both views above the plan's
+   0.35 mA. Sixteen fingers would cost another 200 uA,
    past the bias budget of 0.7 mA, so the figure stays on
    ``signoff/pending``.
 
