@@ -305,6 +305,13 @@ MB1's offset into pref, every pfet unit and the sink, and that part of the
 spread moves with M1 instead of adding in quadrature. See also the note
 "Mirror spread on the extracted leaves" under Design failures.
 
+The noise figure at ss over 20 samples on the extracted leaves (``signoff sim
+signoff/lichen_rx.toml noise --corner ss --samples 20``, each sample's
+nf_db) has a mean of 4.05 dB, a sigma of 0.141 dB, a range of 3.81 to
+4.35 dB and a mean plus three sigma of 4.47 dB. That is inside the 4.5 dB
+limit, where four fingers gave 4.52 dB over 30 samples, and above the plan's
+4.3 dB, which needs the buffer to bring the mean down as well.
+
 Noise model
 -----------
 
