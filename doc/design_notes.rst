@@ -238,7 +238,11 @@ its cascode MB2 is 10 um, 20 uA/um like M2. The extra 100 uA comes from iref,
 which is now 200 uA. MN3 stays a half copy (four fingers on 40 ohm, MN4 5 um),
 so pref keeps 100 uA and every pfet unit 50 uA. A copy from pref into MB1 is
 avoided, because MN3 sets every pfet unit from MB1's gate and such a copy
-closes a positive loop (design review F10).
+closes a positive loop. The benches' reference
+(``benches/reference.spice``) doubled its pfets to 80 um at L 1 um, so it
+keeps its density at 200 uA. Its output keeps 0.47 V or more above Vdsat at
+the six corners of the configuration (0.74 V against 0.21 V at ss, 1.62 V,
+-40 C), from an operating point of each corner's ac deck.
 
 On the extracted leaves at tt, M1 carries 5.92 mA, as it did with four
 fingers, and the bias takes 0.695 mA, the supply less M1's 5.92 mA and M6's
