@@ -266,7 +266,10 @@ iref in standby, 200 uA left on   40.6 mV tt, 40.5 mV ss_cold, 39.6 mV
 
 At ss, 1.62 V, -40 C the loop overshoots on its way up from a supply ramp,
 to 14.0 mA at 2.55 us, and settles at 7.64 mA by 5 us (a hand run of the
-startup deck to 8 us).
+startup deck to 8 us). The four-finger mirror overshot in the same way, with
+12.4 mA at 3 us against 11.5 mA now. At ss, ff at 85 C and ss at 85 C with
+high resistors the startup row reads 7.84, 8.43 and 7.90 mA, and the package
+bench 7.67, 8.26 and 7.72 mA.
 
 Before the change, a scratch copy of the netlists gave every instance but
 one a huge ``mult`` (which in the kit's models scales only the mismatch term)
