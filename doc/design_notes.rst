@@ -261,7 +261,7 @@ Noise figure                      2.86 dB tt, 4.06 dB ss (noise)
 Gain and step                     17.73 and 11.29 dB tt, 15.91 and 11.31 dB
                                   ss (ac)
 iref in standby, 200 uA left on   40.6 mV tt, 40.5 mV ss_cold, 39.6 mV
-                                  ff_hot (standby)
+                                  ff_hot, 60.9 mV ss (standby)
 ================================  ==============================================
 
 At ss, 1.62 V, -40 C the loop overshoots on its way up from a supply ramp,
@@ -454,8 +454,9 @@ about 2 mV at MC2's 50 uA. MSI also sinks a reference left on in standby.
 With its nominal 200 uA on it, iref sits at 40.6 mV at tt, 40.5 mV at ss,
 1.62 V, -40 C and 39.6 mV at ff, 1.98 V, 85 C (``signoff sim
 signoff/lichen_rx.toml standby --corner tt,ss_cold,ff_hot``, extracted
-leaves), about 200 ohm, well below the 0.43 V (2.2 kohm) at which MN3 starts
-to draw from vdd through MPU and MN4. MSI therefore keeps its 4 um.
+leaves), about 200 ohm, and at most 60.9 mV at ss, 1.62 V, 85 C over the six
+corners of the configuration. That is well below the 0.43 V (2.2 kohm) at
+which MN3 starts to draw from vdd through MPU and MN4, so MSI keeps its 4 um.
 
 The standby bench (``benches/standby.sp``) reads the IP's own vdd current late
 in a 10 us transient with enable low, because a failed operating point would
