@@ -455,7 +455,8 @@ With its nominal 200 uA on it, iref sits at 40.6 mV at tt, 40.5 mV at ss,
 1.62 V, -40 C and 39.6 mV at ff, 1.98 V, 85 C (``signoff sim
 signoff/lichen_rx.toml standby --corner tt,ss_cold,ff_hot``, extracted
 leaves), about 200 ohm, and at most 60.9 mV at ss, 1.62 V, 85 C over the six
-corners of the configuration. That is well below the 0.43 V (2.2 kohm) at
+corners of the configuration (the standby runs of the clean pass of
+``signoff run signoff/lichen_rx.toml --only faults``). That is well below the 0.43 V (2.2 kohm) at
 which MN3 starts to draw from vdd through MPU and MN4, so MSI keeps its 4 um.
 
 The standby bench (``benches/standby.sp``) reads the IP's own vdd current late
