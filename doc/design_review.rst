@@ -291,4 +291,10 @@ and the standby half of E2 came with the standby mode.
        ``runs/crossings.md``), with no run falling back to the transient
        operating point in either record, and the count
        of runs by how their operating point converged in the design notes
-       (Operating point).
+       (Operating point). The ground-bond case of this finding was a fault of
+       its bench and not of the design: its bond node was named gnd, which
+       ngspice takes as ground, so the bond inductor ran from ground to ground
+       and left a singular matrix. With the node renamed, the review's run
+       converged at 7.909 mA, the true bias. No bench here names a node gnd. The rest of
+       the finding stands, because a run that falls back to the transient
+       operating point ends in a wrong state without an error.
