@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from lichen import measure, model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,6 +33,52 @@ def input_figures(current_in, current_deg, cb, omega=OMEGA0, drive=1.0):
     cin = (current_in / gate).imag / omega
     gm = (current_deg / gate).real
     return {"gate": gate, "cin": cin, "gm": gm}
+
+
+def coupling_capacitance(current_in, gate, omega=OMEGA0):
+    """Cb in place, from rfin's current with rfin held and the gate's voltage.
+
+    The extracted Cb carries the wiring from the gate to rfin beside its MIM units.
+    """
+    cb = (current_in / (-1j * omega * gate)).real
+    if not cb > 0:
+        raise FitFailed(f"Cb in place reads {cb:.4g} F")
+    return cb
+
+
+def rfin_ground(current_in, gate, cb, omega=OMEGA0, drive=1.0):
+    """rfin's own capacitance to ground: rfin's current less what flows through Cb."""
+    return ((current_in - 1j * omega * cb * (drive - gate)) / (1j * omega)).real
+
+
+def gate_capacitances(drives, omega=OMEGA0):
+    """Cgs, Cgd and the gate's capacitance to ground from two or more drives.
+
+    Each drive gives the gate's current and the voltages of the gate, deg and casc.
+    The gate's current is j w (Cgs (vg - vs) + Cgd (vg - vc) + Cg vg), solved by least
+    squares over the real and imaginary parts.
+    """
+    rows, right = [], []
+    for current, gate, source, drain in drives:
+        columns = [gate - source, gate - drain, gate]
+        rows += [[value.real for value in columns], [value.imag for value in columns]]
+        scaled = current / (1j * omega)
+        right += [scaled.real, scaled.imag]
+    if len(rows) < 4:
+        raise FitFailed("the gate's capacitances need two drives")
+    found, *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
+    cgs, cgd, ground = (float(value) for value in found)
+    if cgs <= 0 or cgd < 0 or ground < 0:
+        raise FitFailed(f"gate capacitances Cgs {cgs:.4g}, Cgd {cgd:.4g}, to ground {ground:.4g} F")
+    return {"cgs": cgs, "cgd": cgd, "ground": ground}
+
+
+def core_conductance(total, buffer):
+    """The core's own admittance at the load node, the buffer's taken out."""
+    core = total - buffer
+    if core.real <= 0 or core.imag <= 0:
+        raise FitFailed(f"the core's admittance {core:.4g} S is not a lossy capacitance")
+    return core
 
 
 def gate_parasitic(stage_gain, network, gm, cin, cascode, omega=OMEGA0, steps=60):
@@ -88,7 +136,10 @@ def spice_noise_factor(input_noise, source_ohm=model.SOURCE_OHM):
 
 
 def cascode_noise(load_noise, drain_noise, gain, load_conductance, temp_c):
-    """Load short-circuit noise less M1's share and RL's: what the cascode adds."""
+    """Load short-circuit noise less M1's share and RL's: what the cascode adds.
+
+    drain_noise is M1's density where gain takes it to the load.
+    """
     thermal = 4 * model.BOLTZMANN * (temp_c + model.KELVIN) * load_conductance
     return load_noise - abs(gain) ** 2 * drain_noise - thermal
 
@@ -151,17 +202,27 @@ Cmix out 0 100f
 """
 
 
+def wire_estimates(top=ROOT / "design/lichen_rx.spice"):
+    """The top cell's wire load estimates, on the nets of the block runs."""
+    found = re.findall(r"^(C\w+ \w+) vss (\S+)$", top.read_text(), re.M)
+    if not found:
+        raise FitFailed(f"{top}: no wire load estimates")
+    return "".join(f"{name} 0 {value}\n" for name, value in found)
+
+
+BLOCKS += "\n* the top cell's wire load estimates\n" + wire_estimates()
+
+
 def core_circuit():
     """The core and buffer with the input driven hard, deg grounded and load shorted."""
     return BLOCKS + """
 * port drive and current senses
 Vrf rfin 0 dc 0 ac 1
-Vdeg deg 0 0
+Vdeg deg 0 dc 0 ac 0
 Vload load short 0
 Vtest short cap dc 0 ac 0
 Cshort cap 0 1
 Hdeg sense_deg 0 Vdeg 1
-Hload sense_load 0 Vload 1
 """
 
 
@@ -175,14 +236,8 @@ def printed_complex(name, expression):
                       printed(f"{name}_im", f"imag({value})")])
 
 
-def block_deck(header, netlist, cb_units):
-    cb = "\n".join(f"XCBR{index} cbtop 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length}"
-                   for index, (width, length) in enumerate(cb_units, 1))
+def block_deck(header, netlist):
     return preamble("lichen-rx model fit, block runs", header, netlist) + core_circuit() + f"""
-* copy of Cb for its value at this corner
-Vcb cbtop 0 dc 0 ac 1
-{cb}
-
 .control
 set num_threads=1
 set sqrnoise
@@ -194,10 +249,19 @@ ac lin 1 {model.F0} {model.F0}
 {printed_complex("in", "-i(vrf)")}
 {printed_complex("deg", "i(vdeg)")}
 {printed_complex("load", "-i(vload)")}
-{printed("cb_im", "imag(-i(vcb))")}
+{printed_complex("gate", "v(xcore.gate)")}
+{printed_complex("casc", "v(xcore.casc)")}
+
+* drive deg
+alter vrf ac = 0
+alter vdeg ac = 1
+ac lin 1 {model.F0} {model.F0}
+{printed_complex("in_deg", "-i(vrf)")}
+{printed_complex("gate_deg", "v(xcore.gate)")}
+{printed_complex("casc_deg", "v(xcore.casc)")}
 
 * drive load
-alter vrf ac = 0
+alter vdeg ac = 0
 alter vtest ac = 1
 ac lin 1 {model.F0} {model.F0}
 {printed_complex("yload", "-i(vload)")}
@@ -210,11 +274,44 @@ alter vtest ac = 0
 alter vrf ac = 1
 noise v(sense_deg) vrf lin 1 {model.F0} {model.F0}
 {printed("deg_noise", "onoise_spectrum")}
-destroy all
-noise v(sense_load) vrf lin 1 {model.F0} {model.F0}
-{printed("load_noise", "onoise_spectrum")}
-destroy all
-noise v(out) vrf lin 1 {model.F0} {model.F0}
+.endc
+.end
+"""
+
+
+def buffer_circuit():
+    """The core and buffer, the buffer's input on its own node bufin."""
+    return BLOCKS.replace("xbuffer load ", "xbuffer bufin ") + """
+* rfin and deg held, the core's load left on RL and the cascode
+Vrf rfin 0 0
+Vdeg deg 0 0
+"""
+
+
+def buffer_input_deck(header, netlist):
+    """The buffer's input admittance, bufin driven."""
+    return preamble("lichen-rx model fit, buffer input", header, netlist) + buffer_circuit() + f"""
+Vbufin bufin 0 dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 {model.F0} {model.F0}
+{printed_complex("ybuffer", "-i(vbufin)")}
+.endc
+.end
+"""
+
+
+def buffer_noise_deck(header, netlist, core, omega=OMEGA0):
+    """The buffer's output noise with bufin on a noiseless copy of the core's admittance."""
+    return preamble("lichen-rx model fit, buffer noise", header, netlist) + buffer_circuit() + f"""
+* the core's admittance at w0, noiseless
+Vterm bufin term dc 0 ac 1
+Rterm term 0 {1 / core.real:.6g} noisy=0
+Cterm term 0 {core.imag / omega:.6g}
+.control
+set num_threads=1
+set sqrnoise
+noise v(out) vterm lin 1 {model.F0} {model.F0}
 {printed("out_noise", "onoise_spectrum")}
 .endc
 .end
@@ -307,6 +404,35 @@ ac lin 1 {model.F0} {model.F0}
 """
 
 
+def cascode_deck(header, netlist, network):
+    """The core on a noiseless copy of its input network, load shorted, buffer held off load."""
+    return preamble("lichen-rx model fit, cascode noise", header, netlist) + BLOCKS.replace(
+        "xbuffer load ", "xbuffer bufin ") + f"""
+Vbufin bufin 0 0
+
+* port, coils and series resistance, noiseless
+Vsource source 0 dc 0 ac 1
+Rsource source port 50 noisy=0
+Llg port lgmid {network["lg_h"]:.6g}
+Rlg lgmid lgend {network["lg_ohm"]:.6g} noisy=0
+Rseries lgend rfin {network["rseries_ohm"]:.6g} noisy=0
+Lls deg lsmid {network["ls_h"]:.6g}
+Rls lsmid 0 {network["ls_ohm"]:.6g} noisy=0
+Vload load short 0
+Cshort short 0 1
+Hload sense_load 0 Vload 1
+.control
+set num_threads=1
+set sqrnoise
+ac lin 1 {model.F0} {model.F0}
+{printed("stage_load", "mag(i(vload))")}
+noise v(sense_load) vsource lin 1 {model.F0} {model.F0}
+{printed("stage_noise", "onoise_spectrum")}
+.endc
+.end
+"""
+
+
 def amplifier_deck(header, netlist):
     """The whole amplifier between its coils, as the noise bench."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -332,9 +458,6 @@ noise v(out) Vsource lin 1 {model.F0} {model.F0}
 """
 
 
-CB_UNITS = [(28.5, 28.5)] * 6
-
-
 def input_network(folder, coils=BENCHES / "coils.spice",
                   resistance=BENCHES / "input_resistance.spice"):
     """The fit's coils and series resistor, read from the bench files by ngspice."""
@@ -348,23 +471,39 @@ def input_network(folder, coils=BENCHES / "coils.spice",
 
 def fit_corner(header, netlist, folder, temp_c):
     network = input_network(folder)
-    block = run("block", block_deck(header, netlist, CB_UNITS), folder,
-                ["gate_dc", "in_re", "in_im", "deg_re", "deg_im", "load_re", "load_im", "cb_im",
-                 "yload_re", "yload_im", "buffer_re", "buffer_im", "yload_low",
-                 "deg_noise", "load_noise", "out_noise"])
+    block = run("block", block_deck(header, netlist), folder,
+                [f"{name}_{part}" for name in ("in", "deg", "load", "gate", "casc", "in_deg", "gate_deg",
+                                               "casc_deg", "yload", "buffer")
+                 for part in ("re", "im")] + ["gate_dc", "yload_low", "deg_noise"])
     step = 0.005
     replica = run("replica", replica_deck(header, block["gate_dc"], step), folder, ["plus", "minus"])
     rfeed = run("rfeed", rfeed_deck(header), folder, ["rfeed"])
     stage = run("stage", stage_deck(header, netlist), folder, ["stage_gain"])
+    buffer_input = run("buffer_input", buffer_input_deck(header, netlist), folder,
+                       ["ybuffer_re", "ybuffer_im"])
     whole = run("amplifier", amplifier_deck(header, netlist), folder, ["input_noise"])
 
-    cb = block["cb_im"] / OMEGA0
+    def value(name):
+        return complex(block[f"{name}_re"], block[f"{name}_im"])
+
+    # Cb in place, then rfin's and the gate's capacitances
+    cb = coupling_capacitance(value("in_deg"), value("gate_deg"))
     network["cb_f"] = cb
-    found = input_figures(complex(block["in_re"], block["in_im"]),
-                          complex(block["deg_re"], block["deg_im"]), cb)
-    gain = cascode_gain(complex(block["load_re"], block["load_im"]), found["gm"], found["gate"])
-    load_impedance = 1 / complex(block["yload_re"], block["yload_im"])
-    buffer_gain = complex(block["buffer_re"], block["buffer_im"])
+    shunt = rfin_ground(value("in"), value("gate"), cb)
+    gate_current = value("in") - 1j * OMEGA0 * shunt
+    capacitances = gate_capacitances([
+        (gate_current, value("gate"), 0.0, value("casc")),
+        (value("in_deg"), value("gate_deg"), 1.0, value("casc_deg"))])
+    found = input_figures(gate_current, value("deg"), cb)
+    gain = cascode_gain(value("load"), found["gm"], found["gate"])
+
+    # buffer with the core's admittance on its input
+    total = value("yload")
+    core = core_conductance(total, complex(buffer_input["ybuffer_re"], buffer_input["ybuffer_im"]))
+    follower = run("buffer_noise", buffer_noise_deck(header, netlist, core), folder, ["out_noise"])
+    cascode = run("cascode", cascode_deck(header, netlist, network), folder, ["stage_load", "stage_noise"])
+    load_impedance = 1 / total
+    buffer_gain = value("buffer")
     fit = {
         "temp_c": temp_c,
         "gate_dc_v": block["gate_dc"],
@@ -373,15 +512,19 @@ def fit_corner(header, netlist, folder, temp_c):
         "cin_f": found["cin"],
         "cp_f": gate_parasitic(stage["stage_gain"], network, found["gm"], found["cin"], gain),
         "cb_f": cb,
+        "rfin_ground_f": shunt,
+        "gate_source_f": capacitances["cgs"],
+        "gate_drain_f": capacitances["cgd"],
+        "gate_ground_f": capacitances["ground"],
         "drain_noise_a2_hz": block["deg_noise"],
         "cascode_gain_re": gain.real,
         "cascode_gain_im": gain.imag,
         "load_conductance_s": block["yload_low"],
-        "cascode_noise_a2_hz": cascode_noise(block["load_noise"], block["deg_noise"], gain,
-                                             block["yload_low"], temp_c),
         "load_re_ohm": load_impedance.real,
         "load_im_ohm": load_impedance.imag,
-        "follower_noise_v2_hz": block["out_noise"] / abs(buffer_gain) ** 2,
+        "core_load_re_s": core.real,
+        "core_load_im_s": core.imag,
+        "follower_noise_v2_hz": follower["out_noise"] / abs(buffer_gain) ** 2,
         "rfeed_ohm": rfeed["rfeed"],
         "lg_h": network["lg_h"],
         "lg_ohm": network["lg_ohm"],
@@ -389,6 +532,12 @@ def fit_corner(header, netlist, folder, temp_c):
         "ls_ohm": network["ls_ohm"],
         "rseries_ohm": network["rseries_ohm"],
     }
+
+    # the cascode's share with M1 on its own input network
+    source = 4 * model.BOLTZMANN * model.T0 * model.SOURCE_OHM
+    referred = (model.drain_term(fit) + model.rfeed_term(fit)) * source
+    fit["cascode_noise_a2_hz"] = cascode_noise(cascode["stage_noise"], referred, cascode["stage_load"],
+                                               block["yload_low"], temp_c)
     spice_factor = spice_noise_factor(whole["input_noise"])
     return fit, spice_factor
 
@@ -402,6 +551,8 @@ def report(fit, spice_factor):
         "gdo_ms": fit["gdo_s"] * 1e3,
         "cin_pf": fit["cin_f"] * 1e12,
         "cp_pf": fit["cp_f"] * 1e12,
+        "cgs_pf": fit["gate_source_f"] * 1e12,
+        "cgd_pf": fit["gate_drain_f"] * 1e12,
         "gamma": model.gamma_gdo(fit) / fit["gdo_s"],
         "q": model.quality_factor(fit["cin_f"]),
     }

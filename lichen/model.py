@@ -24,6 +24,7 @@ FIT_KEYS = (
     "cascode_gain_re", "cascode_gain_im", "load_conductance_s",
     "cascode_noise_a2_hz", "load_re_ohm", "load_im_ohm", "follower_noise_v2_hz",
     "rfeed_ohm", "lg_h", "lg_ohm", "ls_h", "ls_ohm", "rseries_ohm",
+    "rfin_ground_f", "gate_source_f", "gate_drain_f", "gate_ground_f",
 )
 
 
@@ -98,16 +99,36 @@ def degeneration(network, omega=OMEGA0):
     return network["ls_ohm"] + 1j * omega * network["ls_h"]
 
 
+def loop_of(zg, zs, cgs, cp, omega=OMEGA0):
+    """(1 + j w Cp Zg)(1 + j w Cgs Zs) + j w Cgs Zg."""
+    return (1 + 1j * omega * cp * zg) * (1 + 1j * omega * cgs * zs) + 1j * omega * cgs * zg
+
+
 def input_loop(network, cin, cp, omega=OMEGA0, source_ohm=SOURCE_OHM):
-    """(1 + j w Cp Zg)(1 + j w Cgs Zs) + j w Cgs Zg, with Cgs = Cin - Cp.
+    """The loop with Cgs = Cin - Cp, as the port's signal sees it.
 
     Cgs returns the gate's current through Ls, and Cp (the gate's wiring and M1's
     drain feed-through) returns it to ground. With Cp = 0 this is 1 + j w Cin (Zg + Zs).
     """
     zg = source_impedance(network, omega, source_ohm)
     zs = degeneration(network, omega)
-    cgs = cin - cp
-    return (1 + 1j * omega * cp * zg) * (1 + 1j * omega * cgs * zs) + 1j * omega * cgs * zg
+    return loop_of(zg, zs, cin - cp, cp, omega)
+
+
+def drain_loop(fit, omega=OMEGA0, source_ohm=SOURCE_OHM):
+    """The loop that refers M1's drain noise, (1 + j w Crfin Zo) L(Zg'), with casc held.
+
+    The port EMF that cancels the drain noise sends no current into the cascode, so
+    casc stands still. Cgd then returns the gate's current through the channel and
+    Ls as Cgs does, and only the gate's own capacitance to ground acts as Cp. rfin's
+    capacitance to ground Crfin loads the port's side of Cb, where the port, Lg and
+    Rseries give Zo, so the gate sees Zg' = Zo/(1 + j w Crfin Zo) + 1/(j w Cb).
+    """
+    outside = (source_ohm + fit["lg_ohm"] + fit["rseries_ohm"] + 1j * omega * fit["lg_h"])
+    shunt = 1 + 1j * omega * fit["rfin_ground_f"] * outside
+    zg = outside / shunt + 1 / (1j * omega * fit["cb_f"])
+    return shunt * loop_of(zg, degeneration(fit, omega), fit["gate_source_f"] + fit["gate_drain_f"],
+                           fit["gate_ground_f"], omega)
 
 
 def transconductance(network, gm, cin, cp, omega=OMEGA0, source_ohm=SOURCE_OHM):
@@ -116,6 +137,19 @@ def transconductance(network, gm, cin, cp, omega=OMEGA0, source_ohm=SOURCE_OHM):
     zs = degeneration(network, omega)
     return gm / (input_loop(network, cin, cp, omega, source_ohm)
                  + gm * zs * (1 + 1j * omega * cp * zg))
+
+
+def drain_term(fit, chi=0.0, correlation=0.0, omega=OMEGA0, source_ohm=SOURCE_OHM):
+    """S_id abs(drain loop)^2 / (gm^2 4 k T0 Rs), times the gate-noise shape."""
+    q = quality_factor(fit["cin_f"], source_ohm, omega)
+    return (fit["drain_noise_a2_hz"] * abs(drain_loop(fit, omega, source_ohm)) ** 2 / fit["gm_s"] ** 2
+            / (4 * BOLTZMANN * T0 * source_ohm) * drain_shape(q, chi, correlation))
+
+
+def rfeed_term(fit, omega=OMEGA0, source_ohm=SOURCE_OHM):
+    """(T/290) abs(Zg)^2 / (Rfeed Rs)."""
+    return (thermal_scale(fit["temp_c"]) * abs(source_impedance(fit, omega, source_ohm)) ** 2
+            / (fit["rfeed_ohm"] * source_ohm))
 
 
 def terms(fit, chi=0.0, correlation=0.0, omega=OMEGA0, source_ohm=SOURCE_OHM):
@@ -127,8 +161,6 @@ def terms(fit, chi=0.0, correlation=0.0, omega=OMEGA0, source_ohm=SOURCE_OHM):
     scale = thermal_scale(fit["temp_c"])
     kt0 = 4 * BOLTZMANN * T0 * source_ohm
     gm, cin, cp = fit["gm_s"], fit["cin_f"], fit["cp_f"]
-    q = quality_factor(cin, source_ohm, omega)
-    loop = input_loop(fit, cin, cp, omega, source_ohm)
     stage = transconductance(fit, gm, cin, cp, omega, source_ohm)
     to_load = stage * complex(fit["cascode_gain_re"], fit["cascode_gain_im"])
     load_impedance = complex(fit["load_re_ohm"], fit["load_im_ohm"])
@@ -138,16 +170,15 @@ def terms(fit, chi=0.0, correlation=0.0, omega=OMEGA0, source_ohm=SOURCE_OHM):
     ls_loss = scale * fit["ls_ohm"] / source_ohm
     series = scale * fit["rseries_ohm"] / source_ohm
 
-    # M1 drain noise, i_d loop/gm at the port
-    drain = (fit["drain_noise_a2_hz"] * abs(loop) ** 2 / gm**2 / kt0
-             * drain_shape(q, chi, correlation))
+    # M1 drain noise, with casc held
+    drain = drain_term(fit, chi, correlation, omega, source_ohm)
 
     # after M1
     load_noise = 4 * BOLTZMANN * (fit["temp_c"] + KELVIN) * fit["load_conductance_s"]
     cascode = fit["cascode_noise_a2_hz"] / abs(to_load) ** 2 / kt0
     load = load_noise / abs(to_load) ** 2 / kt0
     follower = fit["follower_noise_v2_hz"] / abs(to_load * load_impedance) ** 2 / kt0
-    rfeed = scale * abs(source_impedance(fit, omega, source_ohm)) ** 2 / (fit["rfeed_ohm"] * source_ohm)
+    rfeed = rfeed_term(fit, omega, source_ohm)
 
     return {"lg_loss": lg_loss, "ls_loss": ls_loss, "series": series, "drain": drain,
             "cascode": cascode, "load": load, "follower": follower, "rfeed": rfeed}
@@ -227,7 +258,9 @@ def read_fit(corner, runs="runs"):
                 "lg_h", "lg_ohm", "ls_h"):
         if fit[key] <= 0:
             raise FitError(f"{path}: {key} must be positive, not {fit[key]}")
-    for key in ("ls_ohm", "rseries_ohm"):
+    if fit["gate_source_f"] <= 0:
+        raise FitError(f"{path}: gate_source_f must be positive, not {fit['gate_source_f']}")
+    for key in ("ls_ohm", "rseries_ohm", "rfin_ground_f", "gate_drain_f", "gate_ground_f"):
         if fit[key] < 0:
             raise FitError(f"{path}: {key} must not be negative, not {fit[key]}")
     if not 0 <= fit["cp_f"] < fit["cin_f"]:

@@ -207,3 +207,82 @@ def test_simulation_on_a_transient_operating_point_fails(tmp_path):
     with pytest.raises(fit.FitFailed, match="transient"):
         fit.run("case", deck, tmp_path, ["vb"])
     assert fit.run("case", deck.replace(" gminsteps=0 srcsteps=0", ""), tmp_path, ["vb"])["vb"] > 0
+
+
+# Gate, rfin and Cb in place
+
+def gate_current(cgs, cgd, ground, gate, source, drain):
+    return 1j * OMEGA * (cgs * (gate - source) + cgd * (gate - drain) + ground * gate)
+
+
+def test_gate_capacitances_recover_known_values():
+    cgs, cgd, ground = 0.43e-12, 0.17e-12, 0.19e-12
+    drives = [(0.92 + 0.003j, 0.0, -0.83 + 0.19j), (0.056 - 0.003j, 1.0, 1.10 - 0.19j)]
+    found = fit.gate_capacitances([(gate_current(cgs, cgd, ground, *drive), *drive) for drive in drives])
+    assert found["cgs"] == pytest.approx(cgs, rel=1e-9, abs=0)
+    assert found["cgd"] == pytest.approx(cgd, rel=1e-9, abs=0)
+    assert found["ground"] == pytest.approx(ground, rel=1e-9, abs=0)
+
+
+def test_gate_capacitances_need_two_drives():
+    drive = (0.92 + 0.003j, 0.0, -0.83 + 0.19j)
+    with pytest.raises(fit.FitFailed, match="two drives"):
+        fit.gate_capacitances([(gate_current(0.43e-12, 0.17e-12, 0.19e-12, *drive), *drive)])
+
+
+def test_gate_capacitances_reject_a_negative_value():
+    drives = [(0.92 + 0.003j, 0.0, -0.83 + 0.19j), (0.056 - 0.003j, 1.0, 1.10 - 0.19j)]
+    with pytest.raises(fit.FitFailed, match="gate capacitances"):
+        fit.gate_capacitances([(gate_current(0.43e-12, -0.17e-12, 0.19e-12, *drive), *drive)
+                               for drive in drives])
+
+
+def test_coupling_capacitance_and_rfin_ground_known_values():
+    # 10.3 pF from rfin held to a gate at 56 mV, then 83 fF on rfin with rfin driven
+    cb, shunt = 10.3e-12, 83e-15
+    assert fit.coupling_capacitance(-1j * OMEGA * cb * 0.056, 0.056) == pytest.approx(cb, rel=1e-12, abs=0)
+    gate = 0.916 + 0.003j
+    current = 1j * OMEGA * (cb * (1 - gate) + shunt)
+    assert fit.rfin_ground(current, gate, cb) == pytest.approx(shunt, rel=1e-9, abs=0)
+    assert fit.rfin_ground(current, gate, 2 * cb) != pytest.approx(shunt, rel=0.5, abs=0)
+
+
+def test_coupling_capacitance_of_the_wrong_sign_fails():
+    with pytest.raises(fit.FitFailed, match="Cb in place"):
+        fit.coupling_capacitance(1j * OMEGA * 10e-12 * 0.056, 0.056)
+
+
+def test_core_conductance_takes_the_buffer_out():
+    assert fit.core_conductance(0.0104 + 0.0065j, 0.0001 + 0.0015j) == pytest.approx(0.0103 + 0.005j)
+    for buffer in (0.0001 + 0.0070j, 0.0110 + 0.0015j):
+        with pytest.raises(fit.FitFailed, match="lossy capacitance"):
+            fit.core_conductance(0.0104 + 0.0065j, buffer)
+
+
+def test_wire_estimates_of_the_top_cell(tmp_path):
+    assert "CWTLOAD load 0 20f" in fit.BLOCKS.splitlines()
+    top = tmp_path / "top.spice"
+    top.write_text("* top\n.subckt top a vss\nR1 a vss 1k\n.ends top\n")
+    with pytest.raises(fit.FitFailed, match="no wire load estimates"):
+        fit.wire_estimates(top)
+
+
+def test_buffer_and_cascode_runs_keep_the_buffer_off_load():
+    for deck in (fit.buffer_input_deck("header.spice", "netlist.spice"),
+                 fit.buffer_noise_deck("header.spice", "netlist.spice", 0.0103 + 0.005j),
+                 fit.cascode_deck("header.spice", "netlist.spice", {**NETWORK, "lg_h": 4.8e-9})):
+        assert re.search(r"^xbuffer bufin ", deck, re.M)
+        assert not re.search(r"^xbuffer load ", deck, re.M)
+
+
+def test_buffer_noise_termination_is_the_core_and_noiseless():
+    deck = fit.buffer_noise_deck("header.spice", "netlist.spice", 0.0103 + 0.005j)
+    assert re.search(r"^Rterm term 0 97\.08\d* noisy=0$", deck, re.M)
+    assert re.search(rf"^Cterm term 0 {0.005 / OMEGA:.6g}$", deck, re.M)
+
+
+def test_cascode_run_copies_the_input_network_without_noise():
+    deck = fit.cascode_deck("header.spice", "netlist.spice", NETWORK)
+    for line in ("Rlg lgmid lgend 8 noisy=0", "Rseries lgend rfin 2.5 noisy=0", "Rls lsmid 0 0.77 noisy=0",
+                 "Rsource source port 50 noisy=0", "Llg port lgmid 5.2e-09", "Lls deg lsmid 5e-10"):
+        assert line in deck.splitlines()

@@ -1,6 +1,7 @@
 # Noise model tests
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -266,3 +267,60 @@ def test_command_line(capsys):
 def test_command_line_fails(runs, corner, capsys):
     assert model.main(["nf", "--corner", corner, "--runs", str(CASES / runs)]) != 0
     assert "model error" in capsys.readouterr().err
+
+
+# Drain loop with casc held
+
+def null_emf(fit, gm):
+    """Port EMF that cancels 1 A of drain noise, from the nodes rfin, gate and source."""
+    import numpy as np
+    omega = model.OMEGA0
+    outside = model.SOURCE_OHM + fit["lg_ohm"] + fit["rseries_ohm"] + 1j * omega * fit["lg_h"]
+    zs = model.degeneration(fit)
+    cb, shunt = fit["cb_f"], fit["rfin_ground_f"]
+    through = fit["gate_source_f"] + fit["gate_drain_f"]
+    ground = fit["gate_ground_f"]
+    matrix = np.array([
+        [1 / outside, -(1 / outside + 1j * omega * (shunt + cb)), 1j * omega * cb, 0],
+        [0, 1j * omega * cb, -1j * omega * (cb + ground + through), 1j * omega * through],
+        [0, 0, 1j * omega * through, -(1j * omega * through + 1 / zs)],
+        [0, 0, -gm, gm]], complex)
+    return np.linalg.solve(matrix, np.array([0, 0, 0, 1], complex))[0]
+
+
+def test_drain_loop_matches_the_nodes():
+    fit = fit_case(rfin_ground_f=83e-15, cb_f=10.3e-12, gate_source_f=0.43e-12,
+                   gate_drain_f=0.17e-12, gate_ground_f=0.19e-12)
+    gm = fit["gm_s"]
+    assert abs(model.drain_loop(fit)) / gm == pytest.approx(abs(null_emf(fit, gm)), rel=1e-9)
+    doubled = fit_case(**{**fit, "gate_source_f": 0.86e-12})
+    assert abs(model.drain_loop(doubled)) != pytest.approx(abs(model.drain_loop(fit)), rel=0.05)
+
+
+def test_drain_loop_without_rfin_capacitance_is_the_signal_loop():
+    fit = fit_case()
+    assert model.drain_loop(fit) == pytest.approx(model.input_loop(fit, fit["cin_f"], fit["cp_f"]),
+                                                  rel=1e-9)
+    loaded = fit_case(rfin_ground_f=83e-15)
+    assert abs(model.drain_loop(loaded)) != pytest.approx(abs(model.drain_loop(fit)), rel=0.02)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("rfin_ground_f = -1e-15", "rfin_ground_f must not be negative"),
+    ("gate_source_f = 0", "gate_source_f must be positive"),
+    ("gate_drain_f = -1e-13", "gate_drain_f must not be negative"),
+])
+def test_garbled_drain_loop_figure_fails(tmp_path, line, message):
+    name = line.split(" = ")[0]
+    text = (CASES / "model_fit" / "model_tt.txt").read_text()
+    text = re.sub(rf"^{name} = .*$", line, text, flags=re.M)
+    (tmp_path / "model_tt.txt").write_text(text)
+    with pytest.raises(model.FitError, match=message):
+        model.read_fit("tt", tmp_path)
+
+
+def test_missing_drain_loop_figure_fails(tmp_path):
+    text = (CASES / "model_fit" / "model_tt.txt").read_text()
+    (tmp_path / "model_tt.txt").write_text(re.sub(r"^gate_drain_f = .*\n", "", text, flags=re.M))
+    with pytest.raises(model.FitError, match="missing gate_drain_f"):
+        model.read_fit("tt", tmp_path)
