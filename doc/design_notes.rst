@@ -424,7 +424,7 @@ Term       Equation
 lg_loss    (T/290) R_Lg / Rs, with R_Lg the series loss of Lg at w0
 ls_loss    (T/290) R_Ls / Rs, with R_Ls the series loss of Ls at w0
 series     (T/290) (Rg + Rsrc) / Rs
-drain      S_id abs(L)^2 / (gm^2 4 k T0 Rs), times 1 - 2|c| chi_d + chi_d^2 (Q^2 + 1)
+drain      S_id abs(L_d)^2 / (gm^2 4 k T0 Rs), times 1 - 2|c| chi_d + chi_d^2 (Q^2 + 1)
 cascode    S_cascode / (abs(alpha Gm)^2 4 k T0 Rs)
 load       4 k T G_L / (abs(alpha Gm)^2 4 k T0 Rs)
 follower   S_follower / (abs(alpha Gm Z_load)^2 4 k T0 Rs)
@@ -441,6 +441,18 @@ L = (1 + j w0 Cp Zg)(1 + j w0 Cgs Zs) + j w0 Cgs Zg and the port-to-drain
 transconductance is Gm = gm / (L + gm Zs (1 + j w0 Cp Zg)). With Cp = 0 and a
 lossless, matched and resonant input, the drain term is Perrott's
 (w0/wT) gamma (gdo/gm) / Q with Q = 1/(w0 Rs Cin), which the tests check.
+
+The drain noise is referred through its own loop L_d. The port EMF that
+cancels M1's drain noise sends no current into the cascode, so casc stands
+still. M1's gate-drain capacitance Cgd then takes no Miller gain, and its
+current returns through the channel and Ls as the current of Cgs does. Only
+the gate's own capacitance to ground Cg acts as Cp. rfin's capacitance to
+ground Crfin loads the port's side of Cb, where the port, Lg and Rseries give
+Zo = Rs + R_Lg + (Rg + Rsrc) + j w0 Lg. The gate therefore sees
+Zg' = Zo/(1 + j w0 Crfin Zo) + 1/(j w0 Cb), and
+L_d = (1 + j w0 Crfin Zo) L(Zg', Cgs + Cgd, Cg), where L(Zg, Cgs, Cp) is the
+loop above. The port's signal does move casc, so the gain Gm keeps the loop
+with Cin and Cp as measured from the port.
 alpha is the share of M1's signal current that reaches the load, and Z_load
 the impedance at the load node. The series resistance costs its own term and
 also lowers Gm, which raises every term after M1, so each ohm costs 0.07 to
@@ -451,24 +463,41 @@ and it and its optimum Q are in the same file, which
 
 The model bench (``lichen/fit.py``, bench model of
 ``signoff/lichen_rx.toml``) fits the figures at each corner from block runs
-of lna_core and lna_buffer, and names only nets at lna_core's ports. Every
-run takes iref from the fixture's pfet mirror fed with 200 uA
-(``benches/reference.spice``).
+of lna_core and lna_buffer. Besides lna_core's ports it reads the voltages of
+the nets gate and casc, which the schematic and the extracted core both name.
+Every run takes iref from the fixture's pfet mirror fed with 200 uA
+(``benches/reference.spice``), and the top cell's wire load estimates are on
+their nets.
 
 * Lg, Ls and Rseries from ``benches/coils.spice`` and
   ``benches/input_resistance.spice``, each instantiated as the fixture does
   and driven alone at 2.45 GHz. The record states them as lg_h, lg_ohm,
   ls_h, ls_ohm and rseries_ohm, so a retuned coil or a new resistance
   estimate reaches the model with no edit.
-* rfin driven at 2.45 GHz with deg grounded and load shorted by 1 F. Cb is a
-  copy of its six MIM units at the same corner, so the gate voltage is the
-  drive less the drop across Cb. Cin is the imaginary part of rfin's current
-  per gate volt, gm the real part of deg's current per gate volt, and alpha
-  the load's current over gm times the gate voltage.
+* deg driven at 2.45 GHz with rfin held and load shorted by 1 F. rfin's
+  current over the gate's voltage gives Cb in place, which holds the
+  extracted wiring from the gate to rfin (0.45 pF at tt) beside the MIM units.
+* rfin driven with deg grounded. rfin's current less Cb's gives Crfin.
+  Cgs, Cgd and Cg follow by least squares from the gate's current in both
+  drives with the gate, deg and casc voltages. Cin is the imaginary part of
+  the gate's current per gate volt, gm the real part of deg's current per
+  gate volt, and alpha the load's current over gm times the gate voltage.
 * The same circuit in .noise. deg's noise current is M1's drain noise S_id.
-  The load's short-circuit noise less alpha^2 S_id and less 4 k T G_L is
-  the cascode's, with G_L the load node's conductance at 1 MHz. The noise at
-  out over the buffer's gain squared is the follower's.
+  casc moves under it, so deg carries about 0.91 of M1's channel noise
+  current, and the same share of its signal current sets gm. The ratio
+  S_id/gm^2 therefore holds.
+* The core between a noiseless copy of its input network (Rs, Lg, Ls and
+  Rseries as fitted, the resistors with noisy=0) and a 50 ohm port, with load
+  shorted and the buffer off load. The load's noise less 4 k T G_L and less
+  the drain and Rfeed terms, taken to the load by 4 k T0 Rs and the square of
+  the port-to-load gain of the same run, is the cascode's, with G_L the load
+  node's conductance at 1 MHz.
+* The buffer alone on its input, first driven for its input admittance, then
+  terminated by a noiseless resistor and capacitor that copy the core's own
+  admittance at 2.45 GHz (the load node's less the buffer's). The noise at out
+  over the buffer's gain squared is the follower's, so the noise that the
+  follower and the sink send back through Cc sees the impedance it sees in
+  the amplifier.
 * gdo from a copy of M1 (four rows of 60 fingers of 2.25 um) at the gate
   voltage of the iref port with its drain moved 5 mV either side of zero.
   Rfeed from a copy of its drawn res_high_po_0p69.
@@ -480,28 +509,45 @@ The same bench then runs the whole amplifier's .noise, as the noise bench
 does, and prints nf_model_db, nf_spice_db and nf_error_db. ``make model``
 runs it at the six corners on the extracted core and records each fit in
 ``runs/model_<corner>.txt``, which ``python -m lichen.model`` and the
-datasheet read. The figures below are from the schematic
-(``signoff sim signoff/lichen_rx.toml model --corner tt,ss,ss_cold,ff,ff_hot,ss_hot_high --schematic``),
-with M1 drawn as 240 fingers of 2.25 um and Rseries at 2.78 ohm. The extracted
-core has not been run with this M1, and the records in ``runs/`` are of the
-earlier core until ``make model`` is run again.
+datasheet read. The figures below are from the extracted leaves
+(``signoff sim signoff/lichen_rx.toml model --corner tt,ss,ss_cold,ff,ff_hot,ss_hot_high -j 1``,
+tt in one run and the other five in a second), with the buffer's sink on 30
+source strips and the follower at 56 fingers. Cgs and Cgd are the
+capacitances of the drain loop, and the error is the model less .noise. The
+records in ``runs/`` are of the earlier fit until ``make model`` is run again.
 
-===========  ======  ======  ======  ======  =====  =========  =========  =========
-Corner       gm      gdo     Cin     Cp      Q      Model      .noise     Error
-             (mS)    (mS)    (pF)    (pF)           (dB)       (dB)       (dB)
-===========  ======  ======  ======  ======  =====  =========  =========  =========
-tt           75.5    80.1    0.784   0.104   1.66   2.284      2.323      0.038
-ss           65.7    74.3    0.768   0.086   1.69   3.161      3.232      0.071
-ss_cold      83.5    93.4    0.793   0.094   1.64   1.736      1.765      0.029
-ff           88.9    84.8    0.790   0.136   1.64   1.535      1.553      0.018
-ff_hot       71.4    70.0    0.784   0.120   1.66   2.606      2.646      0.040
-ss_hot_high  67.7    71.7    0.765   0.089   1.70   2.761      2.825      0.064
-===========  ======  ======  ======  ======  =====  =========  =========  =========
+===========  ======  ======  ======  ======  ======  ======  =====  =========  =========  =========
+Corner       gm      gdo     Cin     Cp      Cgs     Cgd     Q      Model      .noise     Error
+             (mS)    (mS)    (pF)    (pF)    (pF)    (pF)           (dB)       (dB)       (dB)
+===========  ======  ======  ======  ======  ======  ======  =====  =========  =========  =========
+tt           74.6    79.9    0.948   0.105   0.435   0.170   1.37   2.624      2.632      -0.008
+ss           64.3    76.8    0.932   0.079   0.434   0.168   1.39   3.666      3.687      -0.021
+ss_cold      81.2    97.7    0.956   0.101   0.454   0.166   1.36   2.026      2.031      -0.005
+ff           86.4    80.0    0.965   0.136   0.436   0.175   1.35   1.788      1.786      +0.002
+ff_hot       71.1    66.9    0.948   0.113   0.422   0.173   1.37   2.976      2.985      -0.009
+ss_hot_high  66.1    74.3    0.931   0.083   0.435   0.163   1.40   3.277      3.291      -0.014
+===========  ======  ======  ======  ======  ======  ======  =====  =========  =========  =========
 
-At ss, where the noise figure is worst, F - 1 = 1.07 splits into the drain
-term 0.33, the follower 0.32, the loss of Lg 0.20, the load 0.09, the series
-resistance 0.07, the cascode 0.03, the loss of Ls 0.02 and Rfeed 0.01. The
-model reads 0.02 to 0.07 dB under .noise at every corner.
+Each term follows the device group it stands for in the per-device split of
+.noise (``make noise-split VIEW=pex CORNER=tt`` and ``CORNER=ss``):
+
+===========================  ===========  ===========  ===========  ===========
+Term and group               Model, tt    Split, tt    Model, ss    Split, ss
+===========================  ===========  ===========  ===========  ===========
+drain, M1                    0.274        0.275        0.400        0.397
+follower, M5, M6 and Rb      0.166        0.176        0.391        0.408
+loss of Lg                   0.153        0.153        0.183        0.183
+cascode, cascodes            0.072        0.074        0.120        0.125
+load, RL                     0.080        0.078        0.132        0.129
+series, Rseries              0.059        0.059        0.071        0.071
+loss of Ls                   0.018        0.011        0.021        0.014
+rfeed, Rfeed                 0.007        0.007        0.009        0.009
+total, F - 1                 0.829        0.833        1.326        1.337
+===========================  ===========  ===========  ===========  ===========
+
+The loss of Ls is referred as if the gate followed the source exactly, which
+overstates it by about half. The follower's term reads about 4 % under the
+buffer's groups at both corners.
 
 Under the planted MB1 fault (``tests/faults/mb1_half_width.patch``), when
 MB1 had four fingers and the fault left two of them, the
@@ -794,6 +840,23 @@ Model took all of Cin through Ls
    through the drain, and that split overstated the stage's gain by 25 %.
    The fit now sets Cp from the stage's measured port-to-load gain, which
    brings every corner within 0.05 dB.
+
+Model referred the drain noise through the Miller input capacitance
+   After the buffer change the model read 0.08 to 0.12 dB high on the
+   extracted leaves. At tt its drain term was 0.390 against 0.275 for M1 in
+   the per-device split (``make noise-split VIEW=pex CORNER=tt``), its
+   cascode term 0.031 against 0.074 and its follower term 0.140 against
+   0.176 for the buffer's three groups. The drain term used the loop of the
+   port's signal, whose Cin (1.05 pF) carries Cgd times the Miller gain of
+   casc, the rfin node's 83 fF and a gate estimated through a copy of Cb that
+   lacks the 0.45 pF of wiring from the gate to rfin. The drain noise moves
+   casc itself, and the EMF that cancels it leaves casc still, so it sees
+   0.80 pF. The cascode's noise was measured with the gate held, where casc
+   cannot reach the gate through Cgd, and the buffer's with its input
+   shorted. The drain term now uses the loop with casc held, the cascode's
+   noise is measured with the core on its own noiseless input network, and
+   the buffer's with its input on the core's admittance. The old buffer's
+   shortfall had hidden the drain excess.
 
 Gate resistance of wide M1 fingers
    M1 was drawn as 60 fingers of 9 um at L 0.15 with one poly contact a
