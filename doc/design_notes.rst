@@ -545,9 +545,12 @@ rfeed, Rfeed                 0.007        0.007        0.009        0.009
 total, F - 1                 0.829        0.833        1.326        1.337
 ===========================  ===========  ===========  ===========  ===========
 
-The loss of Ls is referred as if the gate followed the source exactly, which
-overstates it by about half. The follower's term reads about 4 % under the
-buffer's groups at both corners.
+The loss of Ls is referred as if the gate had no capacitance to ground, so
+it reads about 1.5 times its group. With the gate's and rfin's capacitances
+to ground the gate no longer follows the source, and the ratio of the loss's
+EMF to the port's falls to about 0.57 at tt and ss, which would read about
+0.010 and 0.012. The follower's term reads about 4 % under the buffer's
+groups at both corners.
 
 Under the planted MB1 fault (``tests/faults/mb1_half_width.patch``), when
 MB1 had four fingers and the fault left two of them, the
