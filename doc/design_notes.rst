@@ -384,31 +384,37 @@ MB1 sets the sigma, and without it the rest adds to about 0.12 mA. With four
 fingers, ``make mismatch VIEW=pex`` gave a sigma of 0.49 and 0.50 mA and a
 mean plus three sigma of 9.43 and 9.60 mA over 60 samples.
 
-With eight fingers, 20 samples at tt on the extracted leaves (``signoff sim
-signoff/lichen_rx.toml supply --corner tt --samples 20``, then
-``python -m lichen.spread``) give this:
+With eight fingers, ``make mismatch VIEW=pex`` gives this over 60 samples at
+tt on the extracted leaves, with the degenerated sink in place
+(``runs/mismatch_60.md``):
 
 ==============================  =====  =====  =====  ========  ==================
 Figure                          Mean   Sigma  Least  Greatest  Mean + 3 sigma
 ==============================  =====  =====  =====  ========  ==================
-Supply, high range (mA)         8.130  0.463  7.249  8.873     9.517
-Supply, low range (mA)          8.267  0.476  7.363  9.023     9.696
+Supply, high range (mA)         8.048  0.366  7.365  8.881     9.146
+Supply, low range (mA)          8.179  0.374  7.478  9.027     9.300
 ==============================  =====  =====  =====  ========  ==================
 
-That misses the 0.35 mA sigma and the 9.3 mA budget, and a sample of 20 has
-a standard error of about 16 % on its sigma. An operating point of each
-sample's deck gives M1 a sigma of 0.33 mA and the rest of the IP 0.16 mA,
-with a correlation of 0.72 between them. MN3 copies MB1's gate, so it carries
-MB1's offset into pref, every pfet unit and the sink, and that part of the
-spread moves with M1 instead of adding in quadrature. See also the note
-"Mirror spread on the extracted leaves" under Design failures.
+The mean plus three sigma now meets the 9.3 mA budget in both ranges, the
+low range by 0.4 uA, but the sigma misses 0.35 mA, so the budget stays in
+``signoff/pending``. A first run of 20 samples without the degenerated sink
+had given a sigma of 0.46 and 0.48 mA (``signoff sim signoff/lichen_rx.toml
+supply --corner tt --samples 20``), and a sample of 20 has a standard error of
+about 16 % on its sigma. An operating point of each of those samples' decks
+gave M1 a sigma of 0.33 mA and the rest of the IP 0.16 mA, with a correlation
+of 0.72 between them. MN3 copies MB1's gate, so it carries MB1's offset into
+pref, every pfet unit and the sink, and that part of the spread moves with M1
+instead of adding in quadrature. Decoupling pref from MB1's gate is the
+attempt left. See also the note "Mirror spread on the extracted leaves" under
+Design failures.
 
-The noise figure at ss over 20 samples on the extracted leaves (``signoff sim
-signoff/lichen_rx.toml noise --corner ss --samples 20``, each sample's
-nf_db) has a mean of 4.05 dB, a sigma of 0.141 dB, a range of 3.81 to
-4.35 dB and a mean plus three sigma of 4.47 dB. That is inside the 4.5 dB
-limit, where four fingers gave 4.52 dB over 30 samples, and above the plan's
-4.3 dB, which needs the buffer to bring the mean down as well.
+The noise figure at ss over 30 samples on the extracted leaves, from the same
+record, has a mean of 3.70 dB, a sigma of 0.105 dB, a range of 3.49 to
+3.91 dB and a mean plus three sigma of 4.01 dB, inside the plan's 4.3 dB and
+the 4.5 dB of row nf_spread_ss. Before the buffer was made quieter, 20 samples
+with the eight-finger mirror gave a mean of 4.05 dB, a sigma of 0.141 dB and a
+mean plus three sigma of 4.47 dB, and four fingers gave 4.52 dB over 30
+samples.
 
 Noise model
 -----------
