@@ -71,7 +71,7 @@ make bench MODE=high CORNER=tt
 make test
 ```
 
-`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted leaves. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws both leaves into `build/layout/lna_core.gds` and `build/layout/lna_buffer.gds`, `make extract` writes their netlists to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png` and `doc/lna_buffer_layout.png`. `make cascode-gates` records how the cascodes' gate poly moves the step and K (`runs/cascode_gates.md`). `make noise-split VIEW=pex CORNER=ss` records each device group's share of the noise figure at one corner, in the high range at 2.45 GHz, with the groups found by the devices' nets, and stops if the total differs from the noise bench's figure (`runs/noise_split_<view>_<corner>.txt`). `make wiring-deletion` reruns the extracted noise deck at ss without the wiring capacitance of one net at a time, and prints the noise figure that each net's wiring costs (`doc/layout_notes.rst`). The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the 60-sample spread, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure from 1.5 to 3.5 GHz at tt and ss, the output level and gain of a tone through a range change at tt, and a wake-up in both ranges at tt and ss_cold, on the extracted core (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`, `runs/wakeup_extracted_<corner>.txt`). `make wakeup-curves VIEW=pex` records the wake-ups alone. Each wake-up record gives the gain, the output DC level and the supply current in short windows of a -40 dBm tone from 20 ns to 3 us after enable rises, and the time from which each stays within the limits of the wake-up rows. `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It reads the model records `runs/model_<corner>.txt` too.
+`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted leaves. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws both leaves into `build/layout/lna_core.gds` and `build/layout/lna_buffer.gds`, `make extract` writes their netlists to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png` and `doc/lna_buffer_layout.png`. `make cascode-gates` records how the cascodes' gate poly moves the step and K (`runs/cascode_gates.md`). `make noise-split VIEW=pex CORNER=ss` records each device group's share of the noise figure at one corner, in the high range at 2.45 GHz, with the groups found by the devices' nets, and stops if the total differs from the noise bench's figure (`runs/noise_split_<view>_<corner>.txt`). `make wiring-deletion` reruns the extracted noise deck at ss without the wiring capacitance of one net at a time, and prints the noise figure that each net's wiring costs (`doc/layout_notes.rst`). The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the supply's and the gain's spread over 60 samples at tt and the noise figure's over 30 samples at ss, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure of both ranges from 1.5 to 3.5 GHz at tt and ss, the output level and gain of a tone through a range change at tt, the low range's gain against input level at tt, and a wake-up in both ranges at tt and ss_cold, on the extracted leaves (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`, `runs/compression_extracted_tt_low.txt`, `runs/wakeup_extracted_<corner>.txt`). `make wakeup-curves VIEW=pex` records the wake-ups alone. Each wake-up record gives the gain, the output DC level and the supply current in short windows of a -40 dBm tone from 20 ns to 3 us after enable rises, and the time from which each stays within the limits of the wake-up rows. `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It reads the model records `runs/model_<corner>.txt` too.
 
 ```
 make extract
