@@ -616,19 +616,15 @@ leaves.
 
 On the extracted leaves (``make record VIEW=pex``,
 ``runs/signoff_extracted.md``) the IP draws 4.6 nA in standby at tt and
-0.86 uA at ff, 1.98 V, 85 C, its worst corner. A reference left on at 100
+0.87 uA at ff, 1.98 V, 85 C, its worst corner. A reference left on at 100
 or 200 uA adds 0.24 nA at tt, and 1 us after enable falls with a tone present
 the IP draws 0.076 uA. Three microseconds after
-enable rises the gain is within 0.026 dB, out within 0.26 mV and the supply
+enable rises the gain is within 0.041 dB, out within 0.49 mV and the supply
 current within 0.20 % of their settled values at every corner, in both ranges
 and with the reference rising at the edge or already on, and iref stays at
-least 736 mV below vdd. At the crossing corners (``make crossings``,
-``runs/crossings.md``) standby draws at most 0.86 uA, again at ff, 85 C, and
-every standby, wake-up and mode-change row holds. The wake-up records
-(``make wakeup-curves VIEW=pex``, ``runs/wakeup_extracted_tt.txt`` and
-``runs/wakeup_extracted_ss_cold.txt``) show the supply current settling last,
-1.75 us after the edge at tt and 2.0 us at ss, 1.62 V, -40 C, in both
-ranges.
+least 730 mV below vdd. At the crossing corners (``make crossings``,
+``runs/crossings.md``) standby draws at most 0.87 uA, again at ff, 85 C, and
+every standby, wake-up and mode-change row holds. @@WAKENOTE@@
 
 Operating point
 ---------------
@@ -642,21 +638,23 @@ kind of change that once made every method fail.
 No run of ``make record VIEW=pex``, ``make record VIEW=sch`` or
 ``make crossings`` fell back to the transient operating point. The table
 counts their simulator runs by how ngspice reached the operating point, from
-each run's log (the model bench counts each of its six decks a corner).
+each run's log (the model bench counts each of its nine simulator decks a
+corner).
 
 ============================  =====  ======  ============  ===============  =========
 Record                        Runs   Newton  gmin steps    source steps     transient
 ============================  =====  ======  ============  ===============  =========
-make record VIEW=pex          154    128     25            1                0
-make record VIEW=sch          154    104     49            1                0
-make crossings                120    86      34            0                0
+make record VIEW=pex          202    140     61            2                0
+make record VIEW=sch          202    143     59            0                0
+make crossings                120    89      31            0                0
 ============================  =====  ======  ============  ===============  =========
 
-The one run that needed source stepping is the schematic block bench
-steer_split at ff, in both views, where two of the operating points of its
-range sweep failed both kinds of gmin stepping; the table counts it under
-source steps only. Every bench post and the model
-fit still fail a run whose log shows the transient operating point.
+On the extracted leaves two runs needed source stepping. The sp bench at ff
+in the high range failed both kinds of gmin stepping, and the standby bench
+at ff reached one of its operating points by source stepping after others had
+taken gmin stepping, so the table counts that run under both. Every bench post
+and the model fit still fail a run whose log shows the transient operating
+point.
 
 Design failures
 ---------------

@@ -313,9 +313,9 @@ and F6 to F9 wait for the drawn macro.
        at most 0.45 at ss and 0.20 at tt, the noise figure at most 3.85 dB at
        ss and 2.75 dB at tt.
      - ``make noise-split VIEW=pex`` (``runs/noise_split_pex_<corner>.txt``):
-       @@SPLIT@@ Rows nf and gain at every corner (@@NFWORST@@ in
-       ``runs/signoff_extracted.md``) and at the crossings
-       (``runs/crossings.md``).
+       the buffer gives 0.408 of F - 1 at ss and 0.176 at tt, where it gave 0.617 and 0.275, and the noise figure is 3.69 dB at ss and 2.63 dB at tt, where it was 4.06 and 2.86 dB. Rows nf and gain at every corner (worst 3.69 dB and 15.71 dB, both at ss, in
+       ``runs/signoff_extracted.md``) and at the crossings (worst 3.36 dB and
+       16.36 dB, at ff, 1.62 V, 85 C, in ``runs/crossings.md``).
    * - F2
      - Over 60 mismatch samples at tt on the extracted leaves the supply
        current had a sigma of 0.49 mA and a mean plus three sigma of 9.43 mA,
@@ -329,7 +329,7 @@ and F6 to F9 wait for the drawn macro.
        0.366 and 0.374 mA, mean plus three sigma 9.15 and 9.30 mA, so the sigma
        budget of 0.35 mA stays in ``signoff/pending``. The noise figure at ss
        has a mean of 3.70 dB and a mean plus three sigma of 4.01 dB, and row
-       nf_spread_ss reads @@NFSPREAD@@ dB.
+       nf_spread_ss reads 4.01 dB.
    * - F3
      - CI took 21 minutes from a clean clone before the standby benches.
      - medium
@@ -344,7 +344,8 @@ and F6 to F9 wait for the drawn macro.
      - The sink stays a transistor, shortened to L 0.2 um, so the headroom
        that a lower Vdsat frees goes into the strips. M5's added fingers carry
        the rest.
-     - Row buffer_gain of ``signoff/lna_buffer.toml`` (@@BUFGAIN@@), M6 83 mV
+     - Row buffer_gain of ``signoff/lna_buffer.toml`` (-2.51 dB at ss, the worst of tt, ss, ss_cold and ff, in
+       ``signoff sim signoff/lna_buffer.toml buffer_gain``), M6 83 mV
        above Vdsat at ss, and the trials and operating points in
        ``doc/design_notes.rst`` (Degenerated sink and wider follower).
    * - F10
@@ -354,7 +355,8 @@ and F6 to F9 wait for the drawn macro.
      - high
      - MB1's added current comes from iref, now 200 uA. MN3 stays a half copy
        of MB1 (four fingers on 40 ohm, MN4 5 um), so pref keeps 100 uA.
-     - Row startup at every corner (@@STARTUP@@ in ``runs/signoff_extracted.md``)
+     - Row startup at every corner (7.69 to 8.44 mA in
+       ``runs/signoff_extracted.md``)
        and row supply_current_mismatch.
    * - F11
      - With eight fingers MB1 alone would put the noise figure's mean plus
@@ -379,7 +381,8 @@ and F6 to F9 wait for the drawn macro.
      - MSI (4 um) holds iref at 40.6 mV at tt with 200 uA on it. MB1's eight
        fingers sit in row c beside M1, outside the deg columns, and its six
        strips under the bias row.
-     - Row standby_iref_on at every corner, iref at most 60.9 mV (ss) in
+     - Row standby_iref_on (0.24 nA at tt in ``runs/signoff_extracted.md``),
+       and iref at most 60.9 mV, at ss, over the six corners of
        ``signoff sim signoff/lichen_rx.toml standby``; the core's area
        63,838 um2 against 68,000 um2 and the series resistance unchanged at
        2.87 ohm (``doc/layout_notes.rst``).

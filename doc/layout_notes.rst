@@ -263,7 +263,8 @@ and the area is its figure ``lna_core.area_um2``.
 Figure                       Value
 ===========================  ==========================================
 DRC                          no violation in either deck
-LVS                          101 devices and 11 ports match
+LVS                          unique match, 67 devices and 32 nets once
+                             netgen has merged parallel devices
 Area                         63,838 um2 (253.9 um by 251.4 um), against
                              the 68,000 um2 budget, unchanged by the
                              eight-finger MB1 because its strips fill the
@@ -540,7 +541,8 @@ are from ``signoff sim signoff/lna_buffer.toml buffer_gain --schematic``.
 Figure                 Value
 =====================  ==========================================
 DRC                    no violation in either deck
-LVS                    37 devices and 7 ports match
+LVS                    unique match, 14 devices and 9 nets once
+                       netgen has merged parallel devices
 Wiring capacitance     173 fF in all, fgate 71 fF (44 fF of it to
                        load, beside Cc), load 55 fF, out 50 fF,
                        nsink 40 fF

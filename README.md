@@ -24,31 +24,32 @@ The extracted column is from `make record VIEW=pex`, in which lna_core and lna_b
 
 | Figure | Schematic, tt | Extracted, tt | Extracted, worst | Limit |
 |---|---|---|---|---|
-| Gain, port to mixer gate, 2.45 GHz, high range | 17.35 dB | 17.72 dB | 15.91 dB (ss) | at least 11 dB |
-| Gain step, low range below high | 11.69 dB | 11.29 dB | 11.09 to 11.30 dB | 8 to 14 dB |
-| Noise figure, 2.45 GHz, high range | 2.38 dB | 2.86 dB | 4.06 dB (ss) | at most 4.5 dB (3.0 dB at tt, stretch) |
-| S11, 2.40 to 2.48 GHz, worse range | -10.47 dB | -13.19 dB | -12.65 dB (ss, low range) | at most -7 dB |
-| Rollett K, 0.1 to 10 GHz, least | 294 | 362 | 257 (ff) | above 1 |
-| Rollett abs(Delta), 0.1 to 10 GHz, greatest | 0.32 | 0.40 | 0.45 (ss) | below 1 |
-| Supply current, high and low range | 7.91 and 8.04 mA | 7.91 and 8.04 mA | 8.96 mA (mismatch) | at most 9.5 mA at tt |
-| Transient gain of a -40 dBm tone, high range | 17.33 dB | 17.65 dB | | at least 11 dB at tt |
-| Transient gain step after the pin switches | 11.68 dB | 11.24 dB | 11.06 dB (ss, high resistors) | 8 to 14 dB |
-| Input 1 dB compression, high range | -13.3 dBm | -12.7 dBm | | at least -20 dBm at tt, stretch |
-| Output level 20 ns after a range change | 0.33 mV | 0.56 mV | 1.36 mV (ss, high resistors) | at most 3 mV (own row) |
-| Gain 20 ns after a range change | 0.06 dB | 0.06 dB | 0.14 dB (ss) | at most 0.5 dB (own row) |
-| Supply current after a supply ramp from zero | 7.91 mA | 7.91 mA | 7.58 to 8.33 mA | 7 to 9.5 mA (own row) |
-| Model noise figure against .noise, high range | 0.04 dB | 0.08 dB | 0.09 dB (ff at 85 C) | within 0.5 dB |
-| Standby current, enable low, reference off | 3.2 nA | 4.6 nA | 0.86 uA (ff at 85 C) | at most 1 uA at tt, 20 uA at every corner (own rows) |
-| Standby current added by a reference left on, 100 or 200 uA | 0.25 nA | 0.24 nA | | at most 1 uA at tt (own row) |
+| Gain, port to mixer gate, 2.45 GHz, high range | 17.20 dB | 17.54 dB | 15.71 dB (ss) | at least 11 dB |
+| Gain step, low range below high | 11.67 dB | 11.28 dB | 11.08 to 11.30 dB | 8 to 14 dB |
+| Noise figure, 2.45 GHz, high range | 2.20 dB | 2.63 dB | 3.69 dB (ss) | at most 4.5 dB (3.0 dB at tt, stretch) |
+| Noise figure, mean plus three sigma over 30 mismatch samples at ss | | | 4.01 dB | at most 4.5 dB (own row) |
+| S11, 2.40 to 2.48 GHz, worse range | -10.47 dB | -13.19 dB | -12.67 dB (ss, low range) | at most -7 dB |
+| Rollett K, 0.1 to 10 GHz, least | 238 | 295 | 206 (ff) | above 1 |
+| Rollett abs(Delta), 0.1 to 10 GHz, greatest | 0.33 | 0.41 | 0.46 (ss, high resistors) | below 1 |
+| Supply current, high and low range | 8.04 and 8.17 mA | 8.04 and 8.17 mA | 9.03 mA (mismatch) | at most 9.5 mA at tt |
+| Transient gain of a -40 dBm tone, high range | 17.18 dB | 17.47 dB | | at least 11 dB at tt |
+| Transient gain step after the pin switches | 11.65 dB | 11.23 dB | 11.05 dB (ff) | 8 to 14 dB |
+| Input 1 dB compression, high range | -14.2 dBm | -13.4 dBm | | at least -20 dBm at tt, stretch |
+| Output level 20 ns after a range change | 0.24 mV | 0.48 mV | 1.47 mV (ss, high resistors) | at most 3 mV (own row) |
+| Gain 20 ns after a range change | 0.06 dB | 0.05 dB | 0.14 dB (ss) | at most 0.5 dB (own row) |
+| Supply current after a supply ramp from zero | 8.04 mA | 8.04 mA | 7.69 to 8.44 mA | 7 to 9.5 mA (own row) |
+| Model noise figure against .noise, high range | 0.006 dB | 0.008 dB | 0.021 dB (ss) | within 0.5 dB |
+| Standby current, enable low, reference off | 3.2 nA | 4.6 nA | 0.87 uA (ff at 85 C) | at most 1 uA at tt, 20 uA at every corner (own rows) |
+| Standby current added by a reference left on, 100 or 200 uA | 0.3 nA | 0.24 nA | | at most 1 uA at tt (own row) |
 | Supply current 1 us after enable falls, tone present | 0.060 uA | 0.076 uA | | at most 10 uA at tt (own row) |
-| Gain 3 us after enable rises, off settled, both ranges and reference cases | 0.005 dB | 0.007 dB | 0.026 dB (ss, high resistors) | at most 0.5 dB (own row) |
-| Output level 3 us after enable rises, off settled | 0.08 mV | 0.25 mV | 0.26 mV (ss, high resistors) | at most 3 mV (own row) |
-| Supply current 3 us after enable rises, off settled | 0.013 % | 0.020 % | 0.20 % (ff) | at most 2 % (own row) |
-| iref over vdd through a wake-up, highest | -988 mV | -988 mV | -736 mV (ss at -40 C) | at most 0 mV (own row) |
-| Wake-up after a range change in standby, or with one 100 ns after it: gain, level, current off settled | 0.002 dB, 0.06 mV, 0.020 % | 0.015 dB, 0.010 mV, 0.009 % | 0.027 dB, 0.27 mV, 0.17 % | 0.5 dB, 3 mV, 2 % (own rows) |
-| Supply current with 1 nH and 0.2 ohm bond wires on vdd and vss | 7.84 mA | 7.84 mA | 7.47 to 8.26 mA | 7 to 9.5 mA (own row) |
+| Gain 3 us after enable rises, off settled, both ranges and reference cases | 0.004 dB | 0.013 dB | 0.041 dB (ss, high resistors) | at most 0.5 dB (own row) |
+| Output level 3 us after enable rises, off settled | 0.03 mV | 0.19 mV | 0.49 mV (ff) | at most 3 mV (own row) |
+| Supply current 3 us after enable rises, off settled | 0.020 % | 0.043 % | 0.20 % (ff) | at most 2 % (own row) |
+| iref over vdd through a wake-up, highest | -988 mV | -988 mV | -730 mV (ss at -40 C) | at most 0 mV (own row) |
+| Wake-up after a range change in standby, or with one 100 ns after it: gain, level, current off settled | 0.004 dB, 0.045 mV, 0.021 % | 0.005 dB, 0.073 mV, 0.034 % | 0.016 dB, 0.40 mV, 0.20 % | 0.5 dB, 3 mV, 2 % (own rows) |
+| Supply current with 1 nH and 0.2 ohm bond wires on vdd and vss | 7.87 mA | 7.87 mA | 7.50 to 8.28 mA | 7 to 9.5 mA (own row) |
 
-The results table and `runs/` were recorded with MB1 as four fingers fed by 100 uA. With MB1 as eight fingers fed by 200 uA, the supply current on the extracted leaves is 8.01 mA at tt in the high range and 8.14 mA in the low range, and over 20 mismatch samples at tt it has a sigma of 0.46 mA and a mean plus three sigma of 9.52 mA in the high range and 9.70 mA in the low range (`signoff sim signoff/lichen_rx.toml supply --corner tt --samples 20`, `doc/design_notes.rst`), against the plan's budget of 9.3 mA, which stays listed in `signoff/pending`; MB1 sets the spread. Both figures carry M1's gate and source resistance, 2.87 ohm from the drawn geometry, in series with Lg. The noise figure misses the plan's budget of 2.6 dB at tt and 3.6 dB at the worst corner, because the gate wiring of the four-row M1 costs about 0.5 dB against the schematic, and this stays listed in `signoff/pending`. In standby the IP draws 4.6 nA at tt and at most 0.86 uA, at ff, 1.98 V, 85 C, on the extracted leaves, at the corners of the configuration and at the crossing corners alike (`runs/signoff_extracted.md`, `runs/crossings.md`). After enable rises, allow 1.75 us at tt and 2.0 us at ss, 1.62 V, -40 C, before you rely on the gain: the supply current settles last (`make wakeup-curves VIEW=pex`, `runs/wakeup_extracted_<corner>.txt`). The drawn core is 254 by 251 um (0.064 mm2) and the drawn buffer 61 by 31 um (0.0019 mm2), and both pass DRC and LVS (`signoff run signoff/lna_core.toml`, `signoff run signoff/lna_buffer.toml`). Their layouts and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
+Over 60 mismatch samples at tt on the extracted leaves the supply current has a sigma of 0.37 mA and a mean plus three sigma of 9.15 mA in the high range and 9.30 mA in the low range, and over 30 samples at ss the noise figure's mean plus three sigma is 4.01 dB (`make mismatch VIEW=pex`, `runs/mismatch_60.md`). The supply's sigma misses the plan's 0.35 mA and stays listed in `signoff/pending`, because MB1's offset reaches M1 and, through MN3, every pfet unit and the sink. The buffer gives 0.18 of F - 1 at tt and 0.41 at ss (`make noise-split VIEW=pex`, `runs/noise_split_pex_<corner>.txt`). The noise figure still misses the plan's 2.6 dB at tt and 3.6 dB at the worst corner, mostly because the gate wiring of the four-row M1 costs about 0.4 dB at ss against the schematic, and this stays listed in `signoff/pending`. Every figure carries M1's gate and source resistance, 2.87 ohm from the drawn geometry, in series with Lg. In standby the IP draws 4.6 nA at tt and at most 0.87 uA, at ff, 1.98 V, 85 C, on the extracted leaves, at the corners of the configuration and at the crossing corners alike (`runs/signoff_extracted.md`, `runs/crossings.md`). After enable rises, allow @@WAKE@@ before you rely on the gain: @@WAKELAST@@ (`make wakeup-curves VIEW=pex`, `runs/wakeup_extracted_<corner>.txt`). The drawn core is 254 by 251 um (0.064 mm2) and the drawn buffer 62 by 46 um (0.0028 mm2), and both pass DRC and LVS (`signoff run signoff/lna_core.toml`, `signoff run signoff/lna_buffer.toml`). Their layouts and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
 
 ## Pins
 
