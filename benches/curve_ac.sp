@@ -36,6 +36,8 @@ alterparam lowgain=1
 reset
 ac lin 81 1.5g 3.5g
 wrdata gain_low.txt v(out) v(port)
+* Drop the high range's plots, so that noise1 is this range's spectrum.
+destroy all
 noise v(out) Vsource lin 81 1.5g 3.5g 1
 setplot noise1
 wrdata noise_low.txt inoise_spectrum onoise_spectrum

@@ -624,7 +624,11 @@ current within 0.20 % of their settled values at every corner, in both ranges
 and with the reference rising at the edge or already on, and iref stays at
 least 730 mV below vdd. At the crossing corners (``make crossings``,
 ``runs/crossings.md``) standby draws at most 0.87 uA, again at ff, 85 C, and
-every standby, wake-up and mode-change row holds. @@WAKENOTE@@
+every standby, wake-up and mode-change row holds. The wake-up records
+(``make wakeup-curves VIEW=pex``, ``runs/wakeup_extracted_tt.txt`` and
+``runs/wakeup_extracted_ss_cold.txt``) show the supply current settling last,
+1.75 us after the edge at tt and 2.0 us at ss, 1.62 V, -40 C, in both
+ranges.
 
 Operating point
 ---------------
@@ -905,13 +909,13 @@ Gate wiring of the four-row M1
    2.93 dB at tt and 4.09 dB at ss (lg 5.2 nH), against 2.30 and 3.23 dB on
    the schematic and the plan's 2.6 and 3.6 dB. Three attempts were run:
 
-   ====================================================  =============  =======  =======
-   Attempt                                               Rg + Rsrc      NF tt    NF ss
-   ====================================================  =============  =======  =======
-   Lg 4.6 nH instead of 5.2 nH, first route               2.59 ohm       2.82 dB  3.97 dB
-   Source and drain columns moved to the row ends         2.87 ohm       2.84 dB  3.96 dB
-   Gate contacts 0.35 um out, gate lines' m2 at 1.4 um    2.87 ohm       2.82 dB  3.94 dB
-   ====================================================  =============  =======  =======
+   ===================================================  =========  =======  =======
+   Attempt                                              Rg + Rsrc  NF tt    NF ss
+   ===================================================  =========  =======  =======
+   Lg 4.6 nH instead of 5.2 nH, first route             2.59 ohm   2.82 dB  3.97 dB
+   Source and drain columns moved to the row ends       2.87 ohm   2.84 dB  3.96 dB
+   Gate contacts 0.35 um out, gate lines' m2 at 1.4 um  2.87 ohm   2.82 dB  3.94 dB
+   ===================================================  =========  =======  =======
 
    The last two are at lg 5.2 nH (``signoff sim signoff/lichen_rx.toml noise
    --corner tt,ss``). ``doc/layout_notes.rst`` gives where the coupling sits.

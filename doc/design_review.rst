@@ -335,7 +335,8 @@ and F6 to F9 wait for the drawn macro.
      - medium
      - The wake-up benches let the bias settle at a coarse step and apply the
        tone only around the windows they measure.
-     - The wall time of ``.ci/run`` from a clean clone: @@CI@@.
+     - The wall time of ``.ci/run`` from a clean clone, given with each
+       change that lands.
    * - F5
      - A res_high_po sink cut the sink's noise but loaded out, so the buffer's
        own row fell to -3.71 dB at ss, and M6 at L 0.5 um left its

@@ -26,28 +26,29 @@ Row model_nf is the model's noise figure less the transistors' (.noise), without
 
 | Row | Figure | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|---|---|
-| nf | Noise figure at 2.45 GHz, high gain, 290 K source (.noise) | at most 4.5 dB | 2.378 | 3.348 (ss) | 2.863 | 4.059 (ss) |
-| gain | Voltage gain, input port to mixer gate, 2.45 GHz, high gain | at least 11 dB | 17.35 | 15.37 (ss) | 17.72 | 15.91 (ss) |
-| gain_step | Low-gain range below high gain, 2.45 GHz | 8 to 14 dB | 11.69 | 11.84 (ff) | 11.29 | 11.31 (ss) |
-| s11 | S11, worst from 2.40 to 2.48 GHz, both ranges | at most -7 dB | -10.47 | -10.24 (ss lowgain=1) | -13.19 | -12.66 (ss lowgain=1) |
-| rollett_k | Rollett K, least from 0.1 to 10 GHz, both ranges, 50-ohm ports | at least 1 | 294.3 | 196.9 (ff lowgain=0) | 361.5 | 256.8 (ff lowgain=0) |
-| rollett_delta | Rollett \|Delta\|, greatest from 0.1 to 10 GHz, both ranges, 50-ohm ports | at most 1 | 0.3194 | 0.372 (ss_hot_high lowgain=0) | 0.3975 | 0.4528 (ss lowgain=0) |
-| supply_current | Supply current at 1.8 V, 27 C, typical, either range | at most 9.5 mA | 8.038 | 8.038 (tt) | 8.041 | 8.041 (tt) |
-| model_nf | Model noise figure against transistor .noise, high gain, with no induced gate noise | at most 0.5 dB | not recorded | not recorded | 0.07626 (model) | 0.09052 (ff_hot, model) |
-| function_tt | Transient gain of a 2.45 GHz tone, high gain, typical | at least 11 dB | 17.33 | 17.33 (tt) | 17.65 | 17.65 (tt) |
-| function | Transient gain step of a 2.45 GHz tone after the range pin switches | 8 to 14 dB | 11.68 | 11.83 (ff) | 11.24 | 11.26 (ff) |
-| gain_step_mismatch | Low-gain range below high gain, mismatch samples at typical | 8 to 14 dB | 11.69 (mean of 10 samples) | 11.84 (tt sample 5) | 11.31 (mean of 10 samples) | 11.38 (tt sample 2) |
-| gain_mismatch | Voltage gain at 2.45 GHz, high gain, mismatch samples at typical | at least 11 dB | 17.37 (mean of 10 samples) | 17.17 (tt sample 4) | 17.7 (mean of 10 samples) | 17.53 (tt sample 10) |
-| supply_current_mismatch | Supply current, mismatch samples at typical | at most 9.5 mA | 8.196 (mean of 10 samples) | 9.04 (tt sample 2) | 8.061 (mean of 10 samples) | 8.958 (tt sample 6) |
-| nf_typical | Noise figure at 2.45 GHz, high gain, typical | at most 3 dB, stretch | 2.378 | 2.378 (tt) | 2.863 | 2.863 (tt) |
-| p1db | Input 1 dB compression point, high gain, typical | at least -20 dBm, stretch | -13.35 | -13.35 (tt) | -12.71 | -12.71 (tt) |
-| startup | Supply current 4 us after the supply ramps from zero, high gain: the bias loop has started | 7 to 9.5 mA | 7.909 | 7.719 (ss_cold) | 7.909 | 7.58 (ss_cold) |
-| range_settling_out | Output DC level 20 ns after the range pin moves, either way, off its settled level | at most 3 mV | 0.3344 | 0.5939 (ss_hot_high) | 0.5609 | 1.362 (ss_hot_high) |
-| range_settling_gain | Gain 20 ns after the range pin moves, either way, off its settled value | at most 0.5 dB | 0.05994 | 0.07225 (ss) | 0.05523 | 0.142 (ss) |
-| vcas_dip | Largest move of vcas off its level before the first range change, within 40 ns of a change to the low range and of the change back (steering block bench) | at most 40 mV | 29.91 | 32.56 (ss) | 29.91 | 32.56 (ss) |
-| gate_switch | On-resistance of each cascode gate switch to vcas: M3's in the low range, M2B's in the high range (steering block bench) | at most 20 ohm | 11.25 | 15.63 (ss_cold) | 11.25 | 15.63 (ss_cold) |
-| stack_headroom | Least Vds above Vdsat of M1 and of the main cascode at the peak of a -20 dBm tone, high gain (schematic block bench) | at least 50 mV | 122.4 | 57.11 (ss) | 123 | 57.46 (ss) |
-| package_current | Supply current 2 us into a transient from the operating point, with 1 nH and 0.2 ohm bond wires on vdd and vss, high gain: the bias holds with the package | 7 to 9.5 mA | 7.84 | 7.628 (ss_cold) | 7.841 | 7.473 (ss_cold) |
+| nf | Noise figure at 2.45 GHz, high gain, 290 K source (.noise) | at most 4.5 dB | 2.203 | 3.068 (ss) | 2.632 | 3.687 (ss) |
+| gain | Voltage gain, input port to mixer gate, 2.45 GHz, high gain | at least 11 dB | 17.2 | 15.17 (ss) | 17.54 | 15.71 (ss) |
+| gain_step | Low-gain range below high gain, 2.45 GHz | 8 to 14 dB | 11.67 | 11.81 (ff) | 11.28 | 11.3 (ss) |
+| s11 | S11, worst from 2.40 to 2.48 GHz, both ranges | at most -7 dB | -10.47 | -10.24 (ss lowgain=1) | -13.19 | -12.67 (ss lowgain=1) |
+| rollett_k | Rollett K, least from 0.1 to 10 GHz, both ranges, 50-ohm ports | at least 1 | 238.4 | 158.5 (ff lowgain=0) | 294.6 | 206.1 (ff lowgain=0) |
+| rollett_delta | Rollett \|Delta\|, greatest from 0.1 to 10 GHz, both ranges, 50-ohm ports | at most 1 | 0.3253 | 0.3754 (ss_hot_high lowgain=0) | 0.4101 | 0.4612 (ss_hot_high lowgain=0) |
+| supply_current | Supply current at 1.8 V, 27 C, typical, either range | at most 9.5 mA | 8.168 | 8.168 (tt) | 8.171 | 8.171 (tt) |
+| model_nf | Model noise figure against transistor .noise, high gain, with no induced gate noise | at most 0.5 dB | not recorded | not recorded | 0.008291 (model) | 0.02056 (ss, model) |
+| function_tt | Transient gain of a 2.45 GHz tone, high gain, typical | at least 11 dB | 17.18 | 17.18 (tt) | 17.47 | 17.47 (tt) |
+| function | Transient gain step of a 2.45 GHz tone after the range pin switches | 8 to 14 dB | 11.65 | 11.81 (ff) | 11.23 | 11.25 (ff) |
+| gain_step_mismatch | Low-gain range below high gain, mismatch samples at typical | 8 to 14 dB | 11.67 (mean of 10 samples) | 11.8 (tt sample 5) | 11.27 (mean of 10 samples) | 11.41 (tt sample 2) |
+| gain_mismatch | Voltage gain at 2.45 GHz, high gain, mismatch samples at typical | at least 11 dB | 17.21 (mean of 10 samples) | 17.09 (tt sample 4) | 17.57 (mean of 10 samples) | 17.45 (tt sample 3) |
+| supply_current_mismatch | Supply current, mismatch samples at typical | at most 9.5 mA | 8.239 (mean of 10 samples) | 8.905 (tt sample 2) | 8.398 (mean of 10 samples) | 9.027 (tt sample 4) |
+| nf_typical | Noise figure at 2.45 GHz, high gain, typical | at most 3 dB, stretch | 2.203 | 2.203 (tt) | 2.632 | 2.632 (tt) |
+| p1db | Input 1 dB compression point, high gain, typical | at least -20 dBm, stretch | -14.17 | -14.17 (tt) | -13.38 | -13.38 (tt) |
+| startup | Supply current 4 us after the supply ramps from zero, high gain: the bias loop has started | 7 to 9.5 mA | 8.04 | 7.75 (ss_cold) | 8.04 | 7.694 (ss_cold) |
+| range_settling_out | Output DC level 20 ns after the range pin moves, either way, off its settled level | at most 3 mV | 0.2443 | 0.5845 (ss_hot_high) | 0.4784 | 1.467 (ss_hot_high) |
+| range_settling_gain | Gain 20 ns after the range pin moves, either way, off its settled value | at most 0.5 dB | 0.05996 | 0.07237 (ss) | 0.05484 | 0.1394 (ss) |
+| vcas_dip | Largest move of vcas off its level before the first range change, within 40 ns of a change to the low range and of the change back (steering block bench) | at most 40 mV | 29.89 | 32.47 (ss) | 29.89 | 32.47 (ss) |
+| gate_switch | On-resistance of each cascode gate switch to vcas: M3's in the low range, M2B's in the high range (steering block bench) | at most 20 ohm | 11.25 | 15.89 (ss_cold) | 11.25 | 15.89 (ss_cold) |
+| stack_headroom | Least Vds above Vdsat of M1 and of the main cascode at the peak of a -20 dBm tone, high gain (schematic block bench) | at least 50 mV | 122.7 | 56 (ss) | 123.4 | 56.37 (ss) |
+| nf_spread_ss | Noise figure at 2.45 GHz, high gain, mean plus three sigma over 30 mismatch samples at ss | at most 4.5 dB | ss only | 3.286 (ss, 3sigma of 30 samples) | ss only | 4.011 (ss, 3sigma of 30 samples) |
+| package_current | Supply current 2 us into a transient from the operating point, with 1 nH and 0.2 ohm bond wires on vdd and vss, high gain: the bias holds with the package | 7 to 9.5 mA | 7.874 | 7.566 (ss_cold) | 7.874 | 7.497 (ss_cold) |
 
 ## Supply current
 
@@ -55,15 +56,17 @@ The supply bench takes the high range first, then the low range 1.5 us after the
 
 | Range | Schematic, tt (mA) | Extracted, tt (mA) | Mismatch mean (mA) | Mismatch sigma (mA) | Mean + 3 sigma (mA) |
 |---|---|---|---|---|---|
-| High | 7.91 | 7.91 | 7.96 | 0.490 | 9.43 |
-| Low | 8.04 | 8.04 | 8.09 | 0.504 | 9.60 |
+| High | 8.04 | 8.04 | 8.05 | 0.366 | 9.15 |
+| Low | 8.17 | 8.17 | 8.18 | 0.374 | 9.30 |
 
 The gain and the gain step spread as follows over the same samples (extracted leaves, `make mismatch VIEW=pex`).
 
 | Figure | Samples | Mean | Sigma | Least | Greatest |
 |---|---|---|---|---|---|
-| Gain, high range (dB) | 60 | 17.71 | 0.128 | 17.34 | 17.94 |
-| Gain step (dB) | 60 | 11.29 | 0.082 | 11.12 | 11.46 |
+| Gain, high range (dB) | 60 | 17.52 | 0.097 | 17.31 | 17.70 |
+| Gain step (dB) | 60 | 11.29 | 0.064 | 11.17 | 11.41 |
+
+Over 30 samples at ss on the same view and from the same record, the noise figure at 2.45 GHz has a mean of 3.70 dB and a sigma of 0.105 dB, from 3.48 to 3.91 dB, so its mean plus three sigma is 4.01 dB.
 
 ## Match and gain
 
@@ -79,7 +82,7 @@ Voltage gain from the port to out in both ranges, extracted leaves, tt, from `ru
 
 ## Noise figure
 
-The noise figure is that of the high range with a noiseless 50 ohm source, F = 1 + S_in / (4 k 290 K 50 ohm), where S_in is the input-referred noise of the amplifier. Over the corners the noise figure at 2.45 GHz is worst at ss (4.06 dB on the extracted leaves).
+The noise figure is that of the high range with a noiseless 50 ohm source, F = 1 + S_in / (4 k 290 K 50 ohm), where S_in is the input-referred noise of the amplifier. Over the corners the noise figure at 2.45 GHz is worst at ss (3.69 dB on the extracted leaves).
 
 ![Noise figure against frequency](datasheet_nf.png)
 
@@ -93,16 +96,51 @@ The kit's transistor models have no induced gate noise, so .noise leaves it out.
 
 | Corner | Transistors, .noise (dB) | Model, no gate noise (dB) | chi | Model, with gate noise (dB) |
 |---|---|---|---|---|
-| tt | 2.86 | 2.94 | 0.597 | 3.14 |
-| ss | 4.06 | 4.10 | 0.535 | 4.24 |
-| ss_cold | 2.22 | 2.28 | 0.530 | 2.37 |
-| ff | 1.91 | 1.99 | 0.689 | 2.26 |
-| ff_hot | 3.21 | 3.30 | 0.679 | 3.69 |
-| ss_hot_high | 3.57 | 3.64 | 0.567 | 3.85 |
+| tt | 2.63 | 2.62 | 0.590 | 2.85 |
+| ss | 3.69 | 3.67 | 0.530 | 3.84 |
+| ss_cold | 2.03 | 2.03 | 0.525 | 2.14 |
+| ff | 1.79 | 1.79 | 0.683 | 2.05 |
+| ff_hot | 2.98 | 2.98 | 0.672 | 3.37 |
+| ss_hot_high | 3.29 | 3.28 | 0.563 | 3.52 |
+
+### Noise budget
+
+The table gives each source's share of F - 1 at 2.45 GHz in the high range, from ngspice's noise contributions of each device on the extracted leaves, grouped by the device's nets, beside the model's term for it. The model has one term for the whole buffer (follower, sink and Rb), so that term stands beside their sum. The model's terms carry no induced gate noise.
+
+| Source | tt, split | tt, model | ss, split | ss, model |
+|---|---|---|---|---|
+| M1 | 0.275 | 0.274 | 0.397 | 0.400 |
+| loss of Lg | 0.153 | 0.153 | 0.182 | 0.183 |
+| loss of Ls | 0.011 | 0.018 | 0.014 | 0.021 |
+| Rseries | 0.059 | 0.059 | 0.071 | 0.071 |
+| cascodes and their switches | 0.074 | 0.072 | 0.125 | 0.120 |
+| RL | 0.078 | 0.080 | 0.129 | 0.132 |
+| follower (M5) | 0.133 |  | 0.305 |  |
+| sink (M6) | 0.029 |  | 0.077 |  |
+| Rb | 0.013 |  | 0.026 |  |
+| buffer, the three above | 0.176 | 0.166 | 0.408 | 0.391 |
+| Rfeed | 0.007 | 0.007 | 0.009 | 0.009 |
+| the rest | 0.000 |  | 0.001 |  |
+| total, F - 1 | 0.833 | 0.830 | 1.337 | 1.326 |
+| noise figure (dB) | 2.63 | 2.62 | 3.69 | 3.67 |
+
+The split is from `runs/noise_split_pex_tt.txt` (make noise-split VIEW=pex CORNER=tt, which runs signoff sim signoff/lichen_rx.toml noise noise_split --corner tt --samples 0 and python -m lichen.noise_split record) and `runs/noise_split_pex_ss.txt` (make noise-split VIEW=pex CORNER=ss, which runs signoff sim signoff/lichen_rx.toml noise noise_split --corner ss --samples 0 and python -m lichen.noise_split record), and the model's terms from `runs/model_<corner>.txt` (make model, which runs signoff sim signoff/lichen_rx.toml model --corner tt,ss,ss_cold,ff,ff_hot,ss_hot_high (python -m lichen.fit) on the extracted core).
+
+## Low-gain range
+
+The low-gain range keeps the input match and takes less gain, so it compresses at a higher input level. You should select it when the wanted signal is strong enough that the noise figure below is not a limit.
+
+| Figure at 2.45 GHz, tt | High range | Low range |
+|---|---|---|
+| Gain from the port (dB) | 17.54 | 6.26 |
+| Noise figure (dB) | 2.63 | 8.72 |
+| Input 1 dB compression point (dBm) | -13.4 | -7.4 |
+
+The gains and noise figures are from `runs/curves_extracted_tt.txt` (make curves VIEW=pex, which runs signoff sim benches/curves.toml curve_sp --corner tt --at lowgain=0,1, signoff sim benches/curves.toml curve_ac --corner tt and python -m lichen.curves sweep). The high range's compression point is row p1db of `runs/signoff_extracted.md` (`make record VIEW=pex`), and the low range's is from `runs/compression_extracted_tt_low.txt` (make curves VIEW=pex, which runs signoff sim benches/curves.toml curve_linearity --corner tt --at lowgain=1 --samples 0 and python -m lichen.curves compression, a row for each input level). All are on the extracted leaves.
 
 ## Range change
 
-You can move the lowgain pin while a signal is present. Rows range_settling_out and range_settling_gain of the specification hold the output DC level and the gain 20 ns after a change. In the run below a -40 dBm tone at 2.45 GHz is applied, and the pin moves to the low range at 25 ns and back at 60 ns. Note that the output DC level moves by up to 235 mV within 20 ns of the change to the low range and by up to 274 mV after the change back, before it settles.
+You can move the lowgain pin while a signal is present. Rows range_settling_out and range_settling_gain of the specification hold the output DC level and the gain 20 ns after a change. In the run below a -40 dBm tone at 2.45 GHz is applied, and the pin moves to the low range at 25 ns and back at 60 ns. Note that the output DC level moves by up to 232 mV within 20 ns of the change to the low range and by up to 267 mV after the change back, before it settles.
 
 ![Output DC and gain through a range change](datasheet_range_change.png)
 
@@ -110,10 +148,10 @@ Output DC level and gain for each tone cycle, extracted leaves, tt, from `runs/r
 
 | Time | Output DC (mV) | Gain (dB) |
 |---|---|---|
-| High range, 1 ns before the change to the low range | 548.8 | 17.78 |
-| Low range, 20 ns after the change | 549.2 | 6.47 |
-| Low range, 1 ns before the change back | 549.2 | 6.47 |
-| High range, 20 ns after the change back | 548.2 | 17.70 |
+| High range, 1 ns before the change to the low range | 552.0 | 17.56 |
+| Low range, 20 ns after the change | 552.2 | 6.27 |
+| Low range, 1 ns before the change back | 552.1 | 6.27 |
+| High range, 20 ns after the change back | 551.6 | 17.48 |
 
 ## Standby
 
@@ -121,20 +159,20 @@ When enable is low the IP is in standby and draws only leakage. iref and M1's ga
 
 | Row | Figure | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
 |---|---|---|---|---|---|---|
-| standby_current_tt | The IP's own vdd current with enable low and the reference off, either range, typical | at most 1 uA | 0.00316 | 0.00316 (tt) | 0.004575 | 0.004575 (tt) |
-| standby_current | The IP's own vdd current with enable low and the reference off, either range | at most 20 uA | 0.00316 | 0.85 (ff_hot) | 0.004575 | 0.8645 (ff_hot) |
-| standby_iref_on | The IP's own vdd current with enable low and the reference left on at 100 uA and at 200 uA, less that with it off | at most 1 uA | 0.0002491 | 0.0002491 (tt) | 0.0002354 | 0.0002354 (tt) |
-| sleep_current_tt | The IP's own vdd current 1 us after enable falls with a -40 dBm tone present, typical | at most 10 uA | 0.06019 | 0.06019 (tt) | 0.07622 | 0.07622 (tt) |
-| wakeup_gain | Gain 3 us after enable rises, off its settled value, in either range, with the reference rising with enable or already on | at most 0.5 dB | 0.005194 | 0.005194 (tt iref_on=1 lowgain=0) | 0.006614 | 0.02622 (ss_hot_high iref_on=1 lowgain=0) |
-| wakeup_out | Output DC level 3 us after enable rises, off its settled value, in either range, with the reference rising with enable or already on | at most 3 mV | 0.07518 | 0.3724 (ss_hot_high iref_on=0 lowgain=0) | 0.2501 | 0.2635 (ss_hot_high iref_on=0 lowgain=0) |
-| wakeup_current | Supply current 3 us after enable rises, off its settled value, in either range, with the reference rising with enable or already on | at most 2 % | 0.01342 | 0.1396 (ff iref_on=0 lowgain=0) | 0.01959 | 0.2022 (ff iref_on=0 lowgain=1) |
-| wakeup_iref | Highest level of iref over vdd through every wake-up and range change of the wakeup bench, so the reference never needs more than vdd to restart the bias | at most 0 mV | -988.3 | -742.4 (ss_cold iref_on=0 lowgain=0) | -988.3 | -736.1 (ss_cold iref_on=1 lowgain=1) |
-| standby_move_gain | Gain 3 us after enable rises, the range pin having moved to the other range in standby 60 ns before, off its settled value, the reference rising with enable | at most 0.5 dB | 0.002171 | 0.003527 (ff lowgain=1) | 0.01535 | 0.02032 (ss_hot_high lowgain=1) |
-| standby_move_out | Output DC level 3 us after enable rises, the range pin having moved to the other range in standby 60 ns before, off its settled value, the reference rising with enable | at most 3 mV | 0.06351 | 0.1964 (ss_hot_high lowgain=1) | 0.007061 | 0.2662 (ff lowgain=1) |
-| standby_move_current | Supply current 3 us after enable rises, the range pin having moved to the other range in standby 60 ns before, off its settled value, the reference rising with enable | at most 2 % | 0.0198 | 0.1146 (ff lowgain=1) | 0.0008454 | 0.1568 (ff lowgain=1) |
-| range_after_wakeup_gain | Gain 3 us after enable rises, the range pin moving to the other range 100 ns after it, off its settled value, the reference rising with enable | at most 0.5 dB | 0.002107 | 0.003669 (ss_cold lowgain=0) | 0.0105 | 0.0267 (ss_hot_high lowgain=1) |
-| range_after_wakeup_out | Output DC level 3 us after enable rises, the range pin moving to the other range 100 ns after it, off its settled value, the reference rising with enable | at most 3 mV | 0.03802 | 0.2396 (ss_hot_high lowgain=1) | 0.01027 | 0.1772 (ss_hot_high lowgain=0) |
-| range_after_wakeup_current | Supply current 3 us after enable rises, the range pin moving to the other range 100 ns after it, off its settled value, the reference rising with enable | at most 2 % | 0.01228 | 0.1106 (ff lowgain=0) | 0.009466 | 0.1684 (ff lowgain=0) |
+| standby_current_tt | The IP's own vdd current with enable low and the reference off, either range, typical | at most 1 uA | 0.003176 | 0.003176 (tt) | 0.00462 | 0.00462 (tt) |
+| standby_current | The IP's own vdd current with enable low and the reference off, either range | at most 20 uA | 0.003176 | 0.8516 (ff_hot) | 0.00462 | 0.8663 (ff_hot) |
+| standby_iref_on | The IP's own vdd current with enable low and the reference left on at 100 uA and at 200 uA, less that with it off | at most 1 uA | 0.0002501 | 0.0002501 (tt) | 0.0002364 | 0.0002364 (tt) |
+| sleep_current_tt | The IP's own vdd current 1 us after enable falls with a -40 dBm tone present, typical | at most 10 uA | 0.06015 | 0.06015 (tt) | 0.07616 | 0.07616 (tt) |
+| wakeup_gain | Gain 3 us after enable rises, off its settled value, in either range, with the reference rising with enable or already on | at most 0.5 dB | 0.003617 | 0.008415 (ss_hot_high iref_on=0 lowgain=1) | 0.01273 | 0.04102 (ss_hot_high iref_on=0 lowgain=0) |
+| wakeup_out | Output DC level 3 us after enable rises, off its settled value, in either range, with the reference rising with enable or already on | at most 3 mV | 0.02688 | 0.4644 (ff iref_on=0 lowgain=0) | 0.1918 | 0.4876 (ff iref_on=0 lowgain=0) |
+| wakeup_current | Supply current 3 us after enable rises, off its settled value, in either range, with the reference rising with enable or already on | at most 2 % | 0.01968 | 0.1553 (ff iref_on=0 lowgain=0) | 0.04297 | 0.2029 (ff iref_on=0 lowgain=1) |
+| wakeup_iref | Highest level of iref over vdd through every wake-up and range change of the wakeup bench, so the reference never needs more than vdd to restart the bias | at most 0 mV | -988.4 | -742.2 (ss_cold iref_on=1 lowgain=0) | -988.4 | -729.9 (ss_cold iref_on=1 lowgain=0) |
+| standby_move_gain | Gain 3 us after enable rises, the range pin having moved to the other range in standby 60 ns before, off its settled value, the reference rising with enable | at most 0.5 dB | 0.002537 | 0.004095 (ff lowgain=0) | 0.0051 | 0.0121 (ss lowgain=1) |
+| standby_move_out | Output DC level 3 us after enable rises, the range pin having moved to the other range in standby 60 ns before, off its settled value, the reference rising with enable | at most 3 mV | 0.007973 | 0.09623 (ff lowgain=1) | 0.05567 | 0.383 (ss_hot_high lowgain=1) |
+| standby_move_current | Supply current 3 us after enable rises, the range pin having moved to the other range in standby 60 ns before, off its settled value, the reference rising with enable | at most 2 % | 0.01784 | 0.1339 (ff lowgain=0) | 0.02292 | 0.1964 (ff lowgain=1) |
+| range_after_wakeup_gain | Gain 3 us after enable rises, the range pin moving to the other range 100 ns after it, off its settled value, the reference rising with enable | at most 0.5 dB | 0.004444 | 0.004983 (ss_hot_high lowgain=0) | 0.003498 | 0.01587 (ss_cold lowgain=0) |
+| range_after_wakeup_out | Output DC level 3 us after enable rises, the range pin moving to the other range 100 ns after it, off its settled value, the reference rising with enable | at most 3 mV | 0.04521 | 0.1215 (ss_cold lowgain=1) | 0.07264 | 0.3961 (ss_cold lowgain=1) |
+| range_after_wakeup_current | Supply current 3 us after enable rises, the range pin moving to the other range 100 ns after it, off its settled value, the reference rising with enable | at most 2 % | 0.02085 | 0.1209 (ff lowgain=1) | 0.03384 | 0.1973 (ff lowgain=0) |
 
 ### Wake-up
 
@@ -142,10 +180,10 @@ The bias loop starts when enable rises, and the amplifier is ready once the supp
 
 | Corner | Range | Gain settled (ns) | Output DC settled (ns) | Supply current settled (ns) | Wake-up time (us) |
 |---|---|---|---|---|---|
-| tt | high | 1250 | 1500 | 1750 | 1.75 |
+| tt | high | 1250 | 1250 | 1750 | 1.75 |
 | tt | low | 1250 | 1250 | 1750 | 1.75 |
 | ss_cold | high | 1500 | 1500 | 2000 | 2 |
-| ss_cold | low | 1500 | 1500 | 2000 | 2 |
+| ss_cold | low | 1500 | 1250 | 2000 | 2 |
 
 ![Supply current, output DC level and gain through a wake-up](datasheet_wakeup.png)
 
@@ -153,6 +191,6 @@ Supply current, output DC level and gain in each tone window after enable rises,
 
 ## Layout
 
-![Layout of lna_core](lna_core_layout.png)
+![Layout of lna_core](lna_core_layout.png) ![Layout of lna_buffer](lna_buffer_layout.png)
 
-The drawn core lna_core, from `make plot`.
+The drawn core lna_core and the drawn buffer lna_buffer, from `make plot`.
