@@ -202,20 +202,102 @@ Cmix out 0 100f
 """
 
 
-def wire_estimates(top=ROOT / "design/lichen_rx.spice"):
-    """The top cell's wire load estimates, on the nets of the block runs."""
-    found = re.findall(r"^(C\w+ \w+) vss (\S+)$", top.read_text(), re.M)
-    if not found:
-        raise FitFailed(f"{top}: no wire load estimates")
-    return "".join(f"{name} 0 {value}\n" for name, value in found)
+# nets that the macro joins, as the block runs name them
+MACRO_NETS = ("load", "vbuf", "vsink", "standby", "out", "iref", "lowgain", "enable")
+LEAVES = ("lna_core", "lna_buffer")
+
+# An extraction may put a little less on a net in the macro than in the leaf alone.
+MACRO_LOAD_FLOOR = -1e-15
 
 
-BLOCKS += "\n* the top cell's wire load estimates\n" + wire_estimates()
+def subcircuits(text):
+    """Each subcircuit's body lines, by name."""
+    found, name = {}, None
+    for line in text.lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            name = words[1]
+            found[name] = []
+        elif words[0] == ".ends":
+            name = None
+        elif name is not None:
+            found[name].append(words)
+    return found
 
 
-def core_circuit():
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+
+
+def spice_value(text):
+    """A SPICE number with its scale suffix, such as 20f or 1.5e-14."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(text)
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def net_capacitance(body, nets):
+    """Farads of every capacitor element on each net of a body."""
+    total = dict.fromkeys(nets, 0.0)
+    for words in body:
+        if not words[0].startswith("c"):
+            continue
+        if len(words) < 4:
+            raise FitFailed(f"unparsed capacitor line {' '.join(words)!r}")
+        try:
+            farads = spice_value(words[3])
+        except ValueError:
+            raise FitFailed(f"unparsed capacitor value in {' '.join(words)!r}") from None
+        for net in set(words[1:3]) & set(nets):
+            total[net] += farads
+    return total
+
+
+def macro_loads(text, nets=MACRO_NETS):
+    """The capacitance that the macro adds on each net that joins its leaves.
+
+    A flat extracted macro holds its leaves' capacitors too, so theirs are taken out.
+    A macro that instantiates the leaves, as the schematic does, adds its own alone.
+    """
+    cells = subcircuits(text)
+    if "lichen_rx" not in cells:
+        raise FitFailed("the netlist has no lichen_rx")
+    body = cells["lichen_rx"]
+    named = {word for words in body for word in words}
+    missing = [net for net in nets if net not in named]
+    if missing:
+        raise FitFailed(f"lichen_rx has no net {', '.join(missing)}")
+    loads = net_capacitance(body, nets)
+    if not any(words[0].startswith("x") and words[-1] in LEAVES for words in body):
+        for leaf in LEAVES:
+            if leaf not in cells:
+                raise FitFailed(f"the netlist has no {leaf}")
+            for net, farads in net_capacitance(cells[leaf], nets).items():
+                loads[net] -= farads
+    for net, farads in loads.items():
+        if farads < MACRO_LOAD_FLOOR:
+            raise FitFailed(f"the macro takes {-farads:.4g} F off {net}")
+        loads[net] = max(farads, 0.0)
+    return loads
+
+
+def load_lines(loads):
+    """The macro's loads as capacitors on the block runs' nets."""
+    lines = "".join(f"Cmacro_{net} {net} 0 {farads:.6g}\n" for net, farads in loads.items() if farads > 0)
+    return "\n* the macro's own capacitance on the nets that join the leaves\n" + lines
+
+
+def blocks(loads, buffer_input="load"):
+    """Both leaves with the macro's loads, the buffer's input on its own node if asked."""
+    return BLOCKS.replace("xbuffer load ", f"xbuffer {buffer_input} ") + load_lines(loads)
+
+
+def core_circuit(loads):
     """The core and buffer with the input driven hard, deg grounded and load shorted."""
-    return BLOCKS + """
+    return blocks(loads) + """
 * port drive and current senses
 Vrf rfin 0 dc 0 ac 1
 Vdeg deg 0 dc 0 ac 0
@@ -236,8 +318,8 @@ def printed_complex(name, expression):
                       printed(f"{name}_im", f"imag({value})")])
 
 
-def block_deck(header, netlist):
-    return preamble("lichen-rx model fit, block runs", header, netlist) + core_circuit() + f"""
+def block_deck(header, netlist, loads):
+    return preamble("lichen-rx model fit, block runs", header, netlist) + core_circuit(loads) + f"""
 .control
 set num_threads=1
 set sqrnoise
@@ -279,18 +361,18 @@ noise v(sense_deg) vrf lin 1 {model.F0} {model.F0}
 """
 
 
-def buffer_circuit():
+def buffer_circuit(loads):
     """The core and buffer, the buffer's input on its own node bufin."""
-    return BLOCKS.replace("xbuffer load ", "xbuffer bufin ") + """
+    return blocks(loads, "bufin") + """
 * rfin and deg held, the core's load left on RL and the cascode
 Vrf rfin 0 0
 Vdeg deg 0 0
 """
 
 
-def buffer_input_deck(header, netlist):
+def buffer_input_deck(header, netlist, loads):
     """The buffer's input admittance, bufin driven."""
-    return preamble("lichen-rx model fit, buffer input", header, netlist) + buffer_circuit() + f"""
+    return preamble("lichen-rx model fit, buffer input", header, netlist) + buffer_circuit(loads) + f"""
 Vbufin bufin 0 dc 0 ac 1
 .control
 set num_threads=1
@@ -301,9 +383,9 @@ ac lin 1 {model.F0} {model.F0}
 """
 
 
-def buffer_noise_deck(header, netlist, core, omega=OMEGA0):
+def buffer_noise_deck(header, netlist, core, loads, omega=OMEGA0):
     """The buffer's output noise with bufin on a noiseless copy of the core's admittance."""
-    return preamble("lichen-rx model fit, buffer noise", header, netlist) + buffer_circuit() + f"""
+    return preamble("lichen-rx model fit, buffer noise", header, netlist) + buffer_circuit(loads) + f"""
 * the core's admittance at w0, noiseless
 Vterm bufin term dc 0 ac 1
 Rterm term 0 {1 / core.real:.6g} noisy=0
@@ -382,9 +464,9 @@ ac lin 1 {model.F0} {model.F0}
 """
 
 
-def stage_deck(header, netlist):
+def stage_deck(header, netlist, loads):
     """The core between its coils and a 50 ohm port, load shorted."""
-    return preamble("lichen-rx model fit, stage gain", header, netlist) + BLOCKS + f"""
+    return preamble("lichen-rx model fit, stage gain", header, netlist) + blocks(loads) + f"""
 * port, coils and the input loop's series resistance
 .include {BENCHES / 'coils.spice'}
 .include {BENCHES / 'input_resistance.spice'}
@@ -404,10 +486,9 @@ ac lin 1 {model.F0} {model.F0}
 """
 
 
-def cascode_deck(header, netlist, network):
+def cascode_deck(header, netlist, network, loads):
     """The core on a noiseless copy of its input network, load shorted, buffer held off load."""
-    return preamble("lichen-rx model fit, cascode noise", header, netlist) + BLOCKS.replace(
-        "xbuffer load ", "xbuffer bufin ") + f"""
+    return preamble("lichen-rx model fit, cascode noise", header, netlist) + blocks(loads, "bufin") + f"""
 Vbufin bufin 0 0
 
 * port, coils and series resistance, noiseless
@@ -434,11 +515,10 @@ noise v(sense_load) vsource lin 1 {model.F0} {model.F0}
 
 
 def amplifier_deck(header, netlist):
-    """The whole amplifier between its coils, as the noise bench."""
+    """The whole amplifier between its coils, as the noise bench, on the netlist's macro."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     return preamble("lichen-rx model fit, whole amplifier", header, netlist) + f"""
 .include {kit}
-.include {ROOT / 'design/lichen_rx.spice'}
 .include {BENCHES / 'coils.spice'}
 .include {BENCHES / 'input_resistance.spice'}
 .include {BENCHES / 'reference.spice'}
@@ -470,16 +550,17 @@ def input_network(folder, coils=BENCHES / "coils.spice",
 
 
 def fit_corner(header, netlist, folder, temp_c):
+    loads = macro_loads(Path(netlist).read_text())
     network = input_network(folder)
-    block = run("block", block_deck(header, netlist), folder,
+    block = run("block", block_deck(header, netlist, loads), folder,
                 [f"{name}_{part}" for name in ("in", "deg", "load", "gate", "casc", "in_deg", "gate_deg",
                                                "casc_deg", "yload", "buffer")
                  for part in ("re", "im")] + ["gate_dc", "yload_low", "deg_noise"])
     step = 0.005
     replica = run("replica", replica_deck(header, block["gate_dc"], step), folder, ["plus", "minus"])
     rfeed = run("rfeed", rfeed_deck(header), folder, ["rfeed"])
-    stage = run("stage", stage_deck(header, netlist), folder, ["stage_gain"])
-    buffer_input = run("buffer_input", buffer_input_deck(header, netlist), folder,
+    stage = run("stage", stage_deck(header, netlist, loads), folder, ["stage_gain"])
+    buffer_input = run("buffer_input", buffer_input_deck(header, netlist, loads), folder,
                        ["ybuffer_re", "ybuffer_im"])
     whole = run("amplifier", amplifier_deck(header, netlist), folder, ["input_noise"])
 
@@ -500,8 +581,8 @@ def fit_corner(header, netlist, folder, temp_c):
     # buffer with the core's admittance on its input
     total = value("yload")
     core = core_conductance(total, complex(buffer_input["ybuffer_re"], buffer_input["ybuffer_im"]))
-    follower = run("buffer_noise", buffer_noise_deck(header, netlist, core), folder, ["out_noise"])
-    cascode = run("cascode", cascode_deck(header, netlist, network), folder, ["stage_load", "stage_noise"])
+    follower = run("buffer_noise", buffer_noise_deck(header, netlist, core, loads), folder, ["out_noise"])
+    cascode = run("cascode", cascode_deck(header, netlist, network, loads), folder, ["stage_load", "stage_noise"])
     load_impedance = 1 / total
     buffer_gain = value("buffer")
     fit = {

@@ -160,7 +160,7 @@ def test_block_runs_take_the_fixture_reference():
 
 
 def test_stage_run_carries_the_series_resistor():
-    deck = fit.stage_deck("header.spice", "netlist.spice")
+    deck = fit.stage_deck("header.spice", "netlist.spice", LOADS)
     assert fixture_line("Rseries") in deck
     assert fixture_line("xlg") in deck and fixture_line("xls") in deck
     assert "input_resistance.spice" in deck
@@ -259,30 +259,78 @@ def test_core_conductance_takes_the_buffer_out():
             fit.core_conductance(0.0104 + 0.0065j, buffer)
 
 
-def test_wire_estimates_of_the_top_cell(tmp_path):
-    assert "CWTLOAD load 0 20f" in fit.BLOCKS.splitlines()
-    top = tmp_path / "top.spice"
-    top.write_text("* top\n.subckt top a vss\nR1 a vss 1k\n.ends top\n")
-    with pytest.raises(fit.FitFailed, match="no wire load estimates"):
-        fit.wire_estimates(top)
+CASES = ROOT / "tests/cases/macro_loads"
+LOADS = dict.fromkeys(fit.MACRO_NETS, 0.0)
+
+
+def test_spice_values_take_their_scale():
+    assert fit.spice_value("20f") == pytest.approx(20e-15)
+    assert fit.spice_value("1.5e-14") == pytest.approx(1.5e-14)
+    assert fit.spice_value("2Meg") == pytest.approx(2e6)
+    assert fit.spice_value("3m") == pytest.approx(3e-3)
+    for text in ("f20", "twelve", ""):
+        with pytest.raises(ValueError):
+            fit.spice_value(text)
+
+
+def test_macro_loads_of_a_flat_macro_leave_out_the_leaves():
+    loads = fit.macro_loads((CASES / "flat.spice").read_text())
+    assert loads["load"] == pytest.approx(15e-15)
+    assert loads["vbuf"] == pytest.approx(6e-15)
+    assert loads["vsink"] == pytest.approx(2e-15) and loads["standby"] == pytest.approx(2e-15)
+    assert loads["iref"] == pytest.approx(1e-15) and loads["lowgain"] == pytest.approx(1e-15)
+    assert loads["enable"] == pytest.approx(3e-15)
+    assert loads["out"] == 0.0
+
+
+def test_macro_loads_of_the_schematic_are_its_own():
+    loads = fit.macro_loads((CASES / "hierarchical.spice").read_text())
+    assert loads["load"] == pytest.approx(20e-15)
+    assert sum(loads.values()) == pytest.approx(20e-15)
+
+
+def test_macro_loads_refuse_a_bad_netlist():
+    flat = (CASES / "flat.spice").read_text()
+    cases = {
+        "no lichen_rx": flat.replace("lichen_rx", "other_top"),
+        "has no net vsink": flat.replace("Cw6 vsink standby", "Cw6 standby standby"),
+        "unparsed capacitor value": flat.replace("1.2e-14", "twelve"),
+        "takes 9.999e-15 F off load": flat.replace("Cw5 load vss 1.2e-14", "Cw5 load vss 1e-18")
+            .replace("Cw1 load vdd 2.3e-14", "Cw1 load vdd 1e-14"),
+    }
+    for message, text in cases.items():
+        with pytest.raises(fit.FitFailed, match=message):
+            fit.macro_loads(text)
+
+
+def test_block_runs_carry_the_macro_loads():
+    deck = fit.block_deck("header.spice", "netlist.spice", {**LOADS, "load": 15e-15, "vbuf": 6e-15})
+    assert "Cmacro_load load 0 1.5e-14" in deck.splitlines()
+    assert "Cmacro_vbuf vbuf 0 6e-15" in deck.splitlines()
+    assert not re.search(r"^Cmacro_out ", deck, re.M)
+
+
+def test_whole_amplifier_runs_on_the_netlist_macro():
+    deck = fit.amplifier_deck("header.spice", "netlist.spice")
+    assert "lichen_rx.spice" not in deck and ".include netlist.spice" in deck.splitlines()
 
 
 def test_buffer_and_cascode_runs_keep_the_buffer_off_load():
-    for deck in (fit.buffer_input_deck("header.spice", "netlist.spice"),
-                 fit.buffer_noise_deck("header.spice", "netlist.spice", 0.0103 + 0.005j),
-                 fit.cascode_deck("header.spice", "netlist.spice", {**NETWORK, "lg_h": 4.8e-9})):
+    for deck in (fit.buffer_input_deck("header.spice", "netlist.spice", LOADS),
+                 fit.buffer_noise_deck("header.spice", "netlist.spice", 0.0103 + 0.005j, LOADS),
+                 fit.cascode_deck("header.spice", "netlist.spice", {**NETWORK, "lg_h": 4.8e-9}, LOADS)):
         assert re.search(r"^xbuffer bufin ", deck, re.M)
         assert not re.search(r"^xbuffer load ", deck, re.M)
 
 
 def test_buffer_noise_termination_is_the_core_and_noiseless():
-    deck = fit.buffer_noise_deck("header.spice", "netlist.spice", 0.0103 + 0.005j)
+    deck = fit.buffer_noise_deck("header.spice", "netlist.spice", 0.0103 + 0.005j, LOADS)
     assert re.search(r"^Rterm term 0 97\.08\d* noisy=0$", deck, re.M)
     assert re.search(rf"^Cterm term 0 {0.005 / OMEGA:.6g}$", deck, re.M)
 
 
 def test_cascode_run_copies_the_input_network_without_noise():
-    deck = fit.cascode_deck("header.spice", "netlist.spice", NETWORK)
+    deck = fit.cascode_deck("header.spice", "netlist.spice", NETWORK, LOADS)
     for line in ("Rlg lgmid lgend 8 noisy=0", "Rseries lgend rfin 2.5 noisy=0", "Rls lsmid 0 0.77 noisy=0",
                  "Rsource source port 50 noisy=0", "Llg port lgmid 5.2e-09", "Lls deg lsmid 5e-10"):
         assert line in deck.splitlines()
