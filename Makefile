@@ -140,7 +140,7 @@ plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/lna_buffer.gds -rd png=doc/lna_buffer_layout.png
 
-# Noise model fit on the extracted core at every corner, outside CI
+# Noise model fit on the extracted leaves at every corner, outside CI
 model: venv layout
 	@mkdir -p build
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out build/model > build/model.log 2>&1 \
@@ -148,7 +148,7 @@ model: venv layout
 	@set -e; for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \
 	  record=build/model/spec/model/$$corner/fit.txt; \
 	  test -s $$record || { echo "make model: no fit at $$corner"; exit 1; }; \
-	  { echo "# made by: make model, which runs signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) (python -m lichen.fit) on the extracted core"; \
+	  { echo "# made by: make model, which runs signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) (python -m lichen.fit), a fit on the extracted leaves against .noise on lichen_rx as the configuration lists it"; \
 	    echo "# Generated file, do not edit. Noise model fit at $$corner."; \
 	    echo "view = extracted"; cat $$record; } > runs/model_$$corner.txt; \
 	done

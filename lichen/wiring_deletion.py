@@ -9,6 +9,8 @@ from pathlib import Path
 from lichen.measure import MeasureError, check_operating_point, post_noise
 
 LEAVES = ("lna_core", "lna_buffer")
+MACRO = "lichen_rx"
+INSTANCES = ("xcore", "xbuffer")
 
 # net, nets whose coupling to it is kept, and its label in the table
 DELETIONS = (
@@ -22,8 +24,30 @@ DELETIONS = (
 REPEAT_TOLERANCE_DB = 0.001
 
 
+def flat_macro(lines):
+    """True when the macro is one flat extracted cell rather than its two leaves."""
+    cell, found, instances = None, False, 0
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            cell = words[1]
+            found = found or cell == MACRO
+        elif words[0] == ".ends":
+            cell = None
+        elif cell == MACRO and words[0].startswith("x") and words[-1] in LEAVES:
+            instances += 1
+    return found and instances == 0
+
+
 def wiring_capacitors(lines):
-    """Index, nets and value of every capacitor element inside a leaf."""
+    """Index, nets and value of every capacitor element of the drawn cells that the deck runs.
+
+    A flat macro holds all the wiring, and the leaves beside it are not run. Otherwise the
+    wiring is in the leaves, and the macro's capacitors are estimates.
+    """
+    drawn = (MACRO,) if flat_macro(lines) else LEAVES
     capacitors = []
     cell = None
     for index, line in enumerate(lines):
@@ -34,7 +58,7 @@ def wiring_capacitors(lines):
             cell = words[1]
         elif words[0] == ".ends":
             cell = None
-        elif cell in LEAVES and words[0].startswith("c"):
+        elif cell in drawn and words[0].startswith("c"):
             if len(words) < 4:
                 raise MeasureError(f"unparsed capacitor line {line!r}")
             try:
@@ -43,8 +67,13 @@ def wiring_capacitors(lines):
                 raise MeasureError(f"unparsed capacitor value in {line!r}") from None
             capacitors.append((index, words[1], words[2], farads))
     if not capacitors:
-        raise MeasureError("the netlist has no wiring capacitor in lna_core or lna_buffer")
+        raise MeasureError(f"the netlist has no wiring capacitor in {' or '.join(drawn)}")
     return capacitors
+
+
+def names(net):
+    """A leaf's net under its own name and as the flat macro names it."""
+    return {net} | {f"{instance}_{net}" for instance in INSTANCES}
 
 
 def delete_net(text, net, kept=()):
@@ -52,11 +81,15 @@ def delete_net(text, net, kept=()):
     lines = text.splitlines()
     doomed = set()
     farads = 0.0
+    kept_names = set().union(*(names(other) for other in kept))
     for index, first, second, value in wiring_capacitors(lines):
-        if net not in (first, second):
+        if first in names(net):
+            other = second
+        elif second in names(net):
+            other = first
+        else:
             continue
-        other = second if first == net else first
-        if other in kept:
+        if other in kept_names:
             continue
         doomed.add(index)
         farads += value

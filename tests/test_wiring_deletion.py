@@ -41,3 +41,12 @@ def test_garbled_value_fails():
 def test_missing_run_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         wiring_deletion.deletion_table(tmp_path, tmp_path / ".spiceinit", tmp_path, tmp_path / "out")
+
+
+def test_flat_macro_is_where_the_wiring_is():
+    text, farads = wiring_deletion.delete_net(cells("wiring_macro.spice"), "gate", ("rfin",))
+    assert farads == pytest.approx(140e-15)
+    assert "Cw0 xcore_gate rfin" in text and "Cw1 gate vss 1e-13" in text
+    text, farads = wiring_deletion.delete_net(cells("wiring_macro.spice"), "load")
+    assert farads == pytest.approx(45e-15)
+    assert "Cw0 fgate load 4e-14" in text

@@ -13,5 +13,7 @@ Cw1 out vss 1.5e-14
 .ends lna_buffer
 * outside the leaves, so never wiring
 .subckt lichen_rx rfin deg out
+xcore rfin deg load vdd vss lna_core
+xbuffer load vbuf vsink standby out vdd vss lna_buffer
 CWTLOAD load vss 20f
 .ends lichen_rx
