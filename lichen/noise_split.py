@@ -11,7 +11,11 @@ from lichen.measure import MeasureError, check_operating_point, noise_factor, po
 
 FREQUENCY_HZ = 2.45e9
 LEAVES = ("lna_core", "lna_buffer")
+MACRO = "lichen_rx"
 TOP = "top"
+
+# instance names of the leaves in the macro, which prefix their nets in a flat extraction
+PREFIXES = {"xcore_": "lna_core", "xbuffer_": "lna_buffer"}
 
 # The device densities must add up to ngspice's own total, or a source was
 # lost or counted twice.
@@ -264,15 +268,48 @@ def locate(netlist, element_name):
         if child is None:
             if not part.startswith("x") and index != len(parts) - 1:
                 raise NetlistError(f"noise element {element_name}: {part} is not an instance")
-            return Device(".".join(path), scope, device_kind(element), tuple(nets))
+            device = Device(".".join(path), scope, device_kind(element), tuple(nets))
+            return leaf_device(device, cells) if scope == MACRO else device
         if len(child.ports) != len(nets):
             raise NetlistError(f"{part}: {len(nets)} nets on the {len(child.ports)} ports of {child.name}")
-        if child.name in LEAVES:
+        if child.name in LEAVES or (child.name == MACRO and flat(child, cells)):
             scope, connection, prefix = child.name, {port: port for port in child.ports}, ""
         else:
             connection, prefix = dict(zip(child.ports, nets)), prefix + part + "_"
         cell = child
     raise NetlistError(f"noise element {element_name} ends on the instance {'.'.join(path)}")
+
+
+def flat(cell, cells):
+    """True for a macro extracted flat, with no instance of a leaf in it."""
+    return not any(name.startswith("x") and element.model in LEAVES and element.model in cells
+                   for name, element in cell.elements.items())
+
+
+def leaf_device(device, cells):
+    """A device of the flat macro, put back in its leaf with the leaf's net names.
+
+    A net inside a leaf carries the leaf's instance name in front. A device on the
+    nets between the leaves alone goes to the one leaf that has such a device.
+    """
+    leaves, nets = set(), []
+    for net in device.nets:
+        for prefix, leaf in PREFIXES.items():
+            if net.startswith(prefix):
+                leaves.add(leaf)
+                net = net[len(prefix):]
+                break
+        nets.append(net)
+    if len(leaves) > 1:
+        raise NetlistError(f"{device.path} has nets of both leaves: {' '.join(device.nets)}")
+    if not leaves:
+        leaves = {leaf for leaf in LEAVES if leaf in cells and any(
+            device_kind(element) == device.kind and set(element.nets) == set(nets)
+            for element in cells[leaf].elements.values())}
+        if len(leaves) != 1:
+            raise NetlistError(f"{device.path} on {' '.join(device.nets)} is in "
+                               f"{' and '.join(sorted(leaves)) or 'neither leaf'}")
+    return Device(device.path, leaves.pop(), device.kind, tuple(nets))
 
 
 def rename(net, connection, prefix):

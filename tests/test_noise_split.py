@@ -148,3 +148,24 @@ def test_degenerated_sink_takes_its_source_strips(nets, kind, sink):
     assert noise_split.is_sink(device) is sink
     core = noise_split.Device("x", "lna_core", kind, nets)
     assert noise_split.is_sink(core) is False
+
+
+def test_flat_macro_devices_go_back_to_their_leaves():
+    netlist = noise_split.read_netlist(CASES / "run_flat.sp")
+    found = {name: noise_split.locate(netlist, f"m.xdut.{name}.msky130_fd_pr__nfet_01v8")
+             for name in ("x1", "x2", "x5", "x6")}
+    assert (found["x1"].scope, found["x1"].nets) == ("lna_core", ("deg", "gate", "casc", "vss"))
+    assert (found["x2"].scope, found["x2"].nets) == ("lna_core", ("load", "vcas", "casc", "vss"))
+    assert (found["x5"].scope, found["x5"].nets) == ("lna_buffer", ("vdd", "fgate", "out", "vss"))
+    assert (found["x6"].scope, found["x6"].nets) == ("lna_buffer", ("out", "vsink", "vss", "vss"))
+    load = noise_split.locate(netlist, "r.xdut.x3")
+    assert (load.scope, load.nets) == ("lna_core", ("vdd", "load", "vss"))
+    assert noise_split.is_input(found["x1"]) and noise_split.is_follower(found["x5"])
+
+
+def test_flat_macro_device_of_no_or_both_leaves_fails():
+    netlist = noise_split.read_netlist(CASES / "run_flat.sp")
+    with pytest.raises(MeasureError, match="neither leaf"):
+        noise_split.locate(netlist, "r.xdut.x8")
+    with pytest.raises(MeasureError, match="both leaves"):
+        noise_split.locate(netlist, "r.xdut.x9")
