@@ -120,25 +120,31 @@ mismatch: venv $(VIEW_NEEDS)
 	} > runs/mismatch_60.md
 	@cat runs/mismatch_60.md
 
-# Leaf layouts from the kit's device generators; magic does not fail on a Tcl error,
-# so each GDS is removed first and checked afterwards
+# Leaf layouts from the kit's device generators, then the macro that places them and
+# its LEF abstract; magic does not fail on a Tcl error, so each output is removed
+# first and checked afterwards
 layout:
-	@mkdir -p build/layout
-	@rm -f $(LEAVES:%=build/layout/%.gds)
+	@mkdir -p build/layout build/lef
+	@rm -f $(LEAVES:%=build/layout/%.gds) build/layout/lichen_rx.gds build/lef/lichen_rx.lef
 	$(MAGIC) layout/lna_core.tcl > build/layout/lna_core.log 2>&1
 	@test -s build/layout/lna_core.gds || { tail -20 build/layout/lna_core.log; exit 1; }
 	$(MAGIC) layout/lna_buffer.tcl > build/layout/lna_buffer.log 2>&1
 	@test -s build/layout/lna_buffer.gds || { tail -20 build/layout/lna_buffer.log; exit 1; }
+	$(MAGIC) layout/lichen_rx.tcl > build/layout/lichen_rx.log 2>&1
+	@test -s build/layout/lichen_rx.gds || { tail -20 build/layout/lichen_rx.log; exit 1; }
+	@test -s build/lef/lichen_rx.lef || { tail -20 build/layout/lichen_rx.log; exit 1; }
 
-# Flat netlists of the leaves with their wiring capacitance, in build/extracted/
+# Flat netlists of the leaves and the macro with their wiring capacitance, in build/extracted/
 extract: layout
 	signoff extract signoff/lna_core.toml lna_core
 	signoff extract signoff/lna_buffer.toml lna_buffer
+	signoff extract signoff/lichen_rx_macro.toml lichen_rx
 
-# Pictures of the leaves for the documents
+# Pictures of the leaves and the macro for the documents
 plot: layout
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/lna_core.gds -rd png=doc/lna_core_layout.png
 	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/lna_buffer.gds -rd png=doc/lna_buffer_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/lichen_rx.gds -rd png=doc/lichen_rx_layout.png
 
 # Noise model fit on the extracted leaves at every corner, outside CI
 model: venv layout
