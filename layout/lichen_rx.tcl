@@ -15,8 +15,8 @@ set vss_width 2.0
 
 # supply straps: vdd on m4 over the buffer's top and down its right side
 set vdd_riser [expr {$buffer_x + 0.5}]
-set vdd_column [expr {$buffer_x + 58.6}]
-set vdd_strap_width 2.0
+set vdd_column [expr {$buffer_x + 58.4}]
+set vdd_strap_width 2.6
 set vdd_high {43.6 46.6}
 
 # draw on the 5 nm grid, sizes in um
@@ -96,9 +96,11 @@ column $x $column_width [expr {$core(standby) - 0.25}] [expr {$buffer(standby) +
 tap $x $column_width $core(enable) $core_right [expr {$x + $column_width}]
 column $x $column_width $bottom [expr {$core(enable) + 0.25}]
 
-# vss down the channel to the bottom edge; the buffer's bus is 1.32 um high
+# vss down the channel to the bottom edge; the core's tap spans the channel above
+# the other columns for cuts enough for its current, and the buffer's bus is 1.32 um high
 set x $column(vss)
-tap $x $vss_width $core(vss) $core_right [expr {$x + $vss_width}] 0.75
+set vss_top_right [expr {$column(vbuf) + $column_width}]
+tap $x [expr {$vss_top_right - $x}] $core(vss) $core_right $vss_top_right 0.75
 tap $x $vss_width $buffer(vss) $x $buffer_x 0.66
 column $x $vss_width $bottom [expr {$core(vss) + 0.75}]
 
