@@ -234,12 +234,13 @@ Building and checking
 ---------------------
 
 ``make layout`` writes ``build/layout/lna_core.gds`` and
-``build/layout/lna_buffer.gds``. Magic does not stop on an error in a script
-given on its command line, so the target deletes both GDS files first and fails
-when one is not written. The logs are next to them in ``build/layout/``.
-``make extract`` runs ``signoff extract`` on each leaf and leaves the flat
-netlists in ``build/extracted/``. ``make plot`` redraws the pictures of both
-leaves. ``signoff run signoff/lna_core.toml`` runs DRC (the
+``build/layout/lna_buffer.gds``, then the macro's ``build/layout/lichen_rx.gds``
+and ``build/lef/lichen_rx.lef`` (lichen_rx, below). Magic does not stop on an
+error in a script given on its command line, so the target deletes every output
+first and fails when one is not written. The logs are next to them in
+``build/layout/``. ``make extract`` runs ``signoff extract`` on each leaf and on
+the macro and leaves the flat netlists in ``build/extracted/``. ``make plot``
+redraws the pictures of both leaves and the macro. ``signoff run signoff/lna_core.toml`` runs DRC (the
 kit's KLayout deck on one thread and Magic's full rules), LVS, extraction, the
 core_gain row at the four locked corners and the planted fault.
 
@@ -553,3 +554,118 @@ schematic              ss_cold, -1.67 dB ff
 out at DC, bench       0.566 V tt, 0.555 V ss, 0.555 V ss_cold,
                        0.578 V ff (extracted)
 =====================  ==========================================
+
+lichen_rx
+---------
+
+The macro lichen_rx is drawn by ``layout/lichen_rx.tcl``. The script reads the
+two leaves' GDS, places them as the instances xcore and xbuffer, and paints the
+wires between them and the pins. It draws no device, and the leaves are written
+back unchanged (Magic's ``gds readonly``). The picture below is made by
+``make plot`` from ``build/layout/lichen_rx.gds``.
+
+.. image:: lichen_rx_layout.png
+   :width: 600
+
+The core keeps the origin. The buffer's origin is placed at (259.0, 9.2) um,
+so its left edge faces the core's right-edge pins across a 5 um channel and its
+top edge lies just below the core's load track. rfin stays on the core's left
+edge and deg on its bottom edge, each labelled in the top cell on the leaf's own
+pin shape, so the macro adds no metal in series with M1's gate or source and
+``benches/input_resistance.spice`` is unchanged.
+
+The channel holds four m3 columns, each joined by short m2 stubs to the pins at
+their own heights on both sides: vss (2 um), then enable and standby sharing
+one column above and below each other, then vsink and vbuf. Load crosses the
+channel in m2 on the core's own track height, runs along the buffer's top edge
+and drops in m3 onto the buffer's pin over Cc, away from every guard ring. vdd
+is widened to 2.9 um in m2 across the channel, rises to m4 through a 49-cut
+stack in the empty top left of the buffer's outline, crosses above the buffer
+in m4 to the right edge, and comes down the buffer's right side in m4 to the
+buffer's own vdd pin. The m4 riser also runs down to the core's m4 vdd rail
+over the cascodes, whose end lies 2 um inside the core's right edge, because
+the core's pin track meets that rail only 150 um to the left and would
+otherwise carry the core's whole current in 1.5 um of m2. The vss column
+likewise takes both of the core's vss lines at its right edge, the pin's track
+and the line under the bias row. lowgain and iref run straight out to the right
+edge in m2 above the buffer. Every cut array carries its share of 9 mA within
+the kit's 0.48 mA a cut (33 and 10 cuts on the core's vss lines, 15 on the
+buffer's vss, 49 on the vdd stack and 6 on the buffer's vdd). load, vbuf, vsink
+and standby are labelled in the top cell, so the extracted netlist keeps their
+names.
+
+The capacitance below is what the macro adds on each net. It is the sum of
+the capacitors on the net in ``build/extracted/lichen_rx.spice`` less the sum
+in ``build/extracted/lna_core.spice`` and ``build/extracted/lna_buffer.spice``,
+all three written by ``make extract``, and computed by
+
+.. code-block:: sh
+
+   .venv/bin/python -c "from pathlib import Path; from lichen.fit import macro_loads; \
+     print(macro_loads(''.join(Path(f'build/extracted/{c}.spice').read_text() \
+     for c in ('lichen_rx', 'lna_core', 'lna_buffer')), nets=('load', 'vbuf', \
+     'vsink', 'standby', 'vdd', 'vss')))"
+
+=======  =====================  ========  ===========================  =========
+Net      Metal                  Width     Length                       Added
+=======  =====================  ========  ===========================  =========
+load     m2, then m3            0.5 um,   51.5 um, then 1.9 um         9.5 fF
+                                1.0 um
+vbuf     m3 column, m2 stubs    0.5 um    27.4 um, stubs 5.5 um        6.5 fF
+vsink    m3 column, m2 stubs    0.5 um    39.8 um, stubs 5.5 um        8.2 fF
+standby  m3 column, m2 stubs    0.5 um    25.6 um, stubs 5.5 um        6.3 fF
+vdd      m2, m4 across,         2.9 um,   8.5 um, 85.3 um, 34.3 um,    21.5 fF
+         m4 down, m4 to the     3.0 um,   11.5 um
+         core's rail            2.6 um,
+                                1.7 um
+vss      m3 column, m2 stubs    2.0 um,   70.5 um, stubs 11.8 um       32.6 fF
+                                1.3 to
+                                1.5 um
+=======  =====================  ========  ===========================  =========
+
+Load gains 9.5 fF against the 20 fF that ``design/lichen_rx.spice`` carried as
+an estimate before the macro was drawn, and 4.1 fF of it is coupling to the
+lowgain track, which runs beside it on the core's own pitch.
+
+=======  =====  ==============================================
+Pin      Metal  Place
+=======  =====  ==============================================
+rfin     met3   left edge, the core's pin on Cb's bottom plates
+deg      met4   bottom edge, the core's pin on M1's source collector
+out      met2   right edge, the buffer's own pin
+lowgain  met2   right edge, above the buffer
+enable   met3   bottom edge of the channel
+iref     met2   right edge, above the buffer
+vdd      met4   right edge, above the buffer, 3 um high
+vss      met3   bottom edge of the channel, 2 um wide
+=======  =====  ==============================================
+
+The LEF abstract is written by ``lef write build/lef/lichen_rx.lef -pinonly``
+from the same layout in the same script. With ``-pinonly`` each pin is the
+labelled shape alone, and the rest of the metal, its own net's included, lies
+under OBS. vdd and vss are marked as power and ground.
+
+``signoff run signoff/lichen_rx_macro.toml`` runs DRC, LVS, extraction, the
+LEF check, the macro's gain_high row at the four locked corners, the area goal
+and the planted fault. The row runs ``benches/ac.sp`` on the extracted macro.
+The fault ``tests/faults/lichen_rx_vsink_missing.patch`` leaves the vsink wire
+out, and LVS finds vsink split in two.
+
+=====================  ==========================================
+Figure                 Value
+=====================  ==========================================
+DRC                    no violation in either deck
+LVS                    unique match, 139 devices and 8 ports
+Area                   80,682 um2 (320.9 um by 251.4 um),
+                       ``lichen_rx.area_um2``, against the
+                       82,000 um2 goal
+Wiring capacitance     6.29 pF in all (``lichen_rx.wiring_fF``)
+LEF                    320.93 by 251.4 um, 8 pins, no metal
+                       outside a PIN or OBS
+gain_high, extracted   17.61 dB tt, 15.77 dB ss, 18.15 dB
+                       ss_cold, 19.19 dB ff (at least 15 dB)
+=====================  ==========================================
+
+At ss the macro gives 0.06 dB more gain than the extracted leaves with the
+wire-load estimates (15.71 dB, ``runs/signoff_extracted.md``), which is what
+the 10.5 fF less on load is worth.

@@ -76,6 +76,10 @@ identify xbuffer
 
 # pin heights: the core's right edge, and the buffer's left edge from its origin
 array set core {enable -1.65 standby 0.15 vdd 40.95 load 42.35 lowgain 43.2 iref 47.45 vsink 50.0 vbuf 50.85 vss 54.75}
+
+# the core's vss line under its bias row and its m4 vdd rail over the cascodes,
+# which also reach its right edge
+array set core {vss_low 3.2 vdd_rail_low 22.825 vdd_rail_high 24.525 vdd_rail_end 252.0}
 foreach {net y} {vss -12.0 vsink 1.515 vbuf 14.8 standby 16.0 vdd 3.4 out 4.6 load 31.9} {
     set buffer($net) [expr {$buffer_y + $y}]
 }
@@ -102,6 +106,7 @@ set x $column(vss)
 set vss_top_right [expr {$column(vbuf) + $column_width}]
 tap $x [expr {$vss_top_right - $x}] $core(vss) $core_right $vss_top_right 0.75
 tap $x $vss_width $buffer(vss) $x $buffer_x 0.66
+tap $x $vss_width $core(vss_low) $core_right [expr {$x + $vss_width}] 0.5
 column $x $vss_width $bottom [expr {$core(vss) + 0.75}]
 
 # load on m2 over the channel, along the buffer's top to its m3 pin
@@ -118,12 +123,16 @@ set riser_right [expr {$vdd_riser + 3.0}]
 rect m2 $core_right $vdd_bottom $riser_right [expr {$core(vdd) + 0.75}]
 via via2 $vdd_riser [expr {$vdd_bottom + 0.06}] $riser_right [expr {$core(vdd) + 0.69}]
 via via3 [expr {$vdd_riser + 0.06}] $vdd_bottom [expr {$riser_right - 0.06}] [expr {$core(vdd) + 0.75}]
-rect m4 $vdd_riser $vdd_bottom $riser_right $vdd_top
+rect m4 $vdd_riser $core(vdd_rail_low) $riser_right $vdd_top
 rect m4 $vdd_riser $vdd_low $right $vdd_top
 set column_right [expr {$vdd_column + $vdd_strap_width}]
 rect m4 $vdd_column [expr {$buffer(vdd) - 0.3}] $column_right $vdd_top
 via via2 $vdd_column [expr {$buffer(vdd) - 0.14}] $column_right [expr {$buffer(vdd) + 0.14}]
 via via3 [expr {$vdd_column + 0.06}] [expr {$buffer(vdd) - 0.16}] [expr {$column_right - 0.06}] [expr {$buffer(vdd) + 0.16}]
+
+# the core's m4 rail joined to the riser as well; the core's pin track reaches
+# the rail only 150 um to the left, so the core's current would run along it
+rect m4 [expr {$core(vdd_rail_end) - 1.0}] $core(vdd_rail_low) $riser_right $core(vdd_rail_high)
 
 # lowgain and iref straight out to the right edge
 foreach net {lowgain iref} {

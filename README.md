@@ -49,7 +49,7 @@ The extracted column is from `make record VIEW=pex`, in which lna_core and lna_b
 | Wake-up after a range change in standby, or with one 100 ns after it: gain, level, current off settled | 0.004 dB, 0.045 mV, 0.021 % | 0.005 dB, 0.073 mV, 0.034 % | 0.016 dB, 0.40 mV, 0.20 % | 0.5 dB, 3 mV, 2 % (own rows) |
 | Supply current with 1 nH and 0.2 ohm bond wires on vdd and vss | 7.87 mA | 7.87 mA | 7.50 to 8.28 mA | 7 to 9.5 mA (own row) |
 
-Over 60 mismatch samples at tt on the extracted leaves the supply current has a sigma of 0.37 mA and a mean plus three sigma of 9.15 mA in the high range and 9.30 mA in the low range, and over 30 samples at ss the noise figure's mean plus three sigma is 4.01 dB (`make mismatch VIEW=pex`, `runs/mismatch_60.md`). The supply's sigma misses the plan's 0.35 mA and stays listed in `signoff/pending`, because MB1's offset reaches M1 and, through MN3, every pfet unit and the sink. The buffer gives 0.18 of F - 1 at tt and 0.41 at ss (`make noise-split VIEW=pex`, `runs/noise_split_pex_<corner>.txt`). The noise figure still misses the plan's 2.6 dB at tt and 3.6 dB at the worst corner, mostly because the gate wiring of the four-row M1 costs about 0.4 dB at ss against the schematic, and this stays listed in `signoff/pending`. Every figure carries M1's gate and source resistance, 2.87 ohm from the drawn geometry, in series with Lg. In standby the IP draws 4.6 nA at tt and at most 0.87 uA, at ff, 1.98 V, 85 C, on the extracted leaves, at the corners of the configuration and at the crossing corners alike (`runs/signoff_extracted.md`, `runs/crossings.md`). After enable rises, allow 1.75 us at tt and 2.0 us at ss, 1.62 V, -40 C, before you rely on the gain: the supply current settles last (`make wakeup-curves VIEW=pex`, `runs/wakeup_extracted_<corner>.txt`). The drawn core is 254 by 251 um (0.064 mm2) and the drawn buffer 62 by 46 um (0.0028 mm2), and both pass DRC and LVS (`signoff run signoff/lna_core.toml`, `signoff run signoff/lna_buffer.toml`). Their layouts and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
+Over 60 mismatch samples at tt on the extracted leaves the supply current has a sigma of 0.37 mA and a mean plus three sigma of 9.15 mA in the high range and 9.30 mA in the low range, and over 30 samples at ss the noise figure's mean plus three sigma is 4.01 dB (`make mismatch VIEW=pex`, `runs/mismatch_60.md`). The supply's sigma misses the plan's 0.35 mA and stays listed in `signoff/pending`, because MB1's offset reaches M1 and, through MN3, every pfet unit and the sink. The buffer gives 0.18 of F - 1 at tt and 0.41 at ss (`make noise-split VIEW=pex`, `runs/noise_split_pex_<corner>.txt`). The noise figure still misses the plan's 2.6 dB at tt and 3.6 dB at the worst corner, mostly because the gate wiring of the four-row M1 costs about 0.4 dB at ss against the schematic, and this stays listed in `signoff/pending`. Every figure carries M1's gate and source resistance, 2.87 ohm from the drawn geometry, in series with Lg. In standby the IP draws 4.6 nA at tt and at most 0.87 uA, at ff, 1.98 V, 85 C, on the extracted leaves, at the corners of the configuration and at the crossing corners alike (`runs/signoff_extracted.md`, `runs/crossings.md`). After enable rises, allow 1.75 us at tt and 2.0 us at ss, 1.62 V, -40 C, before you rely on the gain: the supply current settles last (`make wakeup-curves VIEW=pex`, `runs/wakeup_extracted_<corner>.txt`). The drawn core is 254 by 251 um (0.064 mm2) and the drawn buffer 62 by 46 um (0.0028 mm2), and both pass DRC and LVS (`signoff run signoff/lna_core.toml`, `signoff run signoff/lna_buffer.toml`). The lichen_rx macro places them side by side in 321 by 251 um (0.081 mm2) and passes DRC, LVS and the LEF check (`signoff run signoff/lichen_rx_macro.toml`). Their layouts and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
 
 ## Pins
 
@@ -72,7 +72,7 @@ make bench MODE=high CORNER=tt
 make test
 ```
 
-`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted leaves. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws both leaves into `build/layout/lna_core.gds` and `build/layout/lna_buffer.gds`, `make extract` writes their netlists to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png` and `doc/lna_buffer_layout.png`. `make cascode-gates` records how the cascodes' gate poly moves the step and K (`runs/cascode_gates.md`). `make noise-split VIEW=pex CORNER=ss` records each device group's share of the noise figure at one corner, in the high range at 2.45 GHz, with the groups found by the devices' nets, and stops if the total differs from the noise bench's figure (`runs/noise_split_<view>_<corner>.txt`). `make wiring-deletion` reruns the extracted noise deck at ss without the wiring capacitance of one net at a time, and prints the noise figure that each net's wiring costs (`doc/layout_notes.rst`). The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the supply's and the gain's spread over 60 samples at tt and the noise figure's over 30 samples at ss, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure of both ranges from 1.5 to 3.5 GHz at tt and ss, the output level and gain of a tone through a range change at tt, the low range's gain against input level at tt, and a wake-up in both ranges at tt and ss_cold, on the extracted leaves (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`, `runs/compression_extracted_tt_low.txt`, `runs/wakeup_extracted_<corner>.txt`). `make wakeup-curves VIEW=pex` records the wake-ups alone. Each wake-up record gives the gain, the output DC level and the supply current in short windows of a -40 dBm tone from 20 ns to 3 us after enable rises, and the time from which each stays within the limits of the wake-up rows. `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It reads the model records `runs/model_<corner>.txt` too.
+`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted leaves. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws both leaves into `build/layout/lna_core.gds` and `build/layout/lna_buffer.gds`, then the lichen_rx macro that places them into `build/layout/lichen_rx.gds` with its LEF abstract `build/lef/lichen_rx.lef`. `make extract` writes the netlists of the leaves and the macro to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`, `doc/lna_buffer_layout.png` and `doc/lichen_rx_layout.png`. `make cascode-gates` records how the cascodes' gate poly moves the step and K (`runs/cascode_gates.md`). `make noise-split VIEW=pex CORNER=ss` records each device group's share of the noise figure at one corner, in the high range at 2.45 GHz, with the groups found by the devices' nets, and stops if the total differs from the noise bench's figure (`runs/noise_split_<view>_<corner>.txt`). `make wiring-deletion` reruns the extracted noise deck at ss without the wiring capacitance of one net at a time, and prints the noise figure that each net's wiring costs (`doc/layout_notes.rst`). The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the supply's and the gain's spread over 60 samples at tt and the noise figure's over 30 samples at ss, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure of both ranges from 1.5 to 3.5 GHz at tt and ss, the output level and gain of a tone through a range change at tt, the low range's gain against input level at tt, and a wake-up in both ranges at tt and ss_cold, on the extracted leaves (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`, `runs/compression_extracted_tt_low.txt`, `runs/wakeup_extracted_<corner>.txt`). `make wakeup-curves VIEW=pex` records the wake-ups alone. Each wake-up record gives the gain, the output DC level and the supply current in short windows of a -40 dBm tone from 20 ns to 3 us after enable rises, and the time from which each stays within the limits of the wake-up rows. `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It reads the model records `runs/model_<corner>.txt` too.
 
 ```
 make extract
@@ -97,7 +97,7 @@ make datasheet
 | Path | Contents |
 |---|---|
 | design/ | one hand-written subcircuit a block, lna_core.spice that wires the drawn three, and the top cell lichen_rx.spice |
-| layout/ | the Magic scripts that draw lna_core and lna_buffer, and the plot script |
+| layout/ | the Magic scripts that draw lna_core, lna_buffer and the lichen_rx macro, and the plot script |
 | benches/ | ngspice decks, the coil model and the shared bench fixture |
 | lichen/ | measurements (measure.py), the noise model (model.py) and its fit (fit.py), the mismatch spread (spread.py), the input sizing sweep (input_sizing.py), the noise split (noise_split.py), the wiring deletion runs (wiring_deletion.py), the datasheet curves (curves.py) and the datasheet (datasheet.py) |
 | signoff/ | configuration, the locked limits and the pending list |
