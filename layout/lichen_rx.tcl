@@ -1,6 +1,6 @@
 # Lichen-RX macro layout
 
-# buffer origin, right of the core's pin edge across the channel
+# place the buffer right of the core's pin edge, across the channel
 set core_right 254.0
 set buffer_x 259.0
 set buffer_y 9.2
@@ -8,12 +8,12 @@ set buffer_width 62.0
 set right [expr {$buffer_x + $buffer_width}]
 set bottom -15.0
 
-# channel columns on m3, left edges; enable and standby share one
+# give each channel column on m3 its left edge; enable and standby share one
 set column_width 0.5
 array set column {vss 254.4 control 256.7 vsink 257.5 vbuf 258.3}
 set vss_width 2.0
 
-# supply straps: vdd on m4 over the buffer's top and down its right side
+# run vdd on m4 over the buffer's top and down its right side
 set vdd_riser [expr {$buffer_x + 0.5}]
 set vdd_column [expr {$buffer_x + 58.4}]
 set vdd_strap_width 2.6
@@ -50,7 +50,7 @@ proc column {x width y1 y2} {
     rect m3 $x $y1 [expr {$x + $width}] $y2
 }
 
-# a net's name on its wire, so that extraction keeps it
+# name a net on its wire, so that extraction keeps the name
 proc name {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $net c $layer
@@ -61,7 +61,7 @@ proc pin {net layer x1 y1 x2 y2} {
     port make
 }
 
-# leaves as drawn, written back unchanged
+# read the leaves as drawn, to be written back unchanged
 gds readonly true
 gds read build/layout/lna_core.gds
 gds read build/layout/lna_buffer.gds
@@ -74,17 +74,17 @@ box values 0 0 0 0
 getcell lna_buffer child 0 0 parent [g $buffer_x]um [g $buffer_y]um
 identify xbuffer
 
-# pin heights: the core's right edge, and the buffer's left edge from its origin
+# find the pin heights on the core's right edge and the buffer's left edge
 array set core {enable -1.65 standby 0.15 vdd 40.95 load 42.35 lowgain 43.2 iref 47.45 vsink 50.0 vbuf 50.85 vss 54.75}
 
-# the core's vss line under its bias row and its m4 vdd rail over the cascodes,
-# which also reach its right edge
+# add the core's vss line under its bias row and its m4 vdd rail over the
+# cascodes, which also reach its right edge
 array set core {vss_low 3.2 vdd_rail_low 22.825 vdd_rail_high 24.525 vdd_rail_end 252.0}
 foreach {net y} {vss -12.0 vsink 1.515 vbuf 14.8 standby 16.0 vdd 3.4 out 4.6 load 31.9} {
     set buffer($net) [expr {$buffer_y + $y}]
 }
 
-# vsink and vbuf down the channel
+# take vsink and vbuf down the channel
 foreach net {vsink vbuf} {
     set x $column($net)
     tap $x $column_width $core($net) $core_right [expr {$x + $column_width}]
@@ -92,7 +92,7 @@ foreach net {vsink vbuf} {
     column $x $column_width [expr {$buffer($net) - 0.25}] [expr {$core($net) + 0.25}]
 }
 
-# standby up and enable down the shared column
+# take standby up and enable down the shared column
 set x $column(control)
 tap $x $column_width $core(standby) $core_right [expr {$x + $column_width}]
 tap $x $column_width $buffer(standby) $x $buffer_x
@@ -100,8 +100,9 @@ column $x $column_width [expr {$core(standby) - 0.25}] [expr {$buffer(standby) +
 tap $x $column_width $core(enable) $core_right [expr {$x + $column_width}]
 column $x $column_width $bottom [expr {$core(enable) + 0.25}]
 
-# vss down the channel to the bottom edge; the core's tap spans the channel above
-# the other columns for cuts enough for its current, and the buffer's bus is 1.32 um high
+# take vss down the channel to the bottom edge; the core's tap spans the channel
+# above the other columns for cuts enough for its current, and the buffer's bus is
+# 1.32 um high
 set x $column(vss)
 set vss_top_right [expr {$column(vbuf) + $column_width}]
 tap $x [expr {$vss_top_right - $x}] $core(vss) $core_right $vss_top_right 0.75
@@ -109,14 +110,14 @@ tap $x $vss_width $buffer(vss) $x $buffer_x 0.66
 tap $x $vss_width $core(vss_low) $core_right [expr {$x + $vss_width}] 0.5
 column $x $vss_width $bottom [expr {$core(vss) + 0.75}]
 
-# load on m2 over the channel, along the buffer's top to its m3 pin
+# run load on m2 over the channel, along the buffer's top to its m3 pin
 set load_x [expr {$buffer_x + 46.0}]
 rect m2 $core_right [expr {$core(load) - 0.25}] [expr {$load_x + 0.5}] [expr {$core(load) + 0.25}]
 rect m3 [expr {$load_x - 0.5}] [expr {$buffer(load) - 0.4}] [expr {$load_x + 0.5}] [expr {$core(load) + 0.25}]
 via via2 [expr {$load_x - 0.4}] [expr {$core(load) - 0.19}] [expr {$load_x + 0.4}] [expr {$core(load) + 0.19}]
 
-# vdd: the core's track widened over the channel, up to m4 clear of the buffer's
-# MIM, across above the buffer and down its right side to the buffer's own pin
+# widen the core's vdd track over the channel, rise to m4 clear of the buffer's
+# MIM, cross above the buffer and come down its right side to the buffer's own pin
 lassign $vdd_high vdd_low vdd_top
 set vdd_bottom [expr {$core(vdd) + 0.75 - 2.9}]
 set riser_right [expr {$vdd_riser + 3.0}]
@@ -130,23 +131,23 @@ rect m4 $vdd_column [expr {$buffer(vdd) - 0.3}] $column_right $vdd_top
 via via2 $vdd_column [expr {$buffer(vdd) - 0.14}] $column_right [expr {$buffer(vdd) + 0.14}]
 via via3 [expr {$vdd_column + 0.06}] [expr {$buffer(vdd) - 0.16}] [expr {$column_right - 0.06}] [expr {$buffer(vdd) + 0.16}]
 
-# the core's m4 rail joined to the riser as well; the core's pin track reaches
-# the rail only 150 um to the left, so the core's current would run along it
+# join the core's m4 rail to the riser as well, because the core's pin track
+# reaches that rail only 150 um to the left and would carry the core's current
 rect m4 [expr {$core(vdd_rail_end) - 1.0}] $core(vdd_rail_low) $riser_right $core(vdd_rail_high)
 
-# lowgain and iref straight out to the right edge
+# run lowgain and iref straight out to the right edge
 foreach net {lowgain iref} {
     rect m2 $core_right [expr {$core($net) - 0.25}] $right [expr {$core($net) + 0.25}]
 }
 
-# inner nets named in the channel
+# name the inner nets in the channel
 name load m2 [expr {$column(vbuf) + 0.5}] [expr {$core(load) - 0.25}] $buffer_x [expr {$core(load) + 0.25}]
 foreach net {vsink vbuf} {
     name $net m3 $column($net) [expr {$buffer($net) + 1.0}] [expr {$column($net) + $column_width}] [expr {$buffer($net) + 2.0}]
 }
 name standby m3 $column(control) [expr {$core(standby) + 2.0}] [expr {$column(control) + $column_width}] [expr {$core(standby) + 3.0}]
 
-# ports in the schematic's order, each on the boundary
+# make the ports in the schematic's order, each on the boundary
 pin rfin m3 0.62 2.8 1.62 3.8
 pin deg m4 118.0 -15.0 119.0 -14.0
 pin out m2 [expr {$right - 1.0}] [expr {$buffer(out) - 0.3}] $right [expr {$buffer(out) + 0.3}]
@@ -158,7 +159,7 @@ port use power
 pin vss m3 $column(vss) $bottom [expr {$column(vss) + $vss_width}] [expr {$bottom + 1.0}]
 port use ground
 
-# save, and the abstract: pins as labelled, the rest of the metal as obstruction
+# save, and write the abstract with the pins as labelled and the rest as obstruction
 gds write build/layout/lichen_rx.gds
 lef write build/lef/lichen_rx.lef -pinonly
 quit -noprompt
