@@ -48,7 +48,7 @@ WAKE_CORNERS := tt ss_cold
 WAKE_CORNER_LIST := $(subst $(space),$(comma),$(WAKE_CORNERS))
 WAKE_OUT := build/wakeup_$(VIEW)
 
-.PHONY: bench test pytest signoff venv mismatch record curves wakeup-curves datasheet layout extract plot model crossings noise-split wiring-deletion clean
+.PHONY: bench test pytest signoff venv mismatch record curves wakeup-curves datasheet layout extract plot model crossings noise-split wiring-deletion touchstone clean
 
 # Python environment of the project
 venv: $(VENV)/.installed
@@ -240,6 +240,26 @@ wiring-deletion: venv layout
 	  --schematic $(DELETION_OUT)/schematic/spec/noise/ss --out $(DELETION_OUT)/copies \
 	  > $(DELETION_OUT)/table.rst
 	@cat $(DELETION_OUT)/table.rst
+
+# Touchstone files of the bare macro and of the amplifier as benched, at tt and ss in both
+# ranges, into build/touchstone/, outside CI
+# These default to the extracted view, so VIEW=sch must be given on the command line.
+TOUCHSTONE_VIEW := $(if $(filter command line environment,$(origin VIEW)),$(VIEW),pex)
+TOUCHSTONE_FLAG := $(VIEW_FLAG_$(TOUCHSTONE_VIEW))
+TOUCHSTONE_NAME := $(VIEW_NAME_$(TOUCHSTONE_VIEW))
+TOUCHSTONE_OUT := build/touchstone_$(TOUCHSTONE_VIEW)
+TOUCHSTONE_RUN := signoff sim benches/touchstone.toml touchstone_macro touchstone_amplifier \
+  --corner $(CURVE_CORNER_LIST) --at lowgain=0,1 --samples 0$(if $(TOUCHSTONE_FLAG), $(TOUCHSTONE_FLAG))
+touchstone: venv $(if $(filter pex,$(TOUCHSTONE_VIEW)),layout)
+	@test -n "$(TOUCHSTONE_NAME)" || { echo "VIEW must be sch or pex"; exit 2; }
+	rm -rf $(TOUCHSTONE_OUT) build/touchstone/*_$(TOUCHSTONE_NAME)_*
+	@mkdir -p build/touchstone
+	$(TOUCHSTONE_RUN) -j 2 --out $(TOUCHSTONE_OUT) > $(TOUCHSTONE_OUT).log 2>&1 \
+	  || { tail -20 $(TOUCHSTONE_OUT).log; exit 1; }
+	@grep -E '^touchstone_[a-z]+ ' $(TOUCHSTONE_OUT).log
+	$(PYTHON) -m lichen.touchstone write $(TOUCHSTONE_OUT) --out build/touchstone \
+	  --view $(TOUCHSTONE_VIEW) --config benches/touchstone.toml --corners $(CURVE_CORNER_LIST) \
+	  --made-by "make touchstone VIEW=$(TOUCHSTONE_VIEW), which runs $(TOUCHSTONE_RUN) and python -m lichen.touchstone write"
 
 # doc/datasheet.md and its plots from the records in runs/, with no simulation
 datasheet: venv

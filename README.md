@@ -79,6 +79,8 @@ make extract
 make bench VIEW=pex MODE=low CORNER=ss
 ```
 
+`make touchstone` writes Touchstone files for your system simulation into `build/touchstone/`, from 0.1 to 10 GHz in 50 MHz steps at tt and ss in both ranges, on the extracted layout (or, with `VIEW=sch`, the schematic). `lichen_rx_macro_<view>_<corner>_<range>.s3p` holds the bare macro as a three-port (rfin, deg and out against vss, 50 ohm reference), biased through ideal bench bias tees, with no coils, no Rseries and no 100 fF load. Port 2 (deg) must be closed with your degeneration coil, because the input's real part comes from it. `lichen_rx_amplifier_<view>_<corner>_<range>.s2p` holds the whole amplifier as the benches see it, with Lg, Ls, Rseries and the 100 fF load inside, from the 50 ohm port to out. Each file begins with a comment that gives its view, corner, range, ports and what it contains, and the command that made it.
+
 ## Noise model
 
 `lichen/model.py` is a model of the amplifier's noise written as its equations: the loss of Lg and of Ls, M1's drain noise through the input network, and the cascode, the load, the follower and Rfeed, each referred to the port, with every thermal term scaled by T/290. Its figures are fitted at each corner by the model bench of `signoff/lichen_rx.toml` (`lichen/fit.py`) from block runs of lna_core and lna_buffer, and the bench compares the model with the whole amplifier's transistor .noise (row model_nf, within 0.5 dB). The kit's transistor models have no induced gate noise, so the two are compared without it, and you can add it to the model with `--chi` and `--correlation`. `doc/design_notes.rst` gives the equations and the fit.
