@@ -279,7 +279,7 @@ def read_mismatch_record(path):
         for name in names:
             if name not in figures:
                 raise DatasheetError(f"{path}: no figure '{name}'")
-    view = re.search(r"\bon the (schematic|extracted leaves)\b", text.split("\n|", 1)[0])
+    view = re.search(r"\bon the (schematic|extracted macro|extracted leaves)\b", text.split("\n|", 1)[0])
     if not view:
         raise DatasheetError(f"{path}: the header names no view")
     return first_command(text, path), view.group(1), counts, figures
