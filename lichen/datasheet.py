@@ -24,7 +24,7 @@ RANGE_RECORD = "runs/range_change_extracted_tt.txt"
 WAKE_RECORD = "runs/wakeup_extracted_{corner}.txt"
 MODEL_RECORD = "runs/model_{corner}.txt"
 COMPRESSION_RECORD = "runs/compression_extracted_tt_low.txt"
-LAYOUT_PLOTS = ("doc/lna_core_layout.png", "doc/lna_buffer_layout.png")
+LAYOUT_PLOTS = ("doc/lichen_rx_layout.png", "doc/lna_core_layout.png", "doc/lna_buffer_layout.png")
 
 MODEL_CORNERS = ("tt", "ss", "ss_cold", "ff", "ff_hot", "ss_hot_high")
 CURVE_CORNERS = ("tt", "ss")
@@ -627,7 +627,7 @@ def plot_range(path, table):
     top.set_ylabel("Output DC (mV)")
     bottom.set_ylabel("Gain (dB)")
     bottom.set_xlabel("Time (ns)")
-    top.set_title("Range change, extracted leaves, tt")
+    top.set_title("Range change, extracted macro, tt")
     for axes in (top, bottom):
         axes.grid(True, alpha=0.3)
     save(plt, figure, path)
@@ -652,7 +652,7 @@ def plot_wakeup(path, wakeups):
     level.set_ylabel("Out DC (mV)")
     gain.set_ylabel("Gain (dB)")
     gain.set_xlabel("Time after enable rises (us)")
-    current.set_title("Wake-up, extracted leaves")
+    current.set_title("Wake-up, extracted macro")
     current.legend(fontsize=7, ncol=2)
     for axes in (current, level, gain):
         axes.grid(True, alpha=0.3)
@@ -669,7 +669,7 @@ def plot_model_corners(path, model):
               label="model with induced gate noise")
     axes.set_xticks(positions, list(model))
     axes.set_ylabel("Noise figure (dB)")
-    axes.set_title(f"Noise figure at 2.45 GHz, high range, model, {view} core")
+    axes.set_title(f"Noise figure at 2.45 GHz, high range, model, {view} layout")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     save(plt, figure, path)
@@ -727,8 +727,8 @@ def render(data, doc):
         "gate resistance and the extraction is capacitance only. "
         "The lowgain pin selects a high-gain or a low-gain range, and the input match holds in both.")
     add("")
-    add("Every figure below is marked as coming from the schematic, from the extracted leaves (lna_core and "
-        "lna_buffer as their extracted layouts with wiring capacitance) or from the noise model, "
+    add("Every figure below is marked as coming from the schematic, from the extracted macro (the lichen_rx "
+        "layout that places lna_core and lna_buffer, extracted with its wiring capacitance) or from the noise model, "
         "and it names the record and the command that made it.")
     add("")
 
@@ -755,8 +755,8 @@ def render(data, doc):
         "samples for a mismatch row.")
     add("")
     add(f"Row {MODEL_ROW} is the model's noise figure less the transistors' (.noise), without induced gate noise, "
-        f"from the model records `runs/model_<corner>.txt` ({'; '.join(model_made)}). The model was fitted to the "
-        f"{model_view} core, and its worst is the largest error either way. "
+        f"from the model records `runs/model_<corner>.txt` ({'; '.join(model_made)}). The model was fitted to block runs "
+        f"of the {model_view} leaves with the macro's wiring between them, and its worst is the largest error either way. "
         "Rows vcas_dip, gate_switch and stack_headroom come from block benches that run on the block "
         "schematics in both columns. The standby and wake-up rows are given under Standby.")
     add("")
@@ -795,15 +795,15 @@ def render(data, doc):
 
     add("## Match and gain")
     add("")
-    add("You can use either range over the whole 2.40 to 2.48 GHz band. The curves are from the extracted leaves at tt.")
+    add("You can use either range over the whole 2.40 to 2.48 GHz band. The curves are from the extracted macro at tt.")
     add("")
     add("![S11 against frequency](datasheet_s11.png)")
     add("")
-    add(f"S11 in both ranges, extracted leaves, tt, from `{tt_path}` ({tt_header['made by']}).")
+    add(f"S11 in both ranges, extracted macro, tt, from `{tt_path}` ({tt_header['made by']}).")
     add("")
     add("![Gain against frequency](datasheet_gain.png)")
     add("")
-    add(f"Voltage gain from the port to out in both ranges, extracted leaves, tt, from `{tt_path}` "
+    add(f"Voltage gain from the port to out in both ranges, extracted macro, tt, from `{tt_path}` "
         f"({tt_header['made by']}).")
     add("")
 
@@ -811,17 +811,17 @@ def render(data, doc):
     add("")
     add("The noise figure is that of the high range with a noiseless 50 ohm source, F = 1 + S_in / (4 k 290 K 50 ohm), "
         f"where S_in is the input-referred noise of the amplifier. Over the corners the noise figure at 2.45 GHz "
-        f"is worst at {nf_worst.where} ({nf_worst.value:.2f} dB on the extracted leaves).")
+        f"is worst at {nf_worst.where} ({nf_worst.value:.2f} dB on the extracted macro).")
     add("")
     add("![Noise figure against frequency](datasheet_nf.png)")
     add("")
-    add(f"Noise figure in the high range, extracted leaves, at tt from `{tt_path}` ({tt_header['made by']}) "
+    add(f"Noise figure in the high range, extracted macro, at tt from `{tt_path}` ({tt_header['made by']}) "
         f"and at ss from `{ss_path}` ({ss_header['made by']}).")
     add("")
     add("![Noise figure over the corners](datasheet_nf_corners.png)")
     add("")
     add(f"Noise figure at 2.45 GHz over the corners, from the model with and without induced gate noise and from "
-        f"the transistors' .noise on the {model_view} core, from `runs/model_<corner>.txt` ({'; '.join(model_made)}).")
+        f"the transistors' .noise on the {model_view} macro, from `runs/model_<corner>.txt` ({'; '.join(model_made)}).")
     add("")
     add("The kit's transistor models have no induced gate noise, so .noise leaves it out. "
         f"The model adds it with delta = {DELTA_OVER_GAMMA:g} gamma and |c| = {CORRELATION:g}, "
@@ -837,7 +837,7 @@ def render(data, doc):
     add("### Noise budget")
     add("")
     add("The table gives each source's share of F - 1 at 2.45 GHz in the high range, from ngspice's noise "
-        "contributions of each device on the extracted leaves, grouped by the device's nets, beside the model's "
+        "contributions of each device on the extracted macro, grouped by the device's nets, beside the model's "
         "term for it. The model has one term for the whole buffer (follower, sink and Rb), so that term stands "
         "beside their sum. The model's terms carry no induced gate noise.")
     add("")
@@ -887,7 +887,7 @@ def render(data, doc):
     add("")
     add(f"The gains and noise figures are from `{tt_path}` ({tt_header['made by']}). The high range's compression "
         f"point is row p1db of `{extracted.path}` (`{extracted.command}`), and the low range's is from "
-        f"`{compression_path}` ({compression_header['made by']}). All are on the extracted leaves.")
+        f"`{compression_path}` ({compression_header['made by']}). All are on the extracted macro.")
     add("")
 
     add("## Range change")
@@ -901,7 +901,7 @@ def render(data, doc):
     add("")
     add("![Output DC and gain through a range change](datasheet_range_change.png)")
     add("")
-    add(f"Output DC level and gain for each tone cycle, extracted leaves, tt, from `{range_path}` "
+    add(f"Output DC level and gain for each tone cycle, extracted macro, tt, from `{range_path}` "
         f"({range_header['made by']}).")
     add("")
     add("| Time | Output DC (mV) | Gain (dB) |")
@@ -942,13 +942,18 @@ def render(data, doc):
     add("")
     add("![Supply current, output DC level and gain through a wake-up](datasheet_wakeup.png)")
     add("")
-    add("Supply current, output DC level and gain in each tone window after enable rises, extracted leaves, "
+    add("Supply current, output DC level and gain in each tone window after enable rises, extracted macro, "
         + " and ".join(f"at {corner} from `{record.path}` ({record.header['made by']})"
                        for corner, record in wakeups.items())
         + f". Gains below {WAKE_GAIN_FLOOR_DB:g} dB, while the stage is still off, are left off the scale.")
     add("")
 
     add("## Layout")
+    add("")
+    add("![Layout of lichen_rx](lichen_rx_layout.png)")
+    add("")
+    add("The lichen_rx macro, with the core lna_core on the left and the buffer lna_buffer at the bottom right, "
+        "from `make plot`. Its LEF abstract comes from `make layout`.")
     add("")
     add("![Layout of lna_core](lna_core_layout.png) ![Layout of lna_buffer](lna_buffer_layout.png)")
     add("")
@@ -958,13 +963,13 @@ def render(data, doc):
     # plots, once the text has been built from every record
     plot_sweep(doc / "datasheet_s11.png", curves,
                [("tt", "s11_high_db", "high range"), ("tt", "s11_low_db", "low range")],
-               "S11 (dB)", "S11, extracted leaves, tt", spec_limit(data["rows"], "s11")["max"])
+               "S11 (dB)", "S11, extracted macro, tt", spec_limit(data["rows"], "s11")["max"])
     plot_sweep(doc / "datasheet_gain.png", curves,
                [("tt", "gain_high_db", "high range"), ("tt", "gain_low_db", "low range")],
-               "Gain, port to out (dB)", "Gain, extracted leaves, tt")
+               "Gain, port to out (dB)", "Gain, extracted macro, tt")
     plot_sweep(doc / "datasheet_nf.png", curves,
                [("tt", "nf_high_db", "tt"), ("ss", "nf_high_db", "ss")],
-               "Noise figure (dB)", "Noise figure, high range, extracted leaves")
+               "Noise figure (dB)", "Noise figure, high range, extracted macro")
     plot_range(doc / "datasheet_range_change.png", range_table)
     plot_model_corners(doc / "datasheet_nf_corners.png", model)
     plot_wakeup(doc / "datasheet_wakeup.png", wakeups)

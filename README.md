@@ -65,6 +65,20 @@ Over 60 mismatch samples at tt on the extracted leaves the supply current has a 
 
 ## Set-up
 
+The IP comes in these views, each made from the sources in this repository:
+
+| View | Where | Made by |
+|---|---|---|
+| Netlists, one hand-written subcircuit a block, and the top cell | `design/*.spice`, `design/lichen_rx.spice` | written by hand |
+| Layout scripts and their GDS | `layout/lna_core.tcl`, `layout/lna_buffer.tcl`, `layout/lichen_rx.tcl`; `build/layout/<cell>.gds` | `make layout` |
+| LEF abstract of the macro | `build/lef/lichen_rx.lef` | `make layout` |
+| Extracted netlists, capacitance only | `build/extracted/<cell>.spice` | `make extract` |
+| Touchstone files, the bare macro as a three-port and the amplifier as a two-port | `build/touchstone/*.s3p`, `build/touchstone/*.s2p` | `make touchstone` |
+| Noise model and its fits | `lichen/model.py`, `runs/model_<corner>.txt` | `make model` |
+| Datasheet and its plots | `doc/datasheet.md`, `doc/*.png` | `make datasheet`, `make plot` |
+
+Nothing under `build/` is committed.
+
 You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Magic, netgen and KLayout, Python 3 with its venv module, GNU make, and `signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything still failing is listed in `signoff/pending`. The Makefile installs numpy, scipy, scikit-rf, matplotlib and pytest into `.venv` inside the project.
 
 ```
