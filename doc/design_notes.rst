@@ -1004,3 +1004,11 @@ Degenerated mirror short of its ratio
    against 1.41 mA before the change. M6 sits at about 0.3 V of Vds and MS at
    its Vgs, and at L 0.2 um the lower Vds gives less current. MS is now 2 um,
    which gives M6 1.43 mA at tt.
+
+Three-port biased off the amplifier's current
+   The first three-port deck of ``make touchstone`` took deg to ground
+   through an ideal 1 mH choke, and the macro drew 8.49 mA at tt against the
+   benches' 8.04 mA. Ls's 0.85 ohm loss (``benches/coils.spice``) sits under
+   M1's source in every bench and moves its bias. The choke now carries that
+   resistance, and the supply current of the three-port deck agrees with the
+   amplifier's at every corner.
