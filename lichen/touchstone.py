@@ -161,10 +161,9 @@ def view_text(view, config_path):
     cells = listed_layouts(config_path)
     if not cells:
         raise MeasureError(f"{config_path}: no cell has a layout, so there is no extracted view")
-    text = f"extracted layout of {' and '.join(cells)}, capacitance only"
-    if TOP_CELL not in cells:
-        text += ", joined by the top netlist design/lichen_rx.spice"
-    return text
+    if TOP_CELL in cells:
+        return f"extracted layout of the {TOP_CELL} macro, which places lna_core and lna_buffer, capacitance only"
+    return f"extracted layout of {' and '.join(cells)}, capacitance only, joined by the top netlist design/lichen_rx.spice"
 
 
 # Runs

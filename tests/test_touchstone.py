@@ -113,7 +113,7 @@ def test_header_says_what_the_file_holds(tmp_path):
     print(text)
     assert macro[0].startswith("!")
     assert "cell lichen_rx" in header[0]
-    assert "View: extracted layout of lna_core and lna_buffer" in text
+    assert "View: extracted layout of the lichen_rx macro, which places lna_core and lna_buffer" in text
     assert "Corner: tt, 1.8 V, 27 C" in text
     assert "Range: low gain (lowgain 1)" in text
     assert "Ports: 1 rfin, 2 deg, 3 out, each against vss with a 50 ohm reference" in text
@@ -151,7 +151,12 @@ def test_view_names_the_listed_layouts(tmp_path):
     macro_config.write_text('[[cell]]\nname = "lichen_rx"\nlayout = "build/layout/lichen_rx.gds"\n')
     included = tmp_path / "touchstone.toml"
     included.write_text(f'include = "{macro_config}"\n')
-    assert touchstone.view_text("pex", included) == "extracted layout of lichen_rx, capacitance only"
+    assert touchstone.view_text("pex", included) == (
+        "extracted layout of the lichen_rx macro, which places lna_core and lna_buffer, capacitance only")
+
+    leaves_config = tmp_path / "leaves.toml"
+    leaves_config.write_text('[[cell]]\nname = "lna_core"\nlayout = "a.gds"\n[[cell]]\nname = "lna_buffer"\nlayout = "b.gds"\n')
+    assert touchstone.view_text("pex", leaves_config).startswith("extracted layout of lna_core and lna_buffer")
 
     schematic_only = tmp_path / "schematic.toml"
     schematic_only.write_text('[[cell]]\nname = "lichen_rx"\n')
