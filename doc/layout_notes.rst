@@ -304,39 +304,40 @@ it by less than 2 fF.
 Wiring capacitance and noise figure
 -----------------------------------
 
-At ss (1.62 V, 85 C) the extracted leaves have a noise figure 0.71 dB above
+At ss (1.62 V, 85 C) the extracted macro has a noise figure 0.62 dB above
 the schematic's, in the high-gain range at 2.45 GHz. The table below gives the
 part of it that the wiring of each signal net costs. ``make wiring-deletion``
 runs ``signoff sim signoff/lichen_rx.toml noise --corner ss`` on the extracted
-leaves and again with ``--schematic``, and then
+macro and again with ``--schematic``, and then
 ``python -m lichen.wiring_deletion``. The script copies the extracted run's
 ``run.sp`` and ``cells.spice`` into ``build/wiring_deletion/copies/``, deletes
-the wiring capacitors of one net from lna_core and lna_buffer in each copy, and
-reruns ngspice on it. The gate keeps its 450 fF to rfin, which lies beside Cb,
-and load loses its 55 fF in the buffer as well as its 169 fF in the core. The
-wire-load estimates of ``design/lichen_rx.spice`` stay in every copy. An
-unmodified copy is run first and must give the kept run's figure within
-0.001 dB, and every gain is taken against it.
+the wiring capacitors of one net in each copy, and reruns ngspice on it. In the
+flat macro a net inside a leaf carries the leaf's instance name (``xcore_gate``),
+and the script deletes it under either name. The gate keeps its 450 fF to
+rfin, which lies beside Cb, and load loses its part in the buffer and in the
+macro's wire as well as its part in the core. An unmodified copy is run first
+and must give the kept run's figure within 0.001 dB, and every gain is taken
+against it.
 
 ====================================  ===========  ============  =========
 Wiring deleted                        Capacitance  Noise figure  NF gained
 ====================================  ===========  ============  =========
-none, the extracted deck                           4.06 dB
-gate, without its coupling to rfin     138 fF      3.64 dB       0.42 dB
-casc                                   280 fF      3.86 dB       0.20 dB
-deg                                    168 fF      3.94 dB       0.12 dB
-load, with the buffer's part           224 fF      3.95 dB       0.11 dB
-all wiring, the schematic                          3.35 dB       0.71 dB
+none, the extracted deck                           3.68 dB
+gate, without its coupling to rfin     138 fF      3.29 dB       0.38 dB
+casc                                   280 fF      3.50 dB       0.18 dB
+deg                                    168 fF      3.57 dB       0.11 dB
+load, with the buffer's part           233 fF      3.59 dB       0.09 dB
+all wiring, the schematic                          3.06 dB       0.62 dB
 ====================================  ===========  ============  =========
 
 Each net is deleted alone, with the wiring of the others in place, so the four
 gains overlap and add up to more than the difference between the views. The
-table was made on the extracted ss deck of the leaves at commit f942bbd, before
-any change to the buffer or the bias mirror. Remake it with
-``make wiring-deletion`` after either leaf changes. You can find the same
-deck's noise split by device group, in which M1, the follower and the sink
-lead, in ``runs/noise_split_pex_ss.txt`` (``make noise-split VIEW=pex
-CORNER=ss``).
+table was made on the extracted ss deck of the macro with the degenerated sink
+and the eight-finger mirror. Before either change, on the extracted leaves, the
+deck read 4.06 dB and the gate's wiring cost 0.42 dB. Remake the table with
+``make wiring-deletion`` after a cell changes. You can find the same deck's
+noise split by device group, in which M1, the follower and the sink lead, in
+``runs/noise_split_pex_ss.txt`` (``make noise-split VIEW=pex CORNER=ss``).
 
 Changing the design
 -------------------

@@ -269,7 +269,7 @@ def locate(netlist, element_name):
             if not part.startswith("x") and index != len(parts) - 1:
                 raise NetlistError(f"noise element {element_name}: {part} is not an instance")
             device = Device(".".join(path), scope, device_kind(element), tuple(nets))
-            return leaf_device(device, cells) if scope == MACRO else device
+            return leaf_device(device) if scope == MACRO else device
         if len(child.ports) != len(nets):
             raise NetlistError(f"{part}: {len(nets)} nets on the {len(child.ports)} ports of {child.name}")
         if child.name in LEAVES or (child.name == MACRO and flat(child, cells)):
@@ -286,11 +286,11 @@ def flat(cell, cells):
                    for name, element in cell.elements.items())
 
 
-def leaf_device(device, cells):
+def leaf_device(device):
     """A device of the flat macro, put back in its leaf with the leaf's net names.
 
     A net inside a leaf carries the leaf's instance name in front. A device on the
-    nets between the leaves alone goes to the one leaf that has such a device.
+    macro's own nets alone stays in the macro, where its nets must name its group.
     """
     leaves, nets = set(), []
     for net in device.nets:
@@ -302,14 +302,8 @@ def leaf_device(device, cells):
         nets.append(net)
     if len(leaves) > 1:
         raise NetlistError(f"{device.path} has nets of both leaves: {' '.join(device.nets)}")
-    if not leaves:
-        leaves = {leaf for leaf in LEAVES if leaf in cells and any(
-            device_kind(element) == device.kind and set(element.nets) == set(nets)
-            for element in cells[leaf].elements.values())}
-        if len(leaves) != 1:
-            raise NetlistError(f"{device.path} on {' '.join(device.nets)} is in "
-                               f"{' and '.join(sorted(leaves)) or 'neither leaf'}")
-    return Device(device.path, leaves.pop(), device.kind, tuple(nets))
+    scope = leaves.pop() if leaves else MACRO
+    return Device(device.path, scope, device.kind, tuple(nets))
 
 
 def rename(net, connection, prefix):
@@ -363,8 +357,10 @@ def is_cascode(device):
 
 
 def resistor(scope, first, second):
+    # A resistor of the flat macro between two of its own nets has lost its leaf,
+    # and such a pair of nets is found in one leaf only.
     def test(device):
-        return device.scope == scope and device.kind == "res" and ends(device) == {first, second}
+        return device.scope in (scope, MACRO) and device.kind == "res" and ends(device) == {first, second}
     return test
 
 

@@ -157,15 +157,20 @@ def test_flat_macro_devices_go_back_to_their_leaves():
     assert (found["x1"].scope, found["x1"].nets) == ("lna_core", ("deg", "gate", "casc", "vss"))
     assert (found["x2"].scope, found["x2"].nets) == ("lna_core", ("load", "vcas", "casc", "vss"))
     assert (found["x5"].scope, found["x5"].nets) == ("lna_buffer", ("vdd", "fgate", "out", "vss"))
-    assert (found["x6"].scope, found["x6"].nets) == ("lna_buffer", ("out", "vsink", "vss", "vss"))
-    load = noise_split.locate(netlist, "r.xdut.x3")
-    assert (load.scope, load.nets) == ("lna_core", ("vdd", "load", "vss"))
+    assert (found["x6"].scope, found["x6"].nets) == ("lna_buffer", ("out", "vsink", "nsink", "vss"))
     assert noise_split.is_input(found["x1"]) and noise_split.is_follower(found["x5"])
 
 
-def test_flat_macro_device_of_no_or_both_leaves_fails():
+def test_flat_macro_device_of_both_leaves_fails():
     netlist = noise_split.read_netlist(CASES / "run_flat.sp")
-    with pytest.raises(MeasureError, match="neither leaf"):
-        noise_split.locate(netlist, "r.xdut.x8")
     with pytest.raises(MeasureError, match="both leaves"):
         noise_split.locate(netlist, "r.xdut.x9")
+
+
+def test_flat_macro_device_on_its_own_nets_stays_in_the_macro():
+    netlist = noise_split.read_netlist(CASES / "run_flat.sp")
+    load = noise_split.locate(netlist, "r.xdut.x3")
+    strip = noise_split.locate(netlist, "r.xdut.x8")
+    assert (load.scope, strip.scope) == (noise_split.MACRO, noise_split.MACRO)
+    assert noise_split.resistor("lna_core", "vdd", "load")(load)
+    assert not noise_split.resistor("lna_core", "vdd", "load")(strip)

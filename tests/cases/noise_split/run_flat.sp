@@ -9,7 +9,7 @@ X2 load xcore_vcas xcore_casc vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
 X3 vdd load vss sky130_fd_pr__res_high_po_5p73 l=6
 X4 iref xcore_gate vss sky130_fd_pr__res_high_po_0p69 l=52
 X5 vdd xbuffer_fgate out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-X6 out vsink vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+X6 out vsink xbuffer_nsink vss sky130_fd_pr__nfet_01v8 w=2 l=0.2
 X7 vbuf xbuffer_fgate vss sky130_fd_pr__res_high_po_0p69 l=4.8
 X8 vbuf vsink vss sky130_fd_pr__res_high_po_0p69 l=4.8
 X9 xcore_gate xbuffer_fgate vss sky130_fd_pr__res_high_po_0p69 l=1
