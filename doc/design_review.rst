@@ -10,7 +10,7 @@ added D1 to D8. The review of the drawn core added E1 to E8, of which E5, E8
 and the standby half of E2 came with the standby mode. The review of the
 four-row input device and the drawn buffer added F1 to F13, of which F1 to F3,
 F5 and F10 to F13 came with the quieter buffer and the tighter mirror, and F4
-and F6 to F9 wait for the drawn macro.
+and F6 to F9 with the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -337,6 +337,19 @@ and F6 to F9 wait for the drawn macro.
        tone only around the windows they measure.
      - The wall time of ``.ci/run`` from a clean clone, given with each
        change that lands.
+   * - F4
+     - The wires between the drawn leaves were 10 to 20 fF estimates in
+       ``design/lichen_rx.spice``, and an integrator received two cells and a
+       netlist instead of one placeable cell with pins and an abstract.
+     - low
+     - ``layout/lichen_rx.tcl`` places both leaves and wires them, the
+       macro has its own configuration of kind analog with a LEF abstract,
+       and the top cell's estimates are gone. The macro adds 9.5 fF on load
+       against the 20 fF estimate.
+     - ``signoff run signoff/lichen_rx_macro.toml`` (DRC, LVS, LEF, the
+       area goal and row gain_high), and every row of
+       ``signoff/lichen_rx.toml`` on the extracted macro
+       (``runs/signoff_extracted.md``, ``make record VIEW=pex``).
    * - F5
      - A res_high_po sink cut the sink's noise but loaded out, so the buffer's
        own row fell to -3.71 dB at ss, and M6 at L 0.5 um left its
@@ -349,6 +362,47 @@ and F6 to F9 wait for the drawn macro.
        ``signoff sim signoff/lna_buffer.toml buffer_gain``), M6 83 mV
        above Vdsat at ss, and the trials and operating points in
        ``doc/design_notes.rst`` (Degenerated sink and wider follower).
+   * - F6
+     - A configuration that listed lichen_rx alone stopped the model bench,
+       whose block runs instantiate the leaves apart with a sense source on
+       load.
+     - high for CI
+     - lichen_rx is listed with its layout beside the leaves with theirs. The
+       model's block runs take the extracted leaves with the macro's own
+       capacitance on the nets between them, read from the flat macro's
+       netlist less the leaves', and its whole-amplifier .noise runs on the
+       extracted macro.
+     - Row model_nf at every corner (at most 0.022 dB, ``runs/model_<corner>.txt``,
+       ``make model``), and ``signoff run signoff/lichen_rx.toml``.
+   * - F7
+     - Including the locked macro limits from ``../shared`` fails the lock
+       check in a clone with nothing beside it.
+     - high for CI
+     - ``signoff/lichen_rx_macro.limits.toml`` is the project's copy, and
+       ``signoff/lichen_rx_macro.toml`` includes that path.
+     - The lock item of each configuration in ``signoff run``.
+   * - F8
+     - The leaves side by side fill 0.079 mm2 before any wire, and a
+       placement that moves rfin or deg inside the boundary adds metal in
+       series with M1's gate or source, which no extraction here shows.
+     - medium
+     - The buffer stands right of the core across a 5 um channel, rfin and
+       deg keep the core's own pin shapes on the left and bottom edges, and
+       ``benches/input_resistance.spice`` is unchanged.
+     - Area goal of ``signoff/lichen_rx_macro.toml``: 80,682 um2 (320.9 by
+       251.4 um) against 82,000 um2. The macro's section of
+       ``doc/layout_notes.rst``.
+   * - F9
+     - With deg grounded the input's real part disappears, and a two-port
+       with the bench's coils inside makes an integrator count them twice.
+     - low
+     - ``make touchstone`` writes the bare extracted macro as a three-port
+       (rfin, deg, out) and the amplifier as benched as a two-port, each with
+       a header that says what it holds.
+     - ``tests/test_touchstone.py`` reads files back through scikit-rf. The
+       two-port's S11 at 2.45 GHz, tt, is -14.67 dB in the high range and
+       -13.52 dB in the low range, as the sp bench's ``band.s2p`` reads in
+       ``make record VIEW=pex``.
    * - F10
      - A copy of pref into MB1 closes a positive loop through MN3, which
        doubled the spread and left start-up at 6.97 mA at ss_cold in trial

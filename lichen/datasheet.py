@@ -953,7 +953,9 @@ def render(data, doc):
     add("![Layout of lichen_rx](lichen_rx_layout.png)")
     add("")
     add("The lichen_rx macro, with the core lna_core on the left and the buffer lna_buffer at the bottom right, "
-        "from `make plot`. Its LEF abstract comes from `make layout`.")
+        "from `make plot`. Its LEF abstract comes from `make layout`, and its size, its pins and the "
+        "capacitance of its wires are given in `doc/layout_notes.rst`, from "
+        "`signoff run signoff/lichen_rx_macro.toml`.")
     add("")
     add("![Layout of lna_core](lna_core_layout.png) ![Layout of lna_buffer](lna_buffer_layout.png)")
     add("")

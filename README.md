@@ -20,33 +20,33 @@ When enable is low the IP is in standby and draws only leakage. iref and, throug
 
 ## Results
 
-The extracted column is from `make record VIEW=pex`, in which lna_core and lna_buffer are their extracted layouts (capacitance only) and M1's gate and source resistance, which no extraction here sees, is carried as a resistor in series with Lg computed from the drawn geometry (`benches/input_resistance.spice`, `runs/signoff_extracted.md`). The schematic column is from `make record VIEW=sch` (`runs/signoff_schematic.md`). Worst is over the six corners of `signoff/lichen_rx.toml`: the four locked ones (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V and -40 C), ff at 1.98 V and 85 C, and ss at 1.62 V and 85 C with high resistors. Mismatch rows are over 10 samples at tt.
+The extracted column is from `make record VIEW=pex`, in which the lichen_rx macro is its extracted layout (capacitance only), the two leaves with the wires that join them, and M1's gate and source resistance, which no extraction here sees, is carried as a resistor in series with Lg computed from the drawn geometry (`benches/input_resistance.spice`, `runs/signoff_extracted.md`). The schematic column is from `make record VIEW=sch` (`runs/signoff_schematic.md`). Worst is over the six corners of `signoff/lichen_rx.toml`: the four locked ones (tt; ss at 1.62 V and 85 C; ss at 1.62 V and -40 C; ff at 1.98 V and -40 C), ff at 1.98 V and 85 C, and ss at 1.62 V and 85 C with high resistors. Mismatch rows are over 10 samples at tt.
 
 | Figure | Schematic, tt | Extracted, tt | Extracted, worst | Limit |
 |---|---|---|---|---|
-| Gain, port to mixer gate, 2.45 GHz, high range | 17.20 dB | 17.54 dB | 15.71 dB (ss) | at least 11 dB |
-| Gain step, low range below high | 11.67 dB | 11.28 dB | 11.08 to 11.30 dB | 8 to 14 dB |
-| Noise figure, 2.45 GHz, high range | 2.20 dB | 2.63 dB | 3.69 dB (ss) | at most 4.5 dB (3.0 dB at tt, stretch) |
-| Noise figure, mean plus three sigma over 30 mismatch samples at ss | | | 4.01 dB | at most 4.5 dB (own row) |
+| Gain, port to mixer gate, 2.45 GHz, high range | 17.31 dB | 17.61 dB | 15.77 dB (ss) | at least 11 dB |
+| Gain step, low range below high | 11.70 dB | 11.28 dB | 11.07 to 11.30 dB | 8 to 14 dB |
+| Noise figure, 2.45 GHz, high range | 2.20 dB | 2.63 dB | 3.68 dB (ss) | at most 4.5 dB (3.0 dB at tt, stretch) |
+| Noise figure, mean plus three sigma over 30 mismatch samples at ss | | | 3.94 dB | at most 4.5 dB (own row) |
 | S11, 2.40 to 2.48 GHz, worse range | -10.47 dB | -13.19 dB | -12.67 dB (ss, low range) | at most -7 dB |
-| Rollett K, 0.1 to 10 GHz, least | 238 | 295 | 206 (ff) | above 1 |
-| Rollett abs(Delta), 0.1 to 10 GHz, greatest | 0.33 | 0.41 | 0.46 (ss, high resistors) | below 1 |
-| Supply current, high and low range | 8.04 and 8.17 mA | 8.04 and 8.17 mA | 9.03 mA (mismatch) | at most 9.5 mA at tt |
-| Transient gain of a -40 dBm tone, high range | 17.18 dB | 17.47 dB | | at least 11 dB at tt |
-| Transient gain step after the pin switches | 11.65 dB | 11.23 dB | 11.05 dB (ff) | 8 to 14 dB |
-| Input 1 dB compression, high range | -14.2 dBm | -13.4 dBm | | at least -20 dBm at tt, stretch |
-| Output level 20 ns after a range change | 0.24 mV | 0.48 mV | 1.47 mV (ss, high resistors) | at most 3 mV (own row) |
+| Rollett K, 0.1 to 10 GHz, least | 227 | 287 | 203 (ff) | above 1 |
+| Rollett abs(Delta), 0.1 to 10 GHz, greatest | 0.31 | 0.40 | 0.45 (ss, high resistors) | below 1 |
+| Supply current, high and low range | 8.04 and 8.17 mA | 8.04 and 8.17 mA | 8.51 mA (mismatch) | at most 9.5 mA at tt |
+| Transient gain of a -40 dBm tone, high range | 17.28 dB | 17.53 dB | | at least 11 dB at tt |
+| Transient gain step after the pin switches | 11.68 dB | 11.23 dB | 11.05 dB (ff) | 8 to 14 dB |
+| Input 1 dB compression, high range | -14.1 dBm | -13.3 dBm | | at least -20 dBm at tt, stretch |
+| Output level 20 ns after a range change | 0.24 mV | 0.47 mV | 1.46 mV (ss, high resistors) | at most 3 mV (own row) |
 | Gain 20 ns after a range change | 0.06 dB | 0.05 dB | 0.14 dB (ss) | at most 0.5 dB (own row) |
 | Supply current after a supply ramp from zero | 8.04 mA | 8.04 mA | 7.69 to 8.44 mA | 7 to 9.5 mA (own row) |
-| Model noise figure against .noise, high range | 0.006 dB | 0.008 dB | 0.021 dB (ss) | within 0.5 dB |
+| Model noise figure against .noise, high range | 0.005 dB | 0.009 dB | 0.022 dB (ss) | within 0.5 dB |
 | Standby current, enable low, reference off | 3.2 nA | 4.6 nA | 0.87 uA (ff at 85 C) | at most 1 uA at tt, 20 uA at every corner (own rows) |
-| Standby current added by a reference left on, 100 or 200 uA | 0.3 nA | 0.24 nA | | at most 1 uA at tt (own row) |
-| Supply current 1 us after enable falls, tone present | 0.060 uA | 0.076 uA | | at most 10 uA at tt (own row) |
-| Gain 3 us after enable rises, off settled, both ranges and reference cases | 0.004 dB | 0.013 dB | 0.041 dB (ss, high resistors) | at most 0.5 dB (own row) |
-| Output level 3 us after enable rises, off settled | 0.03 mV | 0.19 mV | 0.49 mV (ff) | at most 3 mV (own row) |
-| Supply current 3 us after enable rises, off settled | 0.020 % | 0.043 % | 0.20 % (ff) | at most 2 % (own row) |
+| Standby current added by a reference left on, 100 or 200 uA | 0.25 nA | 0.24 nA | | at most 1 uA at tt (own row) |
+| Supply current 1 us after enable falls, tone present | 0.060 uA | 0.077 uA | | at most 10 uA at tt (own row) |
+| Gain 3 us after enable rises, off settled, both ranges and reference cases | 0.003 dB | 0.013 dB | 0.053 dB (ss at -40 C) | at most 0.5 dB (own row) |
+| Output level 3 us after enable rises, off settled | 0.05 mV | 0.02 mV | 0.44 mV (ss, high resistors) | at most 3 mV (own row) |
+| Supply current 3 us after enable rises, off settled | 0.042 % | 0.017 % | 0.35 % (ff) | at most 2 % (own row) |
 | iref over vdd through a wake-up, highest | -988 mV | -988 mV | -730 mV (ss at -40 C) | at most 0 mV (own row) |
-| Wake-up after a range change in standby, or with one 100 ns after it: gain, level, current off settled | 0.004 dB, 0.045 mV, 0.021 % | 0.005 dB, 0.073 mV, 0.034 % | 0.016 dB, 0.40 mV, 0.20 % | 0.5 dB, 3 mV, 2 % (own rows) |
+| Wake-up after a range change in standby, or with one 100 ns after it: gain, level, current off settled | 0.005 dB, 0.12 mV, 0.022 % | 0.013 dB, 0.063 mV, 0.029 % | 0.045 dB, 0.40 mV, 0.34 % | 0.5 dB, 3 mV, 2 % (own rows) |
 | Supply current with 1 nH and 0.2 ohm bond wires on vdd and vss | 7.87 mA | 7.87 mA | 7.50 to 8.28 mA | 7 to 9.5 mA (own row) |
 
 Over 60 mismatch samples at tt on the extracted leaves the supply current has a sigma of 0.37 mA and a mean plus three sigma of 9.15 mA in the high range and 9.30 mA in the low range, and over 30 samples at ss the noise figure's mean plus three sigma is 4.01 dB (`make mismatch VIEW=pex`, `runs/mismatch_60.md`). The supply's sigma misses the plan's 0.35 mA and stays listed in `signoff/pending`, because MB1's offset reaches M1 and, through MN3, every pfet unit and the sink. The buffer gives 0.18 of F - 1 at tt and 0.41 at ss (`make noise-split VIEW=pex`, `runs/noise_split_pex_<corner>.txt`). The noise figure still misses the plan's 2.6 dB at tt and 3.6 dB at the worst corner, mostly because the gate wiring of the four-row M1 costs about 0.4 dB at ss against the schematic, and this stays listed in `signoff/pending`. Every figure carries M1's gate and source resistance, 2.87 ohm from the drawn geometry, in series with Lg. In standby the IP draws 4.6 nA at tt and at most 0.87 uA, at ff, 1.98 V, 85 C, on the extracted leaves, at the corners of the configuration and at the crossing corners alike (`runs/signoff_extracted.md`, `runs/crossings.md`). After enable rises, allow 1.75 us at tt and 2.0 us at ss, 1.62 V, -40 C, before you rely on the gain: the supply current settles last (`make wakeup-curves VIEW=pex`, `runs/wakeup_extracted_<corner>.txt`). The drawn core is 254 by 251 um (0.064 mm2) and the drawn buffer 62 by 46 um (0.0028 mm2), and both pass DRC and LVS (`signoff run signoff/lna_core.toml`, `signoff run signoff/lna_buffer.toml`). The lichen_rx macro places them side by side in 321 by 251 um (0.081 mm2) and passes DRC, LVS and the LEF check (`signoff run signoff/lichen_rx_macro.toml`). Their layouts and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
@@ -86,7 +86,7 @@ make bench MODE=high CORNER=tt
 make test
 ```
 
-`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted leaves. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws both leaves into `build/layout/lna_core.gds` and `build/layout/lna_buffer.gds`, then the lichen_rx macro that places them into `build/layout/lichen_rx.gds` with its LEF abstract `build/lef/lichen_rx.lef`. `make extract` writes the netlists of the leaves and the macro to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`, `doc/lna_buffer_layout.png` and `doc/lichen_rx_layout.png`. `make cascode-gates` records how the cascodes' gate poly moves the step and K (`runs/cascode_gates.md`). `make noise-split VIEW=pex CORNER=ss` records each device group's share of the noise figure at one corner, in the high range at 2.45 GHz, with the groups found by the devices' nets, and stops if the total differs from the noise bench's figure (`runs/noise_split_<view>_<corner>.txt`). `make wiring-deletion` reruns the extracted noise deck at ss without the wiring capacitance of one net at a time, and prints the noise figure that each net's wiring costs (`doc/layout_notes.rst`). The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the supply's and the gain's spread over 60 samples at tt and the noise figure's over 30 samples at ss, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure of both ranges from 1.5 to 3.5 GHz at tt and ss, the output level and gain of a tone through a range change at tt, the low range's gain against input level at tt, and a wake-up in both ranges at tt and ss_cold, on the extracted leaves (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`, `runs/compression_extracted_tt_low.txt`, `runs/wakeup_extracted_<corner>.txt`). `make wakeup-curves VIEW=pex` records the wake-ups alone. Each wake-up record gives the gain, the output DC level and the supply current in short windows of a -40 dBm tone from 20 ns to 3 us after enable rises, and the time from which each stays within the limits of the wake-up rows. `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It reads the model records `runs/model_<corner>.txt` too.
+`make bench` runs the S-parameter, gain and noise benches through `signoff sim` at one corner (tt, ss, ss_cold or ff) and one range (MODE=high or low), on the schematic, or with `VIEW=pex` on the extracted macro. `make test` runs pytest, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. `make layout` draws both leaves into `build/layout/lna_core.gds` and `build/layout/lna_buffer.gds`, then the lichen_rx macro that places them into `build/layout/lichen_rx.gds` with its LEF abstract `build/lef/lichen_rx.lef`. `make extract` writes the netlists of the leaves and the macro to `build/extracted/`, and `make plot` redraws `doc/lna_core_layout.png`, `doc/lna_buffer_layout.png` and `doc/lichen_rx_layout.png`. `make cascode-gates` records how the cascodes' gate poly moves the step and K (`runs/cascode_gates.md`). `make noise-split VIEW=pex CORNER=ss` records each device group's share of the noise figure at one corner, in the high range at 2.45 GHz, with the groups found by the devices' nets, and stops if the total differs from the noise bench's figure (`runs/noise_split_<view>_<corner>.txt`). `make wiring-deletion` reruns the extracted noise deck at ss without the wiring capacitance of one net at a time, and prints the noise figure that each net's wiring costs (`doc/layout_notes.rst`). The noise bench prints the low-range noise figure too (nf_low_db), as a figure with no limit. Outside CI, `make record VIEW=sch` (or `VIEW=pex`) records every row, `make mismatch` the supply's and the gain's spread over 60 samples at tt and the noise figure's over 30 samples at ss, and `make crossings` the block benches at the crossing corners, each into `runs/`. The layout is described in `doc/layout_notes.rst`. `make curves VIEW=pex` records the S11, gain and noise figure of both ranges from 1.5 to 3.5 GHz at tt and ss, the output level and gain of a tone through a range change at tt, the low range's gain against input level at tt, and a wake-up in both ranges at tt and ss_cold, on the extracted macro (`runs/curves_extracted_<corner>.txt`, `runs/range_change_extracted_tt.txt`, `runs/compression_extracted_tt_low.txt`, `runs/wakeup_extracted_<corner>.txt`). `make wakeup-curves VIEW=pex` records the wake-ups alone. Each wake-up record gives the gain, the output DC level and the supply current in short windows of a -40 dBm tone from 20 ns to 3 us after enable rises, and the time from which each stays within the limits of the wake-up rows. `make datasheet` builds `doc/datasheet.md` and its plots from the records in `runs/` alone, runs no simulation, and stops with an error if a record is missing or cannot be read. It reads the model records `runs/model_<corner>.txt` too.
 
 ```
 make extract
@@ -97,7 +97,7 @@ make bench VIEW=pex MODE=low CORNER=ss
 
 ## Noise model
 
-`lichen/model.py` is a model of the amplifier's noise written as its equations: the loss of Lg and of Ls, M1's drain noise through the input network, and the cascode, the load, the follower and Rfeed, each referred to the port, with every thermal term scaled by T/290. Its figures are fitted at each corner by the model bench of `signoff/lichen_rx.toml` (`lichen/fit.py`) from block runs of lna_core and lna_buffer, and the bench compares the model with the whole amplifier's transistor .noise (row model_nf, within 0.5 dB). The kit's transistor models have no induced gate noise, so the two are compared without it, and you can add it to the model with `--chi` and `--correlation`. `doc/design_notes.rst` gives the equations and the fit.
+`lichen/model.py` is a model of the amplifier's noise written as its equations: the loss of Lg and of Ls, M1's drain noise through the input network, and the cascode, the load, the follower and Rfeed, each referred to the port, with every thermal term scaled by T/290. Its figures are fitted at each corner by the model bench of `signoff/lichen_rx.toml` (`lichen/fit.py`) from block runs of lna_core and lna_buffer, which are listed with their layouts beside the macro for it, and the bench compares the model with the whole amplifier's transistor .noise (row model_nf, within 0.5 dB). The kit's transistor models have no induced gate noise, so the two are compared without it, and you can add it to the model with `--chi` and `--correlation`. `doc/design_notes.rst` gives the equations and the fit.
 
 ```
 make model
@@ -106,7 +106,7 @@ python -m lichen.model corners
 make datasheet
 ```
 
-`make model` runs the fit on the extracted core at the six corners of the configuration and records each in `runs/model_<corner>.txt`. `python -m lichen.model nf` prints the noise factor and the noise-optimal Q of one corner's fit, at its own Q or, with `--q`, at another Q by the hand equation F = 1 + T/290 (Q/Qc + (A/Q)(1 - 2|c| chi_d + chi_d^2 (Q^2 + 1))) plus the fitted terms after M1. `python -m lichen.model corners` prints the model against .noise at every corner. Both stop with an error for an unknown corner or a missing, garbled or incomplete record. Run them with the project's `.venv/bin/python`, or activate `.venv` first. `make datasheet` then builds `doc/datasheet.md`.
+`make model` runs the fit on the extracted leaves, with the macro's wiring between them, against .noise on the extracted macro at the six corners of the configuration and records each in `runs/model_<corner>.txt`. `python -m lichen.model nf` prints the noise factor and the noise-optimal Q of one corner's fit, at its own Q or, with `--q`, at another Q by the hand equation F = 1 + T/290 (Q/Qc + (A/Q)(1 - 2|c| chi_d + chi_d^2 (Q^2 + 1))) plus the fitted terms after M1. `python -m lichen.model corners` prints the model against .noise at every corner. Both stop with an error for an unknown corner or a missing, garbled or incomplete record. Run them with the project's `.venv/bin/python`, or activate `.venv` first. `make datasheet` then builds `doc/datasheet.md`.
 
 ## Layout of the repository
 
