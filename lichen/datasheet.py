@@ -948,6 +948,16 @@ def render(data, doc):
         + f". Gains below {WAKE_GAIN_FLOOR_DB:g} dB, while the stage is still off, are left off the scale.")
     add("")
 
+    add("## System simulation")
+    add("")
+    add("`make touchstone` writes Touchstone files of the extracted macro at tt and ss in both ranges, from 0.1 "
+        "to 10 GHz, into `build/touchstone/`. The three-port file holds the bare macro (rfin, deg and out against "
+        "vss, 50 ohm reference) with its bias through bench bias tees and no coils, Rseries or load, so you close "
+        "port 2 with your degeneration coil and add the gate coil and M1's gate and source resistance "
+        f"({model['tt']['rseries_ohm']:.2f} ohm) at rfin. The two-port file holds the whole amplifier as the benches "
+        "see it, with the coils, Rseries and the 100 fF mixer gate inside. Each file's header says what it holds.")
+    add("")
+
     add("## Layout")
     add("")
     add("![Layout of lichen_rx](lichen_rx_layout.png)")
