@@ -472,8 +472,11 @@ The model bench (``lichen/fit.py``, bench model of
 of lna_core and lna_buffer. Besides lna_core's ports it reads the voltages of
 the nets gate and casc, which the schematic and the extracted core both name.
 Every run takes iref from the fixture's pfet mirror fed with 200 uA
-(``benches/reference.spice``), and the top cell's wire load estimates are on
-their nets.
+(``benches/reference.spice``), and the nets that join the leaves carry the
+macro's own capacitance on them. The bench lists lichen_rx beside the leaves,
+so its netlist holds the flat extracted macro too, and the fit takes the
+capacitance on each of those nets in the macro less that in the leaves. The
+whole-amplifier .noise that the fit is compared with runs on the macro.
 
 * Lg, Ls and Rseries from ``benches/coils.spice`` and
   ``benches/input_resistance.spice``, each instantiated as the fixture does

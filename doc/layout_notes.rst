@@ -352,9 +352,9 @@ hand.
 
 Every MIM in the schematic is written as the units the generator draws
 (at most 30 um by 30 um), repeated, so that LVS compares like with like. The
-wire-load estimates of the three blocks and of the buffer are gone from their
-files, because the extraction replaces them, and only those between the core,
-the buffer and the pins remain in ``design/lichen_rx.spice``.
+wire-load estimates of the three blocks, of the buffer and of the top cell
+are gone from their files, because the extraction of the leaves and of the
+macro replaces them.
 
 Failures met and their fixes
 ----------------------------
