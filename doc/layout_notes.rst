@@ -593,7 +593,11 @@ edge in m2 above the buffer. Every cut array carries its share of 9 mA within
 the kit's 0.48 mA a cut (33 and 10 cuts on the core's vss lines, 15 on the
 buffer's vss, 49 on the vdd stack and 6 on the buffer's vdd). load, vbuf, vsink
 and standby are labelled in the top cell, so the extracted netlist keeps their
-names.
+names. Inside the leaves the supply tracks keep their widths. The core's vdd
+and vss pin tracks are 1.5 um of m2 (about 4.2 mA at the kit's 2.8 mA per um
+of width), and the buffer's vdd pin is 0.6 um of m2 for its 1.5 mA. How the
+core's 6.5 mA shares the pin track and the m4 rail inside the core was not
+computed, and no check here rates current density.
 
 The capacitance below is what the macro adds on each net. It is the sum of
 the capacitors on the net in ``build/extracted/lichen_rx.spice`` less the sum
