@@ -30,7 +30,7 @@ VIEW_TITLE_sch := schematic
 VIEW_TITLE_pex := extracted macro
 VIEW_TITLE := $(VIEW_TITLE_$(VIEW))
 VIEW_ARG := $(if $(VIEW_FLAG), $(VIEW_FLAG))
-# the extracted view needs both leaves built first
+# the extracted view needs the leaves and the macro built first
 VIEW_NEEDS := $(if $(filter pex,$(VIEW)),layout)
 
 comma := ,
