@@ -8,9 +8,9 @@ it. Figures come from the schematic netlists unless a row says extracted. A
 later review of the plan added case C1, and the review of the first circuit
 added D1 to D8. The review of the drawn core added E1 to E8, of which E5, E8
 and the standby half of E2 came with the standby mode. The review of the
-four-row input device and the drawn buffer added F1 to F13, of which F1 to F3,
-F5 and F10 to F13 came with the quieter buffer and the tighter mirror, and F4
-and F6 to F9 with the drawn macro.
+four-row input device and the drawn buffer added F1 to F14, of which F1 to F3,
+F5 and F10 to F13 came with the quieter buffer and the tighter mirror, and F4,
+F6 to F9 and F14 with the drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -441,3 +441,10 @@ and F6 to F9 with the drawn macro.
        ``signoff sim signoff/lichen_rx.toml standby``; the core's area
        63,838 um2 against 68,000 um2 and the series resistance unchanged at
        2.87 ohm (``doc/layout_notes.rst``).
+   * - F14
+     - Without decoupling on the die, bond wires close the signal loop and the
+       match fails.
+     - medium
+     - The Pins tables ask for vdd decoupled to vss beside the macro and Ls on
+       the IP's own vss.
+     - No bench runs it.

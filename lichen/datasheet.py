@@ -737,13 +737,17 @@ def render(data, doc):
     add("| Pin | Use |")
     add("|---|---|")
     add("| rfin | RF input, after the off-core gate coil Lg |")
-    add("| deg | source of the input device, to the off-core degeneration coil Ls, whose other end is on vss |")
+    add("| deg | source of the input device, to the off-core degeneration coil Ls, whose other end is on the IP's own vss. "
+        f"The figures take {model['tt']['ls_h'] * 1e9:.2g} nH for the whole loop from deg back to vss, "
+        "so keep bond wires out of that loop |")
     add("| out | output to the mixer gate (100 fF) |")
     add("| lowgain | 0 selects the high-gain range, vdd the low-gain range |")
     add("| enable | vdd runs the amplifier, 0 is standby |")
     add("| iref | 200 uA reference current into the IP from the supply, which may be left on or off in standby. "
         "The radio's reference draws about as much again on its own diode side, outside the IP's supply |")
-    add("| vdd, vss | supply, 1.62 to 1.98 V |")
+    add("| vdd, vss | supply, 1.62 to 1.98 V. Every figure assumes a supply that is ideal at 2.45 GHz. "
+        "The IP holds no decoupling between vdd and vss, so decouple them on the die beside the macro. "
+        "On bond wires without that decoupling, the match fails, and at ss so do the gain step and the noise figure |")
     add("")
 
     add("## Specification")

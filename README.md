@@ -47,7 +47,7 @@ The extracted column is from `make record VIEW=pex`, in which the lichen_rx macr
 | Supply current 3 us after enable rises, off settled | 0.042 % | 0.017 % | 0.35 % (ff) | at most 2 % (own row) |
 | iref over vdd through a wake-up, highest | -988 mV | -988 mV | -730 mV (ss at -40 C) | at most 0 mV (own row) |
 | Wake-up after a range change in standby, or with one 100 ns after it: gain, level, current off settled | 0.005 dB, 0.12 mV, 0.022 % | 0.013 dB, 0.063 mV, 0.029 % | 0.045 dB, 0.40 mV, 0.34 % | 0.5 dB, 3 mV, 2 % (own rows) |
-| Supply current with 1 nH and 0.2 ohm bond wires on vdd and vss | 7.87 mA | 7.87 mA | 7.50 to 8.28 mA | 7 to 9.5 mA (own row) |
+| Supply current with 1 nH and 0.2 ohm bond wires on vdd and vss, the DC bias alone and no RF figure (see vdd, vss under Pins) | 7.87 mA | 7.87 mA | 7.50 to 8.28 mA | 7 to 9.5 mA (own row) |
 
 Over 60 mismatch samples at tt on the extracted macro the supply current has a sigma of 0.31 mA and a mean plus three sigma of 8.99 mA in the high range and 9.15 mA in the low range, and over 30 samples at ss the noise figure's mean plus three sigma is 3.94 dB (`make mismatch VIEW=pex`, `runs/mismatch_60.md`). Over 200 samples (`signoff sim signoff/lichen_rx.toml supply --corner tt --samples 200`) the supply's sigma is 0.348 mA in the high range and 0.357 mA in the low range, so the plan's 0.35 mA is missed in the low range and stays listed in `signoff/pending`, because MB1's offset reaches M1 and, through MN3, every pfet unit and the sink. The buffer gives 0.17 of F - 1 at tt and 0.40 at ss (`make noise-split VIEW=pex`, `runs/noise_split_pex_<corner>.txt`). The noise figure still misses the plan's 2.6 dB at tt and 3.6 dB at the worst corner, mostly because the gate wiring of the four-row M1 costs about 0.4 dB at ss against the schematic, and this stays listed in `signoff/pending`. Every figure carries M1's gate and source resistance, 2.87 ohm from the drawn geometry, in series with Lg. In standby the IP draws 4.6 nA at tt and at most 0.87 uA, at ff, 1.98 V, 85 C, on the extracted macro, at the corners of the configuration and at the crossing corners alike (`runs/signoff_extracted.md`, `runs/crossings.md`). After enable rises, allow 1.75 us at tt and 2.0 us at ss, 1.62 V, -40 C, before you rely on the gain: the supply current settles last (`make wakeup-curves VIEW=pex`, `runs/wakeup_extracted_<corner>.txt`). The drawn core is 254 by 251 um (0.064 mm2) and the drawn buffer 62 by 46 um (0.0028 mm2), and both pass DRC and LVS (`signoff run signoff/lna_core.toml`, `signoff run signoff/lna_buffer.toml`). The lichen_rx macro places them side by side in 321 by 251 um (0.081 mm2), adds 9.5 fF on the load node against the 20 fF estimated before it was drawn, and passes DRC, LVS and the LEF check (`signoff run signoff/lichen_rx_macro.toml`). On the extracted macro every row of `signoff/lichen_rx.toml` holds within 0.1 dB of the extracted leaves that it replaces (`runs/signoff_extracted.md` at commit 443db7a): the noise figure at ss reads 3.68 dB against 3.69 dB and the gain at ss 15.77 dB against 15.71 dB. The layouts and the block benches that run only on the schematic (switch resistance, vcas dip, stack headroom) are described in `doc/layout_notes.rst` and `doc/design_notes.rst`, and the crossing corners are recorded in `runs/crossings.md`.
 
@@ -56,12 +56,12 @@ Over 60 mismatch samples at tt on the extracted macro the supply current has a s
 | Pin | Use |
 |---|---|
 | rfin | RF input, after the off-core gate coil Lg (4.8 nH at Q 10) |
-| deg | source of the input device, to the off-core degeneration coil Ls (0.55 nH at Q 10), whose other end is on vss |
+| deg | source of the input device, to the off-core degeneration coil Ls (0.55 nH at Q 10), whose other end is on the IP's own vss. The figures take 0.55 nH for the whole loop from deg back to vss, so keep bond wires out of that loop |
 | out | to the mixer gate (100 fF), DC near 0.55 V at tt (0.46 to 0.64 V over corners) |
 | lowgain | 0 selects the high-gain range, vdd the low-gain range |
 | enable | vdd runs the amplifier, 0 puts it in standby |
 | iref | 200 uA reference current into the IP from the supply, from a pfet mirror on its own supply in the benches, so iref never rises above vdd. The radio's reference draws about as much again on its own diode side, outside the IP's supply. The radio turns it off in standby, and if it is left on the IP sinks it to vss |
-| vdd, vss | 1.62 to 1.98 V |
+| vdd, vss | 1.62 to 1.98 V. Every figure assumes a supply that is ideal at 2.45 GHz. The IP holds no decoupling between vdd and vss, so decouple them on the die beside the macro. On bond wires without that decoupling, the match fails, and at ss so do the gain step and the noise figure |
 
 ## Set-up
 

@@ -11,12 +11,12 @@ Every figure below is marked as coming from the schematic, from the extracted ma
 | Pin | Use |
 |---|---|
 | rfin | RF input, after the off-core gate coil Lg |
-| deg | source of the input device, to the off-core degeneration coil Ls, whose other end is on vss |
+| deg | source of the input device, to the off-core degeneration coil Ls, whose other end is on the IP's own vss. The figures take 0.55 nH for the whole loop from deg back to vss, so keep bond wires out of that loop |
 | out | output to the mixer gate (100 fF) |
 | lowgain | 0 selects the high-gain range, vdd the low-gain range |
 | enable | vdd runs the amplifier, 0 is standby |
 | iref | 200 uA reference current into the IP from the supply, which may be left on or off in standby. The radio's reference draws about as much again on its own diode side, outside the IP's supply |
-| vdd, vss | supply, 1.62 to 1.98 V |
+| vdd, vss | supply, 1.62 to 1.98 V. Every figure assumes a supply that is ideal at 2.45 GHz. The IP holds no decoupling between vdd and vss, so decouple them on the die beside the macro. On bond wires without that decoupling, the match fails, and at ss so do the gain step and the noise figure |
 
 ## Specification
 
@@ -48,7 +48,7 @@ Row model_nf is the model's noise figure less the transistors' (.noise), without
 | gate_switch | On-resistance of each cascode gate switch to vcas: M3's in the low range, M2B's in the high range (steering block bench) | at most 20 ohm | 11.25 | 15.89 (ss_cold) | 11.25 | 15.89 (ss_cold) |
 | stack_headroom | Least Vds above Vdsat of M1 and of the main cascode at the peak of a -20 dBm tone, high gain (schematic block bench) | at least 50 mV | 122.7 | 56 (ss) | 123.4 | 56.37 (ss) |
 | nf_spread_ss | Noise figure at 2.45 GHz, high gain, mean plus three sigma over 30 mismatch samples at ss | at most 4.5 dB | ss only | 3.274 (ss, 3sigma of 30 samples) | ss only | 3.944 (ss, 3sigma of 30 samples) |
-| package_current | Supply current 2 us into a transient from the operating point, with 1 nH and 0.2 ohm bond wires on vdd and vss, high gain: the bias holds with the package | 7 to 9.5 mA | 7.874 | 7.566 (ss_cold) | 7.874 | 7.497 (ss_cold) |
+| package_current | Supply current 2 us into a transient from the operating point, with 1 nH and 0.2 ohm bond wires on vdd and vss, high gain: the DC bias holds with the package. It is no RF figure (see vdd, vss under Pins) | 7 to 9.5 mA | 7.874 | 7.566 (ss_cold) | 7.874 | 7.497 (ss_cold) |
 
 ## Supply current
 
